@@ -1,0 +1,32 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# one ngspice run of the whole macro holds about 2.2 GB, so the job count follows memory as well as cores
+JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(len(os.sched_getaffinity(0)), os.sysconf('SC_PHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') // 2900000000)))")
+
+.PHONY: all generate typ trim test check corners mismatch layout model datasheet
+
+all: check
+
+generate:
+	$(PYTHON) circuit/gen_trim.py
+
+typ:
+	$(PYTHON) bench/typ.py
+
+trim:
+	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=meas.csv" >&2; exit 2; }
+	$(PYTHON) -m romtherm.trim $(MEAS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit $$?; \
+	done
+
+corners mismatch layout model datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

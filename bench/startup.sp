@@ -1,0 +1,21 @@
+romtherm_trim start-up after a 10 us supply ramp
+.include macro.spice
+.param ofs_code=256 gain_code=16
+
+* supply ramps from zero, the reference follows it and clamps
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
+vreference vref_src 0 pwl(0 0 {10u * vref / vdd} {vref})
+
+* ADC stand-in tracking from its own supply
+vadc vdd_adc 0 {vdd}
+vclock clock_src 0 {vdd}
+rclock clock_src clock 1k
+vclear clear_src 0 0
+rclear clear_src clear 1k
+xadc vdd_adc 0 vout clock clear sample rt_sampler
+
+.tran 20n 60u
+.meas tran vout_early find v(vout) at=30u
+.meas tran vout_final avg v(vout) from=55u to=60u
+.meas tran error_c param='abs(vout_early - vout_final) / 6e-3'
+.end

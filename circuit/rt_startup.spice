@@ -1,0 +1,16 @@
+.subckt rt_startup VDD VSS SU
+
+* sense the attenuator input
+* The weak pull-up and the long sense device put the threshold near Vtn + 0.2 V, so the
+* injector holds SU high enough for the loop to outrun the gain chain's load.
+xmpa VDD VSS npa VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmpb npa VSS npb VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmpc npb VSS nsense VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmsn nsense SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* injector
+xmj VDD nsense SU VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimates
+cwsense nsense VSS 2f
+.ends

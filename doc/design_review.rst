@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At fs, 1.62 V and -20 C two stacked gate-source voltages with body effect leave the cascoded PMOS output 0.1 to 0.2 V, so VSENSE follows VDD.
+     - serious
+     - The stacked NMOS sit in an isolated p-well with bulk tied to source and run in weak inversion, cascodes sit about 0.1 V above saturation, and VDD - VSENSE must be at least 2 VDSsat,p + 50 mV at fs_cold.
+     - The core operating-point bench (every device's margin at fs_cold and ss_cold) and the supply bench at -20 C.
+   * - DR-2
+     - The trimmed VOFS at fs can exceed VREF, and a plain NMOS pair with a diode-connected PMOS load accepts only about 1.1 V at ss_cold.
+     - serious
+     - VOFS stays at least 60 mV below VREF, and the OTA's first stage is folded so that its input range reaches 1.25 V at every cold corner.
+     - The trim bench at fs_cold and sf_cold, which prints the trimmed VOFS, and the OTA input-range runs at the three cold corners.
+   * - DR-3
+     - A 10 kOhm core output into a 0.5 to 0.8 MOhm chain lowers the gain by 4.5 to 7.4 %, so a table-based offset correction misses by about 1.8 C.
+     - serious
+     - VSENSE output resistance at most 5 kOhm, a chain of at least 2 MOhm, and a second trim reading at 25 C that measures the output's step per offset code.
+     - The trim-script test with a sensor of 0.93 times the tables' gain, the gain bench through the real core, and the trim bench at every corner.
+   * - DR-4
+     - The gain tree's PMOS near 1.05 V at sf_cold put a pole of 0.2 to 1.6 MHz at the OTA's inverting input.
+     - serious
+     - The gain tree's PMOS sit in n-wells tied to their tap side, and capacitors at the inverting input keep the feedback factor flat above the tree's pole.
+     - The phase-margin bench at both extreme gain codes, and the function bench's settled capacitor voltage at every corner.
+   * - DR-5
+     - A chord trim through 25 and 85 C turns a best-fit nonlinearity of 0.23 to 0.38 C into 0.6 to 1.0 C at -20 C.
+     - serious
+     - The trim script aims at the best-fit line by correcting both points with the typical curvature table that ``make typ`` writes.
+     - The trim bench at every corner, and ``make typ``, which prints the best-fit nonlinearity at typical.
+   * - DR-6
+     - The offset window of +-45 C gave a margin of 9 % where 10 % is required.
+     - serious
+     - A window of +-52 C in 512 codes of 0.204 C.
+     - The offset bench's range margin at every corner.
+   * - DR-7
+     - Sweeping every offset code of the whole circuit clips the OTA for about 216 codes at fs_cold, and the clipped steps fail monotonicity.
+     - serious
+     - The offset bench measures VOFS on the trim block and converts through the whole circuit's step and slope at 25 C and the trimmed gain; the gain bench runs at 25 C and the trimmed offset code.
+     - The offset and gain benches at fs_cold and sf_cold.
+   * - DR-8
+     - The lock's rows over five corners and 30 samples cost 100 to 250 CPU-minutes, which fits 30 minutes on 8 cores only if a transient of the whole circuit costs about 2 minutes.
+     - serious
+     - Transient cost is measured first, each corner runs one function transient and two start-up transients, and faults aim at short benches.
+     - The CPU time of each bench, recorded in the README.
+   * - DR-9
+     - Taking the first row as the pivot gave codes that differed by one or two when the rows were swapped.
+     - minor
+     - Rows are sorted by temperature.
+     - The trim-script test of swapped rows in every order.
+   * - DR-10
+     - res_high_po heads move differently from bodies at the resistor corners, so networks that mix head fractions drift and change their steps.
+     - minor
+     - Identical units in the offset string, one width and head fraction in the gain chain.
+     - The offset and gain benches at ss_cold (res high) and ff_hot (res low).
+   * - DR-11
+     - At 4 uA the offset string needs 66 Ohm segments, below one device, and VREF draws 4.7 uA at the low resistor corner.
+     - minor
+     - The string runs at about 1 uA from identical segments of about 280 Ohm.
+     - The offset bench prints the VREF current at every corner.
+   * - DR-12
+     - A 30-sample sigma has about 13 % standard error, so a design at 2.4 C fails the 2.67 C row about one run in five.
+     - minor
+     - The design aims at sigma at most 2.1 C, and ``make mismatch`` records 300 samples.
+     - The untrimmed bench's 30 samples. ``make mismatch`` is not built yet.
+   * - DR-13
+     - Between 0.85 and 1.15 V at 1.62 V and -20 C both switch devices of the sampler are below threshold.
+     - minor
+     - The sampler's PMOS well is tied to its source, its on-resistance is at most 100 kOhm over the trimmed range, and the function row reads the capacitor before the switch opens.
+     - The function bench.
+   * - DR-14
+     - One offset step is 0.26 mV at VOFS, close to ngspice's default tolerance at 1.07 V.
+     - minor
+     - Benches that resolve such steps set reltol to 1e-6 or less.
+     - The offset bench (reltol 1e-7).
+   * - DR-15
+     - The offset tree's weak-inversion gates at sf_cold take 0.7 to 2 us to settle.
+     - minor
+     - None needed beyond the start-up budget.
+     - The start-up bench at sf_cold.
+   * - DR-16
+     - Moving the gain code shifts the VOFS that the trim needs by about 29 mV per unit of G.
+     - minor
+     - The offset range is judged at the trimmed gain code.
+     - The offset bench.
+   * - DR-17
+     - VOFS is about 0.9 VREF and reaches VOUT times 1+G, so the reading moves by about 0.65 C per mV of VREF. A part trimmed on a tester's reference and used on the radio's own reference 0.3 % away reads 2.3 C wrong, and every bench passes because each trims and checks with the same VREF.
+     - serious
+     - The pin table gives VREF's sensitivity and the largest change between trim and use, and the error budget carries that change.
+     - The VREF bench, which prints the reading's shift per mV of VREF and per kOhm of source resistance at every corner.

@@ -1,0 +1,229 @@
+"""Two-point trim of romtherm_trim from three DC readings of VOUT."""
+
+import argparse
+import csv
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from romtherm import transfer
+
+ROOT = Path(__file__).resolve().parent.parent
+OFFSET_TABLE = ROOT / "circuit" / "offset_codes.csv"
+GAIN_TABLE = ROOT / "circuit" / "gain_codes.csv"
+CURVATURE_TABLE = ROOT / "romtherm" / "curvature_tt.csv"
+COLUMNS = ("temp_c", "vout_v", "ofs_code", "gain_code")
+
+
+class TrimError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Reading:
+    temp_c: float
+    vout_v: float
+    ofs_code: int
+    gain_code: int
+
+
+@dataclass(frozen=True)
+class Tables:
+    ratio: np.ndarray
+    gain: np.ndarray
+    curvature_temp: np.ndarray
+    curvature_c: np.ndarray
+
+    def curvature(self, temp_c):
+        return float(np.interp(temp_c, self.curvature_temp, self.curvature_c))
+
+
+@dataclass(frozen=True)
+class Result:
+    ofs_code: int
+    gain_code: int
+    residual_c: float
+    residual_temp_c: float
+    gain_eff: float
+    vofs_target_v: float
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise TrimError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{what}: {text!r} is not a finite number")
+    return value
+
+
+def _code(text, what, top):
+    value = _number(text, what)
+    if value != int(value) or not 0 <= value <= top:
+        raise TrimError(f"{what}: {text!r} is not a code from 0 to {top}")
+    return int(value)
+
+
+def _rows(path):
+    """The data rows of a CSV as dicts, with '#' comment lines skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"{path}: no such file")
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    except UnicodeDecodeError:
+        raise TrimError(f"{path}: not a text file") from None
+    if not lines:
+        raise TrimError(f"{path}: empty")
+    reader = csv.DictReader(lines)
+    rows = list(reader)
+    for number, row in enumerate(rows, 2):
+        if None in row or None in row.values():
+            raise TrimError(f"{path}: row {number} has {'more' if None in row else 'fewer'} fields than the header")
+    return reader.fieldnames, rows
+
+
+def _table(path, column, count):
+    fields, rows = _rows(path)
+    for name in ("code", column):
+        if name not in fields:
+            raise TrimError(f"{path}: no column {name}")
+    codes = [_code(row["code"], f"{path} code", count - 1) for row in rows]
+    if codes != list(range(count)):
+        raise TrimError(f"{path}: needs codes 0 to {count - 1} in order")
+    return np.array([_number(row[column], f"{path} {column}") for row in rows])
+
+
+def load_tables(offset=OFFSET_TABLE, gain=GAIN_TABLE, curvature=CURVATURE_TABLE):
+    ratio = _table(offset, "ratio", 512)
+    gains = _table(gain, "gain", 32)
+    if np.any(np.diff(ratio) <= 0) or np.any(np.diff(gains) <= 0):
+        raise TrimError("code tables must rise with the code")
+    fields, rows = _rows(curvature)
+    for name in ("temp_c", "error_c"):
+        if name not in fields:
+            raise TrimError(f"{curvature}: no column {name}")
+    temps = np.array([_number(row["temp_c"], f"{curvature} temp_c") for row in rows])
+    errors = np.array([_number(row["error_c"], f"{curvature} error_c") for row in rows])
+    if len(temps) < 2 or np.any(np.diff(temps) <= 0):
+        raise TrimError(f"{curvature}: needs two or more rising temperatures")
+    return Tables(ratio, gains, temps, errors)
+
+
+def read_measurements(path):
+    fields, rows = _rows(path)
+    missing = [name for name in COLUMNS if name not in fields]
+    if missing:
+        raise TrimError(f"{path}: no column {', '.join(missing)}")
+    readings = [Reading(_number(row["temp_c"], f"{path} row {n} temp_c"),
+                        _number(row["vout_v"], f"{path} row {n} vout_v"),
+                        _code(row["ofs_code"], f"{path} row {n} ofs_code", 511),
+                        _code(row["gain_code"], f"{path} row {n} gain_code", 31))
+                for n, row in enumerate(rows, 2)]
+    return readings
+
+
+def _arrange(readings):
+    """(low pivot, high pivot, low at the second offset code), independent of row order."""
+    if len(readings) != 3:
+        raise TrimError(f"needs three readings, found {len(readings)}")
+    temps = sorted({reading.temp_c for reading in readings})
+    if len(temps) == 1:
+        raise TrimError(f"all readings are at {temps[0]:g} C: the two temperatures must differ")
+    if len(temps) != 2:
+        raise TrimError("needs readings at exactly two temperatures")
+    if len({reading.gain_code for reading in readings}) != 1:
+        raise TrimError("the gain code must match in all three readings")
+    low = sorted((r for r in readings if r.temp_c == temps[0]), key=lambda r: r.ofs_code)
+    high = [r for r in readings if r.temp_c == temps[1]]
+    if len(low) != 2 or len(high) != 1:
+        raise TrimError(f"needs two readings at {temps[0]:g} C and one at {temps[1]:g} C")
+    if low[0].ofs_code == low[1].ofs_code:
+        raise TrimError(f"the two readings at {temps[0]:g} C must use different offset codes")
+    pivot = [r for r in low if r.ofs_code == high[0].ofs_code]
+    if not pivot:
+        raise TrimError(f"the offset code at {temps[1]:g} C must match one of the codes at {temps[0]:g} C")
+    other = next(r for r in low if r is not pivot[0])
+    return pivot[0], high[0], other
+
+
+def compute(readings, tables, vref=1.2, low_c=transfer.LOW_C, high_c=transfer.HIGH_C):
+    low, high, other = _arrange(readings)
+    slope_target = transfer.SLOPE_V_PER_C
+
+    # gain from the output's step per offset code
+    vofs_low = vref * tables.ratio[low.ofs_code]
+    step_v = vref * (tables.ratio[other.ofs_code] - tables.ratio[low.ofs_code])
+    gain_now = (other.vout_v - low.vout_v) / step_v - 1
+    if gain_now <= 0:
+        raise TrimError(f"the offset step gives a gain of {gain_now:.3g}: the readings are inconsistent")
+
+    # best-fit slope from the chord, less the typical curvature
+    span = high.temp_c - low.temp_c
+    chord = (high.vout_v - low.vout_v) / span
+    bend = (tables.curvature(high.temp_c) - tables.curvature(low.temp_c)) / span
+    slope_now = chord / (1 + bend)
+    if slope_now <= 0:
+        raise TrimError(f"the output falls with temperature ({chord * 1e3:.3g} mV/C)")
+
+    # gain code
+    wanted = tables.gain[low.gain_code] * slope_target / slope_now
+    steps = np.log(tables.gain)
+    gain_code = int(np.argmin(np.abs(steps - math.log(wanted))))
+    half = 0.5 * np.diff(steps).mean()
+    if not steps[0] - half <= math.log(wanted) <= steps[-1] + half:
+        raise TrimError(f"gain code out of range: needs {wanted:.4f}, the table spans {tables.gain[0]:.4f} to {tables.gain[-1]:.4f}")
+    gain_new = gain_now * tables.gain[gain_code] / tables.gain[low.gain_code]
+
+    # offset code at the low pivot
+    vsense = vofs_low - (low.vout_v - vofs_low) / gain_now
+    target = transfer.vout(low.temp_c) + slope_target * tables.curvature(low.temp_c)
+    vofs = (target + gain_new * vsense) / (1 + gain_new)
+    ratio = vofs / vref
+    ofs_code = int(np.argmin(np.abs(tables.ratio - ratio)))
+    half = 0.5 * np.diff(tables.ratio).mean()
+    if not tables.ratio[0] - half <= ratio <= tables.ratio[-1] + half:
+        raise TrimError(f"offset code out of range: needs VOFS = {vofs:.5f} V, the string spans "
+                        f"{vref * tables.ratio[0]:.5f} to {vref * tables.ratio[-1]:.5f} V")
+
+    # predicted reading error over the range
+    offset_c = (vref * tables.ratio[ofs_code] - vofs) * (1 + gain_new) / slope_target
+    slope_error = tables.gain[gain_code] / tables.gain[low.gain_code] * slope_now / slope_target - 1
+    temps = np.linspace(low_c, high_c, 121)
+    error = offset_c + slope_error * (temps - low.temp_c) + np.interp(temps, tables.curvature_temp, tables.curvature_c)
+    worst = int(np.argmax(np.abs(error)))
+    return Result(ofs_code, gain_code, float(error[worst]), float(temps[worst]), float(gain_new), float(vofs))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="trim", description="trim codes of romtherm_trim from three DC readings")
+    parser.add_argument("meas", help="CSV with columns temp_c, vout_v, ofs_code, gain_code")
+    parser.add_argument("--vref", type=float, default=1.2, help="reference used while measuring, in volts")
+    parser.add_argument("--offset-table", default=OFFSET_TABLE)
+    parser.add_argument("--gain-table", default=GAIN_TABLE)
+    parser.add_argument("--curvature", default=CURVATURE_TABLE)
+    parser.add_argument("--out", help="write the codes as JSON here")
+    args = parser.parse_args(argv)
+    try:
+        tables = load_tables(args.offset_table, args.gain_table, args.curvature)
+        result = compute(read_measurements(args.meas), tables, args.vref)
+    except TrimError as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 2
+    print(f"ofs_code = {result.ofs_code}")
+    print(f"gain_code = {result.gain_code}")
+    print(f"range: offset code {result.ofs_code} in 0..511, gain code {result.gain_code} in 0..31, ok")
+    print(f"residual_c = {result.residual_c:.3f}")
+    print(f"residual_temp_c = {result.residual_temp_c:.1f}")
+    if args.out:
+        Path(args.out).write_text(json.dumps({"ofs_code": result.ofs_code, "gain_code": result.gain_code}) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+import itertools
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from romtherm import transfer, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TABLES = CASES / "tables"
+
+
+def tables(curvature="curvature_flat.csv"):
+    return trim.load_tables(TABLES / "offset_codes.csv", TABLES / "gain_codes.csv", TABLES / curvature)
+
+
+def run(meas, curvature="curvature_flat.csv", *extra):
+    return subprocess.run([sys.executable, "-m", "romtherm.trim", str(meas), "--offset-table", str(TABLES / "offset_codes.csv"),
+                           "--gain-table", str(TABLES / "gain_codes.csv"), "--curvature", str(TABLES / curvature), *extra],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def codes(meas, curvature="curvature_flat.csv"):
+    result = trim.compute(trim.read_measurements(CASES / meas), tables(curvature))
+    return result.ofs_code, result.gain_code
+
+
+def test_cases_are_current(tmp_path):
+    before = {path: path.read_bytes() for path in CASES.rglob("*.csv")}
+    subprocess.run([sys.executable, str(CASES / "make_cases.py")], check=True, cwd=ROOT)
+    assert before == {path: path.read_bytes() for path in CASES.rglob("*.csv")}
+
+
+# known answers
+
+def test_known_sensor():
+    assert codes("sensor_known.csv") == (300, 20)
+
+
+def test_known_sensor_through_command(tmp_path):
+    out = tmp_path / "codes.json"
+    done = run(CASES / "sensor_known.csv", "curvature_flat.csv", "--out", str(out))
+    assert done.returncode == 0, done.stderr
+    assert "ofs_code = 300" in done.stdout and "gain_code = 20" in done.stdout
+    assert out.read_text().strip() == '{"ofs_code": 300, "gain_code": 20}'
+
+
+def test_gain_lowered_by_loading():
+    assert codes("sensor_low_gain.csv") == (300, 20)
+
+
+def test_swapped_rows_in_every_order():
+    readings = trim.read_measurements(CASES / "sensor_known.csv")
+    for order in itertools.permutations(readings):
+        result = trim.compute(list(order), tables())
+        assert (result.ofs_code, result.gain_code) == (300, 20)
+    assert codes("sensor_swapped.csv") == (300, 20)
+
+
+def test_other_trim_temperatures():
+    """Readings at 30 and 90 C must give the same codes, so the pivot is the lower temperature and never 25 C by habit."""
+    from tests.cases import make_cases
+
+    readings = [trim.Reading(t, float(make_cases.sensor(o, 16, t)), o, 16) for t, o in ((30, 256), (90, 256), (30, 320))]
+    result = trim.compute(readings, tables())
+    assert (result.ofs_code, result.gain_code) == (300, 20)
+
+
+def test_residual_of_exact_sensor():
+    result = trim.compute(trim.read_measurements(CASES / "sensor_known.csv"), tables())
+    assert abs(result.residual_c) < 0.05
+
+
+def _best_codes(vout_of, table):
+    """Brute force: the code pair whose reading error over the range has the smallest peak."""
+    temps = np.linspace(transfer.LOW_C, transfer.HIGH_C, 61)
+    best = None
+    for gain_code in range(32):
+        for ofs_code in range(512):
+            error = np.max(np.abs(transfer.reading(vout_of(ofs_code, gain_code, temps)) - temps))
+            if best is None or error < best[0]:
+                best = (error, ofs_code, gain_code)
+    return best
+
+
+def test_bowed_sensor_against_brute_force():
+    from tests.cases import make_cases
+
+    result = trim.compute(trim.read_measurements(CASES / "sensor_bow.csv"), tables("curvature_bow.csv"))
+    error, ofs_code, gain_code = _best_codes(lambda o, g, t: make_cases.sensor(o, g, t, curvature=True), tables())
+    assert abs(result.ofs_code - ofs_code) <= 1 and abs(result.gain_code - gain_code) <= 1
+    temps = np.linspace(transfer.LOW_C, transfer.HIGH_C, 61)
+    got = np.max(np.abs(transfer.reading(make_cases.sensor(result.ofs_code, result.gain_code, temps, curvature=True)) - temps))
+    assert got <= error + 0.15
+
+
+def test_chord_trim_would_be_worse():
+    """The curvature table moves the offset code; without it the bowed sensor trims to the chord."""
+    readings = trim.read_measurements(CASES / "sensor_bow.csv")
+    with_table = trim.compute(readings, tables("curvature_bow.csv"))
+    without = trim.compute(readings, tables())
+    assert with_table.ofs_code != without.ofs_code
+
+
+# bad input
+
+@pytest.mark.parametrize("name, words", [
+    ("missing_column.csv", "no column gain_code"),
+    ("missing_row.csv", "three readings"),
+    ("garbled_number.csv", "not a number"),
+    ("equal_temperatures.csv", "must differ"),
+    ("gain_codes_differ.csv", "gain code must match"),
+    ("code_out_of_range.csv", "not a code from 0 to 511"),
+    ("flat_sensor.csv", "gain code out of range"),
+    ("not_a_table.csv", ""),
+    ("no_such_file.csv", "no such file"),
+])
+def test_bad_input_fails_and_writes_nothing(tmp_path, name, words):
+    out = tmp_path / "codes.json"
+    done = run(CASES / name, "curvature_flat.csv", "--out", str(out))
+    assert done.returncode != 0
+    assert done.stderr.startswith("trim: error:") and words in done.stderr
+    assert "ofs_code" not in done.stdout
+    assert not out.exists()
+
+
+def test_offset_out_of_range():
+    readings = trim.read_measurements(CASES / "sensor_known.csv")
+    shifted = [trim.Reading(r.temp_c, r.vout_v + 0.5, r.ofs_code, r.gain_code) for r in readings]
+    with pytest.raises(trim.TrimError, match="offset code out of range"):
+        trim.compute(shifted, tables())
+
+
+def test_product_tables_read():
+    product = trim.load_tables()
+    assert len(product.ratio) == 512 and len(product.gain) == 32
