@@ -3,11 +3,89 @@ Design failures
 
 Each failure met while the design was built, with its cause and the fix that the design now carries.
 
-Test benches
+Core and start-up
+-----------------
+
+Attenuator branch starved at cold
+   A plain diode-connected PMOS master held its drain near VDD - VSG, about 0.5 V at 1.62 V and -20 C, which is below the attenuator's own output (about Vtn), because Vtn + abs(Vtp) exceeds VDD at cold. The master is now a level-shifted diode: an NMOS follower drives PBIAS and lifts the drain one gate-source voltage above the mirror gate.
+
+Zero-current deadlock
+   With the PCAS generator and the follower sink gated by the loop's own nodes, both stayed off at zero current, the cascodes blocked, and the start-up could not break the state. The sinks are now long NMOS stacks gated by VDD.
+
+Kit model error at a long narrow NMOS
+   The nfet_01v8 bin at w = 0.42 um, l = 20 um stops ngspice with a BSIM4 fatal error (Pclm below zero) at ss. The sink stacks use w = 0.6 um.
+
+Follower loop without a dominant pole
+   Without a capacitor on the follower's gate node the loop rang at fs_cold and VSENSE sat at 1.597 V. A 1.8 pF MIM capacitor on that node sets its dominant pole.
+
+Start-up on PBIAS
+   A start-up that pulled PBIAS could not tell its own forced current from the loop's and fought the follower. With the gain chain returning to 0 V the loop hung at a few nA (VSENSE 0.12 V at sf_cold). Ramp tests with VOUT held at 0.7 V had hidden it, because the chain pulled VSENSE up. The start-up now senses and pulls the attenuator input.
+
+Start-up threshold too low
+   An inverter sense tripped at 0.43 to 0.65 V, where the loop's current was still below the chain's 0.3 uA, so the loop stuck. The sense is now an always-on long pull-up against a long NMOS, with its threshold near Vtn + 0.2 V.
+
+Supply sensitivity through the level shift
+   The follower's drain follows VDD, and drain-induced barrier lowering in the attenuator's saturated NMOS moved VSENSE by 3.6 mV from 1.62 to 1.98 V. A longer device only halved it. A cascode on that NMOS brings the shift to 0.1 mV or less.
+
+Output cascodes in triode at fs_cold
+   The first sizing put VSENSE at 1.44 V at fs_cold with the output cascodes in triode (margin -56 mV). The loop devices were resized and the PCAS diode length (6 um) was chosen to balance the mirror and cascode margins.
+
+Cascode margin at ff_hot
+   The attenuator-branch cascode margin was -65 mV at ff_hot because the follower's gate-source voltage put its drain too high. The follower was widened to w = 8 um.
+
+Core mismatch
+   With one master unit the sigma of VSENSE was 3.5 mV. Two master units, with the attenuator devices doubled, and nine output units bring it to 2.5 mV.
+
+Sink current
+   Eight-device VDD-gated stacks drew about 1 uA each. The stacks have twelve devices.
+
+Offset and gain trims
+---------------------
+
+Sheet resistance of res_high_po
+   The generator first sized the chain from the reference model file's 317.4 Ohm/sq, but ngspice loads the kit's continuous model with 325 Ohm/sq and other head scaling. The generator uses the continuous model, and the gain table then matches simulation within 6e-5.
+
+Offset code loop too slow
+   An alter-and-op loop over the 512 offset codes took 5 to 8 s a code, because each operating point sets the 19k-equation block up again. The offset testbench sweeps one decoded code source in a DC analysis, which keeps the previous point as its guess, in 3 to 5 minutes a corner.
+
+Gain sweep inside a DC analysis
+   Sweeping the gain code inside one DC analysis with a stiff ideal amplifier fell into gmin stepping at bit changes and gave code 31 about 1.7 % high. Each gain code is now set with alter before its own analysis.
+
+Window against the reference
+   With the first core (VSENSE about 1.18 V, G = 3.33) a centred reset code put the top code 55.9 mV below VREF. Once the core's real slope moved G to 2.70 the window is centred and its top code sits 36 mV below VREF. The needed VOFS at fs_cold with 3 sigma mismatch stays below VREF - 60 mV.
+
+Output amplifier
+----------------
+
+Fold-source mismatch
+   The fixed PBIAS unit devices of the folded cascode have about 1.8 mV of threshold sigma each and a gm close to the input pair's, so they added about 0.8 mV of offset. 14 of the 26 uA go to the tail and the input pair has 120 um2 a side, which brings the sigma to 0.93 mV over 300 samples.
+
+Phase margin at low bias
+   With a 20 kOhm nulling resistor and a wide driver the phase margin was 57 degrees at ff_hot and 0.5 uA, because the resistor equalled 1/gm of the driver there and the zero went to infinity while the output pole fell. The resistor was raised.
+
+Gain margin at high bias
+   With a 30 kOhm nulling resistor the zero pushed the crossover to 17 MHz at ss_cold and 2 uA with the switch open, near the pole of the resistor with the driver's gate, and the gain margin was 7 dB. The driver was halved, the sink and fold currents were rebalanced and the resistor set to 25 kOhm, which gives at least 66 degrees and 9.9 dB.
+
+Plain first stage rejected
+   At 1.25 V common mode and -20 C the pair's drains must sit at about 0.75 V or above, where no second-stage gate can sit, so the first stage is folded.
+
+Architecture
 ------------
 
+VSENSE slope
+   The plan assumed 1.8 mV/C at VSENSE and G = 3.33. The loop current of Circuit B falls by about three from -20 to 100 C, and both weak-inversion gate-source terms add to twice the threshold's slope, so VSENSE falls by 2.17 to 2.28 mV/C. The gain chain is centred on G = 2.70 and the offset step is 0.331 mV, which keeps 6.00 mV/C at VOUT and 0.206 C a code.
+
+VSENSE output resistance at 100 C
+   The core's output resistance is 4.4 kOhm at -20 C but 14 to 20 kOhm at 100 C, since it scales as the inverse of the loop current. The chain was raised from 2.4 to 4.0 MOhm, which halves its loading, and the curvature table absorbs the typical part of the remaining bend.
+
+Testbenches
+-----------
+
 Slow DC readings of the whole macro
-   The first DC readings of the whole macro took about 40 s of set-up and 30 s a point, with dynamic gmin stepping at every temperature. The 2,044 MOSFETs of the offset tree dominate the set-up, because every instance of a kit MOSFET expands its own binned models, and the sparse solver dominated the analysis. The benches now run every DC step of a bench in one ngspice process (codes moved by alterparam and reset) and use the KLU solver, which cut the analysis time by about three.
+   Every DC point of the whole macro, temperature points of a sweep included, starts from zero and needed about 800 iterations of gmin stepping, about 15 s. The KLU solver cut the analysis time by about three, the DC steps of a testbench share one ngspice process with codes moved by alter, and a nodeset of the typical operating point (bench/nodeset.spice) brings a point to about 50 iterations.
 
 Shunt resistors moved the output
    A global ``rshunt`` of 1 TOhm was tried to help convergence of the tree's high-impedance nodes. It did not remove the gmin stepping and moved VOUT by 1.8 mV, so it was dropped.
+
+Out of memory
+   One ngspice run of the whole macro holds about 2.2 GB, because every kit MOSFET instance expands its own binned models. Thirteen parallel runs exceeded the 24 GB machine and the kernel ended some of them. ``make check`` sets signoff's job count from memory as well as cores.
