@@ -2,8 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# one ngspice run of the whole macro holds about 2.2 GB, so the job count follows memory as well as cores
-JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(len(os.sched_getaffinity(0)), os.sysconf('SC_PHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') // 2900000000)))")
+# one ngspice run of the whole macro holds about 2.2 GB and up to 3 GB, so the job count follows memory as well as cores
+JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(len(os.sched_getaffinity(0)), os.sysconf('SC_PHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') // 3500000000)))")
 
 .PHONY: all generate typ trim test check corners mismatch layout model datasheet
 

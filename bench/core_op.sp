@@ -9,7 +9,7 @@ x2 vdds 0 sustart rt_startup
 vsu su sustart 0
 
 * macro loads
-rchain vsense vout 2meg
+rchain vsense vout 4meg
 vout vout 0 0.7
 cvsense vsense 0 0.5p
 cpbias pbias vddc 1p

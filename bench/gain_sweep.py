@@ -15,13 +15,14 @@ CODES = 32
 def slopes(corner, ofs_code, workdir):
     body = macro.fixture(ofs_code, 0) + f"""
 .option reltol=1e-7 abstol=1e-15 vntol=1e-10
+.save v(vout)
 .control
 set wr_singlescale
 set wr_vecnames
 set appendwrite
 option numdgt=12
 """ + "\n".join(line for code in range(CODES) for line in
-              [*macro.select(ofs_code, code), "dc temp 20 30.5 10", "wrdata gain_codes.dat v(vout)"]) + """
+              [*macro.select(ofs_code, code), "dc temp 20 30.5 10", "wrdata gain_codes.dat v(vout)", "destroy all"]) + """
 .endc
 """
     (workdir / "gain_codes.dat").unlink(missing_ok=True)

@@ -17,6 +17,7 @@ def main():
     result = macro.trimmed(corner, workdir)
     body = macro.fixture(result.ofs_code, result.gain_code) + f"""
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
+.save v(vout)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,17 +20,17 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - DR-2
      - The trimmed VOFS at fs can exceed VREF, and a plain NMOS pair with a diode-connected PMOS load accepts only about 1.1 V at ss_cold.
      - serious
-     - VOFS stays at least 60 mV below VREF, and the OTA's first stage is folded so that its input range reaches 1.25 V at every cold corner.
+     - The needed VOFS at fs_cold with 3 sigma mismatch stays below VREF - 60 mV, and the OTA's first stage is a folded cascode whose gain stays above 100 dB from 1.0 to 1.35 V of common mode at the three cold corners.
      - The trim bench at fs_cold and sf_cold, which prints the trimmed VOFS, and the OTA input-range runs at the three cold corners.
    * - DR-3
      - A 10 kOhm core output into a 0.5 to 0.8 MOhm chain lowers the gain by 4.5 to 7.4 %, so a table-based offset correction misses by about 1.8 C.
      - serious
-     - VSENSE output resistance at most 5 kOhm, a chain of at least 2 MOhm, and a second trim reading at 25 C that measures the output's step per offset code.
+     - A second trim reading at 25 C measures the output's step per offset code, and the chain is 4.0 MOhm. The core's output resistance is 4.4 kOhm at -20 C but 14 to 20 kOhm at 100 C, against the plan's 5 kOhm, so the loading still varies by about 1.1 % over temperature and the curvature table carries its typical part.
      - The trim-script test with a sensor of 0.93 times the tables' gain, the gain bench through the real core, and the trim bench at every corner.
    * - DR-4
      - The gain tree's PMOS near 1.05 V at sf_cold put a pole of 0.2 to 1.6 MHz at the OTA's inverting input.
      - serious
-     - The gain tree's PMOS sit in n-wells tied to their tap side, and capacitors at the inverting input keep the feedback factor flat above the tree's pole.
+     - The gain tree's PMOS sit in n-wells tied to their tap side, and two MIM capacitors at the inverting input (200 fF from VOUT, 140 fF to VSENSE, with the OTA's 0.4 pF of input gate) keep the feedback factor near 1/(1+G) above the tree's pole.
      - The phase-margin bench at both extreme gain codes, and the function bench's settled capacitor voltage at every corner.
    * - DR-5
      - A chord trim through 25 and 85 C turns a best-fit nonlinearity of 0.23 to 0.38 C into 0.6 to 1.0 C at -20 C.
@@ -65,7 +65,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - DR-11
      - At 4 uA the offset string needs 66 Ohm segments, below one device, and VREF draws 4.7 uA at the low resistor corner.
      - minor
-     - The string runs at about 1 uA from identical segments of about 280 Ohm.
+     - The string runs at about 1 uA from 3,625 identical segments of about 331 Ohm.
      - The offset bench prints the VREF current at every corner.
    * - DR-12
      - A 30-sample sigma has about 13 % standard error, so a design at 2.4 C fails the 2.67 C row about one run in five.
@@ -85,7 +85,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - DR-15
      - The offset tree's weak-inversion gates at sf_cold take 0.7 to 2 us to settle.
      - minor
-     - None needed beyond the start-up budget.
+     - None needed. The tree settles within 0.1 mV 2 to 3 us after the ramp at sf_cold.
      - The start-up bench at sf_cold.
    * - DR-16
      - Moving the gain code shifts the VOFS that the trim needs by about 29 mV per unit of G.

@@ -51,10 +51,11 @@ def dc_points(corner, steps, name, workdir=None, reltol="1e-6"):
         if len(temps) > 1 and not np.allclose(np.diff(temps), step):
             raise ValueError("temperatures must be evenly spaced")
         lines += select(ofs_code, gain_code)
-        lines += [f"dc temp {temps[0]} {temps[-1] + step / 2} {step}", f"wrdata {name}.dat v(vout)"]
+        lines += [f"dc temp {temps[0]} {temps[-1] + step / 2} {step}", f"wrdata {name}.dat v(vout)", "destroy all"]
     (workdir / f"{name}.dat").unlink(missing_ok=True)
     body = fixture(steps[0][0], steps[0][1]) + f"""
 .option reltol={reltol} abstol=1e-14 vntol=1e-9
+.save v(vout)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -47,9 +47,19 @@ The project needs `signoff`, the sign-off command of this flow (`signoff help`),
 | GAIN[4:0] | input | CMOS | gain code, reset value 16, higher code gives a steeper VOUT |
 | VOUT | output | 0.3 to 1.3 V | buffered temperature voltage, drives the ADC's switch and 2 pF |
 
-VREF_NOTE
+The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.56 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.56 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.25 mV, drift and source resistance included, and that change is carried as 0.14 °C in the error budget below. A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C.
 
 Code pins are static levels. The macro contains no synthesised logic and nothing in it is clocked, so the specification's logic checks have nothing to judge here.
+
+## Error budget
+
+The error after trim is judged on the schematic at each corner, trimmed and checked at the same supply and the same VREF. The budget below adds what the testbenches can't see.
+
+| Contributor | Allowance |
+|---|---|
+| trimmed transfer at the worst corner (trim bench, curvature, both code steps, loading of VSENSE, OTA gain) | TRIM_WORST |
+| VREF change between trim and use, at most ±0.25 mV | 0.14 °C |
+| drawn and extracted core (not built yet) | 0.10 °C |
 
 ## Trim
 
