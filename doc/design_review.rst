@@ -16,7 +16,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - At fs, 1.62 V and -20 C two stacked gate-source voltages with body effect leave the cascoded PMOS output 0.1 to 0.2 V, so VSENSE follows VDD.
      - serious
      - The stacked NMOS sit in an isolated p-well with bulk tied to source and run in weak inversion, cascodes sit about 0.1 V above saturation, and VDD - VSENSE must be at least 2 VDSsat,p + 50 mV at fs_cold.
-     - The core operating-point bench (every device's margin at fs_cold and ss_cold) and the supply bench at -20 C.
+     - The core operating-point bench (every device's margin, run with signoff sim at fs_cold and ss_cold, since no row uses it) and the supply bench at -20 C.
    * - DR-2
      - The trimmed VOFS at fs can exceed VREF, and a plain NMOS pair with a diode-connected PMOS load accepts only about 1.1 V at ss_cold.
      - serious
@@ -96,4 +96,4 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - VOFS is about 0.9 VREF and reaches VOUT times 1+G, so the reading moves by about 0.65 C per mV of VREF. A part trimmed on a tester's reference and used on the radio's own reference 0.3 % away reads 2.3 C wrong, and every bench passes because each trims and checks with the same VREF.
      - serious
      - The pin table gives VREF's sensitivity and the largest change between trim and use, and the error budget carries that change.
-     - The VREF bench, which prints the reading's shift per mV of VREF and per kOhm of source resistance at every corner.
+     - The VREF bench, which prints the reading's shift per mV of VREF and per kOhm of source resistance at every corner, and the configuration's own row vref_sensitivity (at most 0.75 C/mV, which keeps the 0.2 mV allowance at 0.15 C).

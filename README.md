@@ -25,7 +25,50 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: all blocks are simulated as transistors from their SPICE netlists with estimated wire loads, and no block is drawn or extracted yet. The figures are those of `signoff run signoff/romtherm_trim.toml` in the CI script on a clean clone of commit 6647d91, read from its `spec/table.md` and `spec/values.csv`. Its spec check was OPEN, with model_error the one open row, listed in `signoff/pending`. That run's verdict was SIGNOFF FAIL only because a goal on a figure of the VREF testbench could not be read (goals see only the figures of rows), and the goal was removed, since the row vref_sensitivity now holds that testbench. A range gives the least and greatest value at that corner (over temperature, supply or gain code).
+
+| Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|
+| trim_error (°C) | -1.5 to 1.5 | -0.58 to 0.62 | -0.72 to 0.61 | -0.45 to 0.74 | -0.77 to 0.21 | -0.18 to 1.03 |
+| trim_error_stretch (°C) | -1.0 to 1.0 (stretch) | met | met | met | met | missed, 1.03 |
+| output_low (V, at 1.62 V) | at least 0.3 | 0.437 | 0.436 | 0.437 | 0.435 | 0.441 |
+| output_high (V, at 1.62 V) | at most 1.3 | 1.164 | 1.164 | 1.165 | 1.161 | 1.166 |
+| untrimmed_spread (sigma, °C) | at most 2.67 | 1.51 (30 samples) | | | | |
+| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | missed, 1.51 | | | | |
+| offset_step (°C) | at most 0.25 | 0.207 | 0.208 | 0.205 | 0.209 | 0.204 |
+| offset_monotonic (smallest step, °C) | at least 0 | 0.206 | 0.207 | 0.205 | 0.209 | 0.203 |
+| offset_range (%) | at least 10 | 546 | 326 | 349 | 135 | 155 |
+| gain_step (%) | at most 1.0 | 0.993 | 0.994 | 0.993 | 0.994 | 0.993 |
+| gain_range (%) | at least 15 | 15.20 | 15.20 | 15.19 | 15.19 | 15.19 |
+| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.14 to 0.19 | 0.15 to 0.20 | 0.13 to 0.18 | 0.13 to 0.17 | 0.14 to 0.20 |
+| startup (°C, -20 and 100 °C) | at most 0.5 | 5e-5 | 7e-4 | 7e-5 | 1e-5 | 6e-5 |
+| phase_margin (degrees, gain codes 0 and 31) | at least 55 | 96.6 to 105 | 128 to 129 | 61.9 to 65.6 | 121 to 126 | 108 to 116 |
+| supply_current (µA) | at most 60 | 44.6 | | | | |
+| model_error (°C) | at most 0.3 | not measured: the model bench is not built yet (pending) | | | | |
+| function_tt (°C) | -1.5 to 1.5 | 0.13 | | | | |
+| function (°C) | -1.5 to 1.5 | 0.13 | -0.72 | 0.74 | -0.77 | 0.09 |
+| vref_sensitivity (°C/mV, own row) | at most 0.75 | 0.56 | 0.58 | 0.54 | 0.60 | 0.52 |
+
+The trimmed codes at the corners were offset 261, 347, 175, 421 and 100 and gain 17, 18, 16, 19 and 14 (tt, ss_cold, ff_hot, fs_cold, sf_cold), well inside both windows. At typical the best-fit nonlinearity of the trimmed output is 0.45 °C (`make typ`).
+
+CPU time of each testbench in that run, one thread an ngspice run, on 8 cores (the wall time of each run from its files):
+
+| Testbench | Runs | At tt | All corners |
+|---|---|---|---|
+| trim | 10 (the corner's supply and 1.62 V) | 5.6 min (2 runs) | 33.5 min |
+| untrimmed | 30 samples | 7.5 min (30 runs) | 7.5 min |
+| offset | 5 | 3.2 min | 21.8 min |
+| gain | 5 | 5.8 min | 57.1 min |
+| supply | 10 (-20 and 100 °C) | 1.0 min (2 runs) | 4.6 min |
+| startup | 10 (-20 and 100 °C) | 4.3 min (2 runs) | 21.0 min |
+| pm | 5 | 1.0 min | 4.6 min |
+| current | 1 | 0.6 min | 0.6 min |
+| function | 5 | 2.2 min | 12.8 min |
+| vref | 5 | 1.0 min | 7.0 min |
+
+The spec check took 25 minutes of wall time and 168 CPU-minutes, so a machine with 2 cores needs about 85 minutes. One ngspice run of the whole macro holds about 2 GB, because every kit MOSFET instance expands its own binned models, and `make check` sets signoff's job count from memory as well as cores.
+
+The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) is a testbench of the configuration that no row uses, so `signoff run` does not run it. It is run with `signoff sim signoff/romtherm_trim.toml core_op --corner fs_cold`. At fs_cold it gives VSENSE = 1.385 V and VDD - VSENSE = 0.236 V against the 0.196 V that 2 VDSsat,p + 50 mV asks for, with the smallest margins 39 mV (attenuator NMOS), 47 mV (output mirror) and 43 mV (output cascodes).
 
 ## Use
 
@@ -47,7 +90,7 @@ The project needs `signoff`, the sign-off command of this flow (`signoff help`),
 | GAIN[4:0] | input | CMOS | gain code, reset value 16, higher code gives a steeper VOUT |
 | VOUT | output | 0.3 to 1.3 V | buffered temperature voltage, drives the ADC's switch and 2 pF |
 
-The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.56 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.56 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.25 mV, drift and source resistance included, and that change is carried as 0.14 °C in the error budget below. A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C.
+The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.56 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.56 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.2 mV, drift and source resistance included, and that change is carried as 0.12 °C in the error budget below (0.60 °C/mV at fs_cold, the steepest corner). A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C.
 
 Code pins are static levels. The macro contains no synthesised logic and nothing in it is clocked, so the specification's logic checks have nothing to judge here.
 
@@ -57,8 +100,9 @@ The error after trim is judged on the schematic at each corner, trimmed and chec
 
 | Contributor | Allowance |
 |---|---|
-| trimmed transfer at the worst corner (trim bench, curvature, both code steps, loading of VSENSE, OTA gain) | TRIM_WORST |
-| VREF change between trim and use, at most ±0.25 mV | 0.14 °C |
+| trimmed transfer at the worst corner (trim bench at sf_cold: curvature, both code steps, loading of VSENSE, OTA gain) | 1.03 °C |
+| VREF change between trim and use, at most ±0.2 mV | 0.12 °C |
+| total | 1.25 °C against 1.5 °C |
 | drawn and extracted core (not built yet) | 0.10 °C |
 
 ## Trim
@@ -70,8 +114,10 @@ The trim script (`romtherm/trim.py`) sorts the three readings by temperature, so
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file, the hand-written top `romtherm_trim.spice`, and `gen_trim.py`, which types out the two trim netlists and their code tables |
-| bench/ | ngspice testbenches and the command testbenches that trim and sweep the whole macro |
+| bench/ | ngspice testbenches, the command testbenches that trim and sweep the whole macro, and `make_nodeset.py`, which writes `nodeset.spice` |
 | romtherm/ | trim script, transfer function, simulation and measurement helpers, curvature table |
 | signoff/ | configuration, the locked limits and the list of open items |
 | tests/ | pytest tests; `tests/cases/` holds their inputs and the script that writes them |
 | doc/ | design review, design failures and plots |
+
+Three generators write files that are committed beside them. `circuit/gen_trim.py` writes the trim netlists and code tables, and CI regenerates them and fails if they differ from what is committed. `bench/typ.py` (`make typ`) writes `romtherm/curvature_tt.csv` and `doc/typ_transfer.png`, and `bench/make_nodeset.py` writes `bench/nodeset.spice`, the typical operating point that the DC testbenches use as a first guess. These two need simulations of the whole macro, so CI does not regenerate them, and they must be rerun after a change to the core, the start-up or the OTA.
