@@ -13,18 +13,9 @@ CODES = 32
 
 
 def slopes(corner, ofs_code, workdir):
-    body = macro.fixture(ofs_code, 0) + f"""
-.option reltol=1e-7 abstol=1e-15 vntol=1e-10
-.save v(vout)
-.control
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-option numdgt=12
-""" + "\n".join(line for code in range(CODES) for line in
-              [*macro.select(ofs_code, code), "dc temp 20 30.5 10", "wrdata gain_codes.dat v(vout)", "destroy all"]) + """
-.endc
-"""
+    control = [line for code in range(CODES) for line in
+               [*macro.select(ofs_code, code), "dc temp 20 30.5 10", "wrdata gain_codes.dat v(vout)", "destroy all"]]
+    body = macro.vout_deck(ofs_code, 0, control, reltol="1e-7", abstol="1e-15", vntol="1e-10")
     (workdir / "gain_codes.dat").unlink(missing_ok=True)
     sim.run(corner, body, "gain_codes", workdir)
     points = sim.table(workdir / "gain_codes.dat", 2 * CODES).reshape(CODES, 2)

@@ -15,25 +15,11 @@ def main():
     corner = sim.Corner()
     workdir = sim.folder("sim")
     result = macro.trimmed(corner, workdir)
-    body = macro.fixture(result.ofs_code, result.gain_code) + f"""
-.option reltol=1e-6 abstol=1e-14 vntol=1e-9
-.save v(vout)
-.control
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-option numdgt=12
-dc temp 25 25.5 1
-wrdata vref_shift.dat v(vout)
-alter vreference dc = {corner.vref + SHIFT_V}
-dc temp 25 25.5 1
-wrdata vref_shift.dat v(vout)
-alter vreference dc = {corner.vref}
-alter rreference = {100 + EXTRA_OHM}
-dc temp 25 25.5 1
-wrdata vref_shift.dat v(vout)
-.endc
-"""
+    body = macro.vout_deck(result.ofs_code, result.gain_code, [
+        "dc temp 25 25.5 1", "wrdata vref_shift.dat v(vout)",
+        f"alter vreference dc = {corner.vref + SHIFT_V}", "dc temp 25 25.5 1", "wrdata vref_shift.dat v(vout)",
+        f"alter vreference dc = {corner.vref}", f"alter rreference = {100 + EXTRA_OHM}", "dc temp 25 25.5 1",
+        "wrdata vref_shift.dat v(vout)"])
     (workdir / "vref_shift.dat").unlink(missing_ok=True)
     sim.run(corner, body, "vref_shift", workdir)
     base, shifted, loaded = sim.table(workdir / "vref_shift.dat", 3)

@@ -37,6 +37,19 @@ def fixture(ofs_code, gain_code, nodeset=True):
     ])
 
 
+def vout_deck(ofs_code, gain_code, control, reltol="1e-6", abstol="1e-14", vntol="1e-9"):
+    """A deck of the macro that runs the control lines, saving VOUT alone and appending wrdata."""
+    return fixture(ofs_code, gain_code) + f"""
+.option reltol={reltol} abstol={abstol} vntol={vntol}
+.save v(vout)
+.control
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+option numdgt=12
+""" + "\n".join(control) + "\n.endc\n"
+
+
 def dc_points(corner, steps, name, workdir=None, reltol="1e-6"):
     """VOUT for each (offset code, gain code, temperatures) step, all in one ngspice run.
 
@@ -53,15 +66,7 @@ def dc_points(corner, steps, name, workdir=None, reltol="1e-6"):
         lines += select(ofs_code, gain_code)
         lines += [f"dc temp {temps[0]} {temps[-1] + step / 2} {step}", f"wrdata {name}.dat v(vout)", "destroy all"]
     (workdir / f"{name}.dat").unlink(missing_ok=True)
-    body = fixture(steps[0][0], steps[0][1]) + f"""
-.option reltol={reltol} abstol=1e-14 vntol=1e-9
-.save v(vout)
-.control
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-option numdgt=12
-""" + "\n".join(lines) + "\n.endc\n"
+    body = vout_deck(steps[0][0], steps[0][1], lines, reltol)
     sim.run(corner, body, name, workdir)
     found = sim.table(workdir / f"{name}.dat", sum(len(temps) for _, _, temps in steps))
     result, start = [], 0

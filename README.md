@@ -23,9 +23,18 @@ The sensing core is the threshold-voltage loop with an active attenuator of the 
 
 The core's mirror also biases the OTA, so the macro has one self-biased loop and one start-up.
 
+| Block | Design |
+|---|---|
+| rt_core | attenuator branch (saturated NMOS with cascode over two long triode NMOS), level-shifted diode master, output branch of nine cascoded unit mirrors into a diode-connected NMOS over a weak-inversion NMOS driven by the attenuator, PCAS generator; 13.6 µA at tt |
+| rt_startup | always-on long pull-up against a long NMOS senses the attenuator input and injects into it until the loop runs; 0.24 µA after start |
+| rt_offset_trim | 3,625 identical res_high_po units of 331 Ω from VREF to VSS, 512 taps of 0.331 mV, 9-level tree of 1,022 TGs with its select inverters |
+| rt_gain_trim | 4.0 MΩ res_high_po chain from VSENSE to VOUT, 32 taps with G from 2.316 to 3.149 in steps of 0.995 %, 5-level TG tree with PMOS wells tied to the tap side, 200 fF from VOUT and 140 fF to VSENSE at VFB |
+| rt_ota | NMOS-input folded cascode, PMOS second stage, 4 pF Miller MIM with a 25 kΩ nulling res_high_po; about 26 I_U |
+| rt_sampler | testbench ADC stand-in: TG switch with its PMOS well on the input, 2 pF MIM, reset NMOS, clock inverter |
+
 ## Results
 
-Every figure below comes from the schematic: all blocks are simulated as transistors from their SPICE netlists with estimated wire loads, and no block is drawn or extracted yet. The figures are those of `signoff run signoff/romtherm_trim.toml` in the CI script on a clean clone of commit 6647d91, read from its `spec/table.md` and `spec/values.csv`. Its spec check was OPEN, with model_error the one open row, listed in `signoff/pending`. That run's verdict was SIGNOFF FAIL only because a goal on a figure of the VREF testbench could not be read (goals see only the figures of rows), and the goal was removed, since the row vref_sensitivity now holds that testbench. A range gives the least and greatest value at that corner (over temperature, supply or gain code).
+Every figure below comes from the schematic: all blocks are simulated as transistors from their SPICE netlists with estimated wire loads, and no block is drawn or extracted yet. The figures are those of `signoff run signoff/romtherm_trim.toml` in `.ci/run` on a clean clone of commit f7a29e2 with an empty HOME, read from its `spec/table.md` and `spec/values.csv`. The verdict was SIGNOFF OPEN: every binding row was met except model_error, whose testbench is not built yet and which is listed in `signoff/pending`. An earlier run of commit 6647d91 gave the same figures. A range gives the least and greatest value at that corner (over temperature, supply or gain code).
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
@@ -55,18 +64,18 @@ CPU time of each testbench in that run, one thread an ngspice run, on 8 cores (t
 
 | Testbench | Runs | At tt | All corners |
 |---|---|---|---|
-| trim | 10 (the corner's supply and 1.62 V) | 5.6 min (2 runs) | 33.5 min |
-| untrimmed | 30 samples | 7.5 min (30 runs) | 7.5 min |
-| offset | 5 | 3.2 min | 21.8 min |
-| gain | 5 | 5.8 min | 57.1 min |
-| supply | 10 (-20 and 100 °C) | 1.0 min (2 runs) | 4.6 min |
-| startup | 10 (-20 and 100 °C) | 4.3 min (2 runs) | 21.0 min |
-| pm | 5 | 1.0 min | 4.6 min |
-| current | 1 | 0.6 min | 0.6 min |
-| function | 5 | 2.2 min | 12.8 min |
-| vref | 5 | 1.0 min | 7.0 min |
+| trim | 10 (the corner's supply and 1.62 V) | 6.4 min (2 runs) | 37.1 min |
+| untrimmed | 30 samples | 8.0 min (30 runs) | 8.0 min |
+| offset | 5 | 3.0 min | 21.0 min |
+| gain | 5 | 5.5 min | 57.2 min |
+| supply | 10 (-20 and 100 °C) | 0.9 min (2 runs) | 4.4 min |
+| startup | 10 (-20 and 100 °C) | 4.1 min (2 runs) | 21.0 min |
+| pm | 5 | 0.9 min | 4.5 min |
+| current | 1 | 0.5 min | 0.5 min |
+| function | 5 | 2.3 min | 12.1 min |
+| vref | 5 | 0.9 min | 7.2 min |
 
-The spec check took 25 minutes of wall time and 168 CPU-minutes, so a machine with 2 cores needs about 85 minutes. One ngspice run of the whole macro holds about 2 GB, because every kit MOSFET instance expands its own binned models, and `make check` sets signoff's job count from memory as well as cores.
+The spec check took 25.5 minutes of wall time and 170 CPU-minutes for the whole of `.ci/run`, so a machine with 2 cores needs about 85 minutes. One ngspice run of the whole macro holds about 2 GB, because every kit MOSFET instance expands its own binned models, and `make check` sets signoff's job count from memory as well as cores.
 
 The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) is a testbench of the configuration that no row uses, so `signoff run` does not run it. It is run with `signoff sim signoff/romtherm_trim.toml core_op --corner fs_cold`. At fs_cold it gives VSENSE = 1.385 V and VDD - VSENSE = 0.236 V against the 0.196 V that 2 VDSsat,p + 50 mV asks for, with the smallest margins 39 mV (attenuator NMOS), 47 mV (output mirror) and 43 mV (output cascodes).
 
