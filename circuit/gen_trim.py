@@ -258,7 +258,7 @@ def gain_netlist(taps, lower, upper):
               "* tap tree",
               "* pmos wells tie to the tap side of each gate to remove body effect, because",
               "* at sf_cold the gates sit near 1.05 V where the nmos is off. the pmos then",
-              "* gives about 15 kohm a gate there, small beside the chain's 0.4 Mohm.",
+              "* gives about 15 kohm a gate there, small beside the chain's 1 Mohm below the tap.",
               *tree("g", pins, [f"tap{c}" for c in range(codes)], "VFB",
                     GAIN_TG_NWIDTH, GAIN_TG_PWIDTH, True),
               "",
