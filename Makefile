@@ -22,11 +22,31 @@ trim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test gds
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run -j $(JOBS) $$config || exit $$?; \
 	done
 
-corners mismatch layout model datasheet:
+# records/ from signoff sim runs, one core a run
+RECORD_JOBS ?= 2
+SAMPLES ?= 300
+TRIMMED ?= 30
+SHARE ?= 30
+
+corners:
+	$(PYTHON) bench/corners.py -j $(RECORD_JOBS)
+
+mismatch:
+	$(PYTHON) bench/mismatch.py -j $(RECORD_JOBS) --samples $(SAMPLES) --trimmed $(TRIMMED) --share $(SHARE)
+
+.PHONY: gds
+gds:
+	$${PYTHON_EXE:-$(PYTHON)} layout/core.py
+
+layout: gds
+	$(SIGNOFF) run signoff/rt_startup.toml
+	$(SIGNOFF) run signoff/rt_core.toml
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

@@ -1,4 +1,4 @@
-"""Gain bench: output slope at every gain code through the real core, at 25 C and the trimmed offset code."""
+"""Gain bench: output slope at every gain code of the gain block with its real neighbours, at 25 C."""
 
 import sys
 from pathlib import Path
@@ -10,26 +10,46 @@ import numpy as np  # noqa: E402
 from romtherm import macro, measure, sim  # noqa: E402
 
 CODES = 32
+TARGET_V = 0.710
+TEMP_C = 25.0
+VOFS_SWEEP = "0.90 1.25 0.05"
 
 
-def slopes(corner, ofs_code, workdir):
-    control = [line for code in range(CODES) for line in
-               [*macro.select(ofs_code, code), "dc temp 20 30.5 10", "wrdata gain_codes.dat v(vout)", "destroy all"]]
-    body = macro.vout_deck(ofs_code, 0, control, reltol="1e-7", abstol="1e-15", vntol="1e-10")
+def deck(control):
+    return f"""
+.include block.spice
+.param ofs_code={macro.RESET_OFS} gain_code={macro.RESET_GAIN}
+xota vdd 0 vofs vfb vout pbias pcas rt_ota
+.option reltol=1e-7 abstol=1e-15 vntol=1e-10
+.save v(vout)
+.control
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+option numdgt=12
+""" + "\n".join(control) + "\n.endc\n"
+
+
+def slopes(corner, workdir):
+    """VOFS that puts VOUT on the target at the reset gain code, then the slope at every code there."""
+    control = [f"option temp={TEMP_C}", f"dc vofs {VOFS_SWEEP}", f"meas dc vofs_v when v(vout) = {TARGET_V}",
+               "alter vofs dc = vofs_v", 'echo "vofs_v = $&vofs_v"', "destroy all"]
+    for code in range(CODES):
+        control += [*macro.select(macro.RESET_OFS, code)[9:], f"dc temp {TEMP_C - 5} {TEMP_C + 5.5} 10",
+                    "wrdata gain_codes.dat v(vout)", "destroy all"]
     (workdir / "gain_codes.dat").unlink(missing_ok=True)
-    sim.run(corner, body, "gain_codes", workdir)
+    values = sim.run(corner, deck(control), "gain_codes", workdir)
     points = sim.table(workdir / "gain_codes.dat", 2 * CODES).reshape(CODES, 2)
-    return (points[:, 1] - points[:, 0]) / 10
+    return sim.one(values, "vofs_v"), points, (points[:, 1] - points[:, 0]) / 10
 
 
 def main():
     corner = sim.Corner()
     workdir = sim.folder("sim")
-    result = macro.trimmed(corner, workdir)
-    found = slopes(corner, result.ofs_code, workdir)
+    level, points, found = slopes(corner, workdir)
     steps = measure.gain_steps_pct(found)
-    print(f"ofs_code = {result.ofs_code}")
-    print(f"gain_code = {result.gain_code}")
+    print(f"vofs_v = {level:.6f}")
+    print(f"vout_reset_v = {(points[macro.RESET_GAIN, 0] + points[macro.RESET_GAIN, 1]) / 2:.6f}")
     print(f"slope_min_mv_per_c = {1e3 * found.min():.5f}")
     print(f"slope_max_mv_per_c = {1e3 * found.max():.5f}")
     print(f"step_min_pct = {steps.min():.5f}")

@@ -77,9 +77,16 @@ xns6 OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xns7 OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-* rz (about 25k) sits above 1/gm of the driver at every bias, so its zero stays in the left half-plane
-xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.5 l=37
+* rz (about 30k) sits above 1/gm of the driver down to the hot, low-res corners; longer pushes
+* the cold crossover past 19 MHz
+xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.69 l=64
 xcc zero OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+
+* input filter
+* VOFS comes from the offset tree at 0.15 to 3.3 MOhm. Without this 1 pF the noninverting gate
+* follows the tail above a few hundred kHz and the pair's gain falls away near the crossover.
+* 2 pF charged too slowly through the tree at start-up at sf_cold.
+xcb INP VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * estimated wire loads
 cw1 folda VSS 5f

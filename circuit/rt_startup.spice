@@ -11,6 +11,4 @@ xmsn nsense SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1
 * injector
 xmj VDD nsense SU VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimates
-cwsense nsense VSS 2f
 .ends

@@ -97,3 +97,13 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - serious
      - The pin table gives VREF's sensitivity and the largest change between trim and use, and the error budget carries that change.
      - The VREF bench, which prints the reading's shift per mV of VREF and per kOhm of source resistance at every corner, and the configuration's own row vref_sensitivity (at most 0.75 C/mV, which keeps the 0.2 mV allowance at 0.15 C).
+   * - RV-1
+     - On a machine shared with other ngspice runs, the gain testbench of the whole macro (32 operating points of 2,300 MOSFETs at reltol 1e-7, about 16 CPU-minutes at a cold corner) ran past signoff's 30-minute limit at ss_cold and fs_cold.
+     - serious
+     - Every testbench run stays within about 8 CPU-minutes at every corner. The gain and phase-margin testbenches simulate the gain block with the core, start-up, OTA and sampler as transistors, and feed VOFS from a source through the offset tree's measured output impedance.
+     - The CPU time of each testbench run in the README (the gain testbench takes 0.8 to 1.1 CPU-minutes at the five corners), and the CI time.
+   * - RV-3
+     - The OTA's bias follows the core's loop current, which falls about three times from -20 to 100 C, so the buffer's margin was 61.9 degrees at ff_hot and 58.7 to 60.4 degrees at hot crossings. With VOFS fed through the offset tree's impedance the margin at ff_hot fell to 49.5 degrees, because the noninverting gate followed the tail.
+     - serious
+     - A 1 pF MIM capacitor holds the OTA's noninverting input and the nulling resistor is about 30 kOhm. The phase-margin testbench prints the gain margin and the number of 0 dB crossings at both extreme gain codes and at 0.15, 0.7 and 3.3 MOhm of VOFS source impedance.
+     - The phase-margin testbench at every corner (64.2 degrees or more), and its run with signoff sim on ``bench/crossings_pm.toml`` at 100 C, both supplies and every process (64.2 degrees or more), which CI does not run.

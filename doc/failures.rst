@@ -69,6 +69,12 @@ Gain margin at high bias
 Plain first stage rejected
    At 1.25 V common mode and -20 C the pair's drains must sit at about 0.75 V or above, where no second-stage gate can sit, so the first stage is folded.
 
+Noninverting input driven from the offset tree
+   Once the phase-margin testbench fed VOFS from a source through the offset tree's output impedance (0.15 to 3.3 MOhm over codes and corners), the margin at ff_hot fell to 49.5 degrees at 0.7 MOhm. Above a few hundred kHz the noninverting gate followed the tail through its gate capacitance, so the pair's signal current fell away near the crossover. The whole-macro testbench had hidden this, because at ff_hot and offset code 256 the tree is only about 190 kOhm with about 1 pF of its own. A MIM capacitor from INP to VSS holds the gate. With 2 pF the margin no longer depended on the tree's impedance (61.5 to 63.4 degrees at ff_hot with the 25 kOhm resistor), but at sf_cold and -20 C the tree charged it too slowly after the supply ramp and the start-up error was 1.34 C. The capacitor is 1 pF, which gives 0.004 C of start-up error there and about one degree less margin.
+
+Nulling resistor at the hot, low-resistance corners
+   With the input filter in place the margin was still 61.5 degrees at ff_hot and 61.5 to 62.0 degrees at ff, 100 C and both supplies, against 77 to 80 degrees with high resistors, because the low-resistance corner brings the 25 kOhm resistor close to 1/gm of the driver at the hot bias. The resistor is now about 30 kOhm (res_high_po w = 0.69 um, l = 64 um, one of the kit's fixed widths). About 35 kOhm gave 67 degrees hot but moved the ss_cold crossover to 19.6 MHz, with 70 degrees and 13.8 dB of gain margin.
+
 Architecture
 ------------
 
@@ -86,6 +92,12 @@ Slow DC readings of the whole macro
 
 Shunt resistors moved the output
    A global ``rshunt`` of 1 TOhm was tried to help convergence of the tree's high-impedance nodes. It did not remove the gmin stepping and moved VOUT by 1.8 mV, so it was dropped.
+
+Spurious crossings of the double-injection loop gain
+   Above about 500 MHz the loop gain computed from the two injections jumped from -60 dB to about -4 dB at ff_hot and gain code 31, and the count of 0 dB crossings read 3 to 7. The cause was not traced, and the models are not meant for that range. The phase-margin sweep ends at 100 MHz, about six times the fastest crossover (16 MHz at ss_cold).
+
+Gain sweep of the whole macro
+   The gain testbench of the whole macro set up an operating point of all 2,300 MOSFETs for each of its 32 codes at reltol 1e-7 and took about 16 CPU-minutes at a cold corner, which ran past signoff's 30-minute limit on a loaded machine. The offset tree does not take part in the gain rows, so the gain testbench now simulates the gain block with its real neighbours and a VOFS source, about one CPU-minute a corner. A VOFS sweep in 10 mV steps fell into gmin stepping at every point (47 s at tt), so the source is swept in 50 mV steps, over which VOUT is linear.
 
 Out of memory
    One ngspice run of the whole macro holds about 2.2 GB, because every kit MOSFET instance expands its own binned models. Thirteen parallel runs exceeded the 24 GB machine and the kernel ended some of them. ``make check`` sets signoff's job count from memory as well as cores.

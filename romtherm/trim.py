@@ -15,7 +15,7 @@ from romtherm import transfer
 ROOT = Path(__file__).resolve().parent.parent
 OFFSET_TABLE = ROOT / "circuit" / "offset_codes.csv"
 GAIN_TABLE = ROOT / "circuit" / "gain_codes.csv"
-CURVATURE_TABLE = ROOT / "romtherm" / "curvature_tt.csv"
+CURVATURE_TABLE = ROOT / "romtherm" / "curvature.csv"
 COLUMNS = ("temp_c", "vout_v", "ofs_code", "gain_code")
 
 
@@ -37,9 +37,30 @@ class Tables:
     gain: np.ndarray
     curvature_temp: np.ndarray
     curvature_c: np.ndarray
+    curvature_vsense: np.ndarray = None
+    loading_per_v: np.ndarray = None
 
-    def curvature(self, temp_c):
-        return float(np.interp(temp_c, self.curvature_temp, self.curvature_c))
+    def _between(self, vsense_v, rows):
+        """rows taken between the process points by VSENSE at the pivot, held at the outer points."""
+        if vsense_v is None:
+            raise TrimError("the curvature table needs VSENSE at the pivot")
+        below = int(np.clip(np.searchsorted(self.curvature_vsense, vsense_v) - 1, 0, len(self.curvature_vsense) - 2))
+        left, right = self.curvature_vsense[below], self.curvature_vsense[below + 1]
+        weight = float(np.clip((vsense_v - left) / (right - left), 0.0, 1.0))
+        return (1 - weight) * rows[below] + weight * rows[below + 1]
+
+    def curvature(self, temp_c, vsense_v=None):
+        """The trimmed output's bend at temp_c."""
+        temp_c = np.asarray(temp_c, float)
+        if self.curvature_vsense is None:
+            return np.interp(temp_c, self.curvature_temp, self.curvature_c)
+        return self._between(vsense_v, np.array([np.interp(temp_c, self.curvature_temp, row) for row in self.curvature_c]))
+
+    def loading(self, vsense_v=None):
+        """Relative change of the measured slope per volt of VOUT at the pivot, zero without a table."""
+        if self.loading_per_v is None:
+            return 0.0
+        return float(self._between(vsense_v, self.loading_per_v))
 
 
 @dataclass(frozen=True)
@@ -50,6 +71,7 @@ class Result:
     residual_temp_c: float
     gain_eff: float
     vofs_target_v: float
+    vsense_v: float
 
 
 def _number(text, what):
@@ -104,15 +126,41 @@ def load_tables(offset=OFFSET_TABLE, gain=GAIN_TABLE, curvature=CURVATURE_TABLE)
     gains = _table(gain, "gain", 32)
     if np.any(np.diff(ratio) <= 0) or np.any(np.diff(gains) <= 0):
         raise TrimError("code tables must rise with the code")
-    fields, rows = _rows(curvature)
+    return Tables(ratio, gains, *_curvature(curvature))
+
+
+def _curvature(path):
+    """(temperatures, bends, VSENSE of each process point, slope loading of each) from the curvature table.
+
+    A table with a vsense_v column holds one curve for each process point, all on the same
+    temperatures, and the trim takes the bend between points by the part's own VSENSE. Its
+    optional loading_per_v column gives each point's change of slope per volt of VOUT.
+    """
+    fields, rows = _rows(path)
     for name in ("temp_c", "error_c"):
         if name not in fields:
-            raise TrimError(f"{curvature}: no column {name}")
-    temps = np.array([_number(row["temp_c"], f"{curvature} temp_c") for row in rows])
-    errors = np.array([_number(row["error_c"], f"{curvature} error_c") for row in rows])
-    if len(temps) < 2 or np.any(np.diff(temps) <= 0):
-        raise TrimError(f"{curvature}: needs two or more rising temperatures")
-    return Tables(ratio, gains, temps, errors)
+            raise TrimError(f"{path}: no column {name}")
+    temps = np.array([_number(row["temp_c"], f"{path} temp_c") for row in rows])
+    errors = np.array([_number(row["error_c"], f"{path} error_c") for row in rows])
+    if "vsense_v" not in fields:
+        if len(temps) < 2 or np.any(np.diff(temps) <= 0):
+            raise TrimError(f"{path}: needs two or more rising temperatures")
+        return temps, errors, None, None
+    vsense = np.array([_number(row["vsense_v"], f"{path} vsense_v") for row in rows])
+    points = sorted(set(vsense))
+    orders = [np.flatnonzero(vsense == point)[np.argsort(temps[vsense == point])] for point in points]
+    curves = [temps[order] for order in orders]
+    if len(points) < 2 or any(len(curve) != len(curves[0]) or np.any(curve != curves[0]) for curve in curves):
+        raise TrimError(f"{path}: needs two or more process points on the same temperatures")
+    if len(curves[0]) < 2 or np.any(np.diff(curves[0]) <= 0):
+        raise TrimError(f"{path}: needs two or more rising temperatures")
+    per_volt = None
+    if "loading_per_v" in fields:
+        values = np.array([_number(row["loading_per_v"], f"{path} loading_per_v") for row in rows])
+        if any(len(set(values[order])) != 1 for order in orders):
+            raise TrimError(f"{path}: loading_per_v must be one value for each process point")
+        per_volt = np.array([values[order[0]] for order in orders])
+    return curves[0], np.array([errors[order] for order in orders]), np.array(points), per_volt
 
 
 def read_measurements(path):
@@ -163,11 +211,17 @@ def compute(readings, tables, vref=1.2, low_c=transfer.LOW_C, high_c=transfer.HI
     if gain_now <= 0:
         raise TrimError(f"the offset step gives a gain of {gain_now:.3g}: the readings are inconsistent")
 
-    # best-fit slope from the chord, less the typical curvature
+    # sensor voltage at the pivot, which also places the part between the process points
+    vsense = vofs_low - (low.vout_v - vofs_low) / gain_now
+
+    # best-fit slope from the chord, less the curvature
     span = high.temp_c - low.temp_c
     chord = (high.vout_v - low.vout_v) / span
-    bend = (tables.curvature(high.temp_c) - tables.curvature(low.temp_c)) / span
+    bend = float(tables.curvature(high.temp_c, vsense) - tables.curvature(low.temp_c, vsense)) / span
     slope_now = chord / (1 + bend)
+
+    # the slope as it will be on the target line, whose VOUT at the pivot differs from this reading's
+    slope_now *= 1 + tables.loading(vsense) * (low.vout_v - transfer.vout(low.temp_c))
     if slope_now <= 0:
         raise TrimError(f"the output falls with temperature ({chord * 1e3:.3g} mV/C)")
 
@@ -178,12 +232,23 @@ def compute(readings, tables, vref=1.2, low_c=transfer.LOW_C, high_c=transfer.HI
     half = 0.5 * np.diff(steps).mean()
     if not steps[0] - half <= math.log(wanted) <= steps[-1] + half:
         raise TrimError(f"gain code out of range: needs {wanted:.4f}, the table spans {tables.gain[0]:.4f} to {tables.gain[-1]:.4f}")
-    gain_new = gain_now * tables.gain[gain_code] / tables.gain[low.gain_code]
-
     # offset code at the low pivot
-    vsense = vofs_low - (low.vout_v - vofs_low) / gain_now
-    target = transfer.vout(low.temp_c) + slope_target * tables.curvature(low.temp_c)
-    vofs = (target + gain_new * vsense) / (1 + gain_new)
+    target = transfer.vout(low.temp_c) + slope_target * float(tables.curvature(low.temp_c, vsense))
+    temps = np.linspace(low_c, high_c, 121)
+    bend_c = tables.curvature(temps, vsense)
+
+    def aim(code):
+        gain = gain_now * tables.gain[code] / tables.gain[low.gain_code]
+        return gain, (target + gain * vsense) / (1 + gain)
+
+    def predicted(code, ofs):
+        """Reading error over the range at these codes: offset, slope and bend."""
+        gain, vofs = aim(code)
+        offset_c = (vref * tables.ratio[ofs] - vofs) * (1 + gain) / slope_target
+        slope_error = tables.gain[code] / tables.gain[low.gain_code] * slope_now / slope_target - 1
+        return offset_c + slope_error * (temps - low.temp_c) + bend_c
+
+    gain_new, vofs = aim(gain_code)
     ratio = vofs / vref
     ofs_code = int(np.argmin(np.abs(tables.ratio - ratio)))
     half = 0.5 * np.diff(tables.ratio).mean()
@@ -191,13 +256,20 @@ def compute(readings, tables, vref=1.2, low_c=transfer.LOW_C, high_c=transfer.HI
         raise TrimError(f"offset code out of range: needs VOFS = {vofs:.5f} V, the string spans "
                         f"{vref * tables.ratio[0]:.5f} to {vref * tables.ratio[-1]:.5f} V")
 
-    # predicted reading error over the range
-    offset_c = (vref * tables.ratio[ofs_code] - vofs) * (1 + gain_new) / slope_target
-    slope_error = tables.gain[gain_code] / tables.gain[low.gain_code] * slope_now / slope_target - 1
-    temps = np.linspace(low_c, high_c, 121)
-    error = offset_c + slope_error * (temps - low.temp_c) + np.interp(temps, tables.curvature_temp, tables.curvature_c)
+    # The nearest codes round the slope and the offset apart. A neighbour pair whose rounding
+    # errors cancel over the range has a smaller peak, so take the best of the pairs nearby.
+    best = None
+    for code in range(max(gain_code - 1, 0), min(gain_code + 2, len(tables.gain))):
+        centre = int(np.argmin(np.abs(tables.ratio - aim(code)[1] / vref)))
+        for ofs in range(max(centre - 3, 0), min(centre + 4, len(tables.ratio))):
+            peak = float(np.max(np.abs(predicted(code, ofs))))
+            if best is None or peak < best[0] - 1e-9:
+                best = (peak, code, ofs)
+    _, gain_code, ofs_code = best
+    gain_new, vofs = aim(gain_code)
+    error = predicted(gain_code, ofs_code)
     worst = int(np.argmax(np.abs(error)))
-    return Result(ofs_code, gain_code, float(error[worst]), float(temps[worst]), float(gain_new), float(vofs))
+    return Result(ofs_code, gain_code, float(error[worst]), float(temps[worst]), float(gain_new), float(vofs), float(vsense))
 
 
 def main(argv=None):

@@ -137,3 +137,96 @@ def test_offset_out_of_range():
 def test_product_tables_read():
     product = trim.load_tables()
     assert len(product.ratio) == 512 and len(product.gain) == 32
+
+
+# curvature between process points
+
+def _family(tmp_path, rows, header="vsense_v,temp_c,error_c"):
+    path = tmp_path / "curvature.csv"
+    path.write_text("\n".join(["# test table", header, *rows]) + "\n")
+    return trim.load_tables(TABLES / "offset_codes.csv", TABLES / "gain_codes.csv", path)
+
+
+def test_curvature_between_process_points(tmp_path):
+    table = _family(tmp_path, ["1.10,-20,0.8", "1.10,100,-0.4", "1.30,-20,-0.2", "1.30,100,0.6"])
+    assert table.curvature(-20, 1.10) == pytest.approx(0.8)
+    assert table.curvature(100, 1.30) == pytest.approx(0.6)
+    assert table.curvature(-20, 1.15) == pytest.approx(0.55)
+    assert table.curvature(40, 1.20) == pytest.approx(0.5 * (0.2 + 0.2))
+    # beyond the outer points the nearest curve holds, never an extrapolation
+    assert table.curvature(-20, 1.00) == pytest.approx(0.8)
+    assert table.curvature(-20, 1.50) == pytest.approx(-0.2)
+
+
+def test_curvature_rows_in_any_order(tmp_path):
+    ordered = _family(tmp_path, ["1.10,-20,0.8", "1.10,100,-0.4", "1.30,-20,-0.2", "1.30,100,0.6"])
+    shuffled = _family(tmp_path, ["1.30,100,0.6", "1.10,-20,0.8", "1.30,-20,-0.2", "1.10,100,-0.4"])
+    for vsense in (1.0, 1.17, 1.4):
+        assert shuffled.curvature(30, vsense) == pytest.approx(ordered.curvature(30, vsense))
+
+
+@pytest.mark.parametrize("rows, words", [
+    (["1.10,-20,0.8", "1.10,100,-0.4", "1.30,-20,-0.2", "1.30,90,0.6"], "same temperatures"),
+    (["1.10,-20,0.8", "1.10,100,-0.4"], "two or more process points"),
+    (["1.10,-20,0.8", "1.10,100,-0.4", "x,-20,-0.2", "1.30,100,0.6"], "not a number"),
+])
+def test_bad_curvature_family(tmp_path, rows, words):
+    with pytest.raises(trim.TrimError, match=words):
+        _family(tmp_path, rows)
+
+
+def test_part_takes_its_own_process_curve(tmp_path):
+    """A bowed part trims to the same codes whether the bow sits alone or beside a flat curve far off in VSENSE."""
+    from tests.cases import make_cases
+
+    readings = trim.read_measurements(CASES / "sensor_bow.csv")
+    alone = trim.compute(readings, tables("curvature_bow.csv"))
+    bow = make_cases.bow(make_cases.BOW_TEMPS)
+    rows = [f"{alone.vsense_v:.6f},{t},{e:.6f}" for t, e in zip(make_cases.BOW_TEMPS, bow)]
+    rows += [f"{alone.vsense_v + 0.3:.6f},{t},0" for t in make_cases.BOW_TEMPS]
+    family = trim.compute(readings, _family(tmp_path, rows))
+    assert (family.ofs_code, family.gain_code) == (alone.ofs_code, alone.gain_code)
+    flat = trim.compute(readings, tables())
+    assert (flat.ofs_code, flat.gain_code) != (alone.ofs_code, alone.gain_code)
+
+
+def test_neighbour_codes_never_raise_the_peak():
+    """The chosen pair's predicted peak is no worse than that of the nearest codes, across slope errors."""
+    from tests.cases import make_cases
+
+    for gamma in (0.985, 0.995, 1.0, 1.004, 1.012):
+        readings = [trim.Reading(t, float(make_cases.sensor(o, 16, t, gamma=gamma, curvature=True)), o, 16)
+                    for t, o in ((25, 256), (85, 256), (25, 320))]
+        result = trim.compute(readings, tables("curvature_bow.csv"))
+        temps = np.linspace(transfer.LOW_C, transfer.HIGH_C, 61)
+        got = np.max(np.abs(transfer.reading(make_cases.sensor(result.ofs_code, result.gain_code, temps, gamma=gamma,
+                                                               curvature=True)) - temps))
+        error, _, _ = _best_codes(lambda o, g, t: make_cases.sensor(o, g, t, gamma=gamma, curvature=True), tables())
+        assert got <= error + 0.05
+
+
+def test_slope_loading_moves_the_gain_code(tmp_path):
+    """A part whose slope at the reset level is off by 50 % per volt trims to the unloaded codes only with the table."""
+    from tests.cases import make_cases
+
+    per_volt = 0.5
+    known = trim.read_measurements(CASES / "sensor_known.csv")
+    low = next(r for r in known if r.temp_c == 25 and r.ofs_code == 256)
+    high = next(r for r in known if r.temp_c == 85)
+    other = next(r for r in known if r.ofs_code == 320)
+    lift = low.vout_v - transfer.vout(25)
+    assert abs(lift) > 0.03
+    loaded_high = low.vout_v + (high.vout_v - low.vout_v) / (1 + per_volt * lift)
+    readings = [low, trim.Reading(85, loaded_high, 256, 16), other]
+    temps = make_cases.BOW_TEMPS
+    rows = [f"{v},{per_volt},{t},0" for v in (1.0, 1.5) for t in temps]
+    with_table = trim.compute(readings, _family(tmp_path, rows, "vsense_v,loading_per_v,temp_c,error_c"))
+    assert (with_table.ofs_code, with_table.gain_code) == (300, 20)
+    without = trim.compute(readings, tables())
+    assert without.gain_code != 20
+
+
+def test_loading_must_hold_for_a_whole_process_point(tmp_path):
+    rows = ["1.1,0.01,-20,0", "1.1,0.02,100,0", "1.3,0.01,-20,0", "1.3,0.01,100,0"]
+    with pytest.raises(trim.TrimError, match="one value for each process point"):
+        _family(tmp_path, rows, "vsense_v,loading_per_v,temp_c,error_c")

@@ -1,0 +1,24 @@
+* gain block, OTA neighbours and sampling load for block testbenches; the OTA is placed by the deck
+.include codes.spice
+
+* supply
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 2
+cvout vout 0 50f
+
+* VOFS through the offset trim's output impedance
+* Measured with bench/ofs_impedance.sp at codes 60, 256 and 460 at the five corners: 0.14 MOhm
+* (ff_hot) to 3.4 MOhm (sf_cold), set by the tree's transmission gates, about 0.19 to 2.9 MOhm at
+* the trimmed codes. A one-pole fit gives 16 fF to 1.4 pF; the smallest is used, since more
+* capacitance would only steady VOFS. The phase-margin testbench steps rofs over the range.
+.param vofs_level=1.05
+vofs vofs_src 0 {vofs_level}
+rofs vofs_src vofs 700k
+cofs vofs 0 20f
+
+* core, start-up and gain block as transistors
+xcore vdd 0 vsense pbias pcas su rt_core
+xstartup vdd 0 su rt_startup
+xgain vdd 0 vsense vout gain0 gain1 gain2 gain3 gain4 vfb rt_gain_trim
+
+.include sampler_tracking.spice

@@ -1,0 +1,66 @@
+romtherm_trim core loop ringing after a current step at PBIAS
+* The follower loop and the outer loop through SU close inside rt_core, so the loop is judged
+* closed at a port: a 100 nA step pulled from PBIAS, and the decay from the first to the
+* second extremum of VSENSE, read as the damping ratio of a second-order loop.
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 2
+
+xcore vdd 0 vsense pbias pcas su rt_core
+xstartup vdd 0 su rt_startup
+xgain vdd 0 vsense vout gain0 gain1 gain2 gain3 gain4 vfb rt_gain_trim
+xota vdd 0 vofs vfb vout pbias pcas rt_ota
+
+* offset tap from the bench, through the string and tree's source impedance
+vofs vofs_src 0 1.08
+rofs vofs_src vofs 110k
+
+* reset gain code 16 from the tester's drivers
+vgain_high gain_high 0 {vdd}
+rgain0 0 gain0 1k
+rgain1 0 gain1 1k
+rgain2 0 gain2 1k
+rgain3 0 gain3 1k
+rgain4 gain_high gain4 1k
+
+* ADC stand-in tracking from its own supply
+vadc vdd_adc 0 {vdd}
+vclock clock_src 0 {vdd}
+rclock clock_src clock 1k
+vclear clear_src 0 0
+rclear clear_src clear 1k
+xadc vdd_adc 0 vout clock clear sample rt_sampler
+
+ikick pbias 0 pulse(0 100n 5u 10n 10n 1 2)
+
+.option reltol=1e-5
+.save v(vsense) v(vout)
+
+.control
+* put VOUT near the trimmed line before the step
+op
+let vofs_trimmed = (0.71 + 2.7 * v(vsense)) / 3.7
+alter vofs dc = vofs_trimmed
+tran 5n 25u
+meas tran vsense_v find v(vsense) at=4.9u
+meas tran high_v max v(vsense) from=5u to=25u
+meas tran low_v min v(vsense) from=5u to=25u
+* the larger excursion is the first extremum and the other the second, whichever the sign
+let rise = high_v - vsense_v
+let fall = vsense_v - low_v
+let first = rise
+let second = fall
+if fall > rise
+  let first = fall
+  let second = rise
+end
+let damping = 1
+if second > 0
+  let decay = ln(second / first)
+  let damping = -decay / sqrt(pi * pi + decay * decay)
+end
+let kick_mv = 1000 * first
+let ring_ratio = second / first
+print vsense_v kick_mv ring_ratio damping
+.endc
+.end
