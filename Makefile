@@ -34,10 +34,10 @@ SAMPLES ?= 300
 TRIMMED ?= 30
 SHARE ?= 30
 
-corners:
+corners: gds
 	$(PYTHON) bench/corners.py -j $(RECORD_JOBS)
 
-mismatch:
+mismatch: gds
 	$(PYTHON) bench/mismatch.py -j $(RECORD_JOBS) --samples $(SAMPLES) --trimmed $(TRIMMED) --share $(SHARE)
 
 .PHONY: gds

@@ -15,6 +15,10 @@ from romtherm import records  # noqa: E402
 
 BLOCKS = ["rt_core", "rt_ota", "rt_offset_trim", "rt_gain_trim", "rt_startup"]
 TRIM_CORNERS = ["tt", "sf_cold"]
+# the core's saturation margin under mismatch: the coldest locked corner of the output mirror and
+# the slow, cold, low-resistance crossing, from the operating-point testbench (schematic only,
+# since it reads device probes)
+MARGIN_CORNERS = ["fs_cold", "ss_cold_rlow"]
 WORK = Path("build/records/mismatch")
 KIT_FILES = ["models_fet.spice", "models_resistors.spice", "models_capacitors.spice"]
 QUIET = "quiet_"
@@ -26,11 +30,12 @@ def arguments(argv):
     parser.add_argument("--share", type=int, default=30, help="samples a block for its share")
     parser.add_argument("--trimmed", type=int, default=30, help="trimmed samples at each corner")
     parser.add_argument("--corners", default=",".join(TRIM_CORNERS), help="corners of the trimmed samples")
+    parser.add_argument("--margin", type=int, default=30, help="samples of the core's operating point at each margin corner")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="samples simulated at once, one core each")
     parser.add_argument("--minutes", type=float, default=30, help="time allowed for one sample")
     parser.add_argument("--out", default="records", help="folder of mismatch.md")
     args = parser.parse_args(argv)
-    if min(args.samples, args.share, args.trimmed) < 2 or args.jobs < 1 or args.minutes <= 0:
+    if min(args.samples, args.share, args.trimmed, args.margin) < 2 or args.jobs < 1 or args.minutes <= 0:
         parser.error("sample counts need 2 or more, and -j and --minutes must be positive")
     return args
 
@@ -157,8 +162,10 @@ def untrimmed_section(full, rows, samples, ran, all_limits, failures):
 def share_section(full, shares, count, failures):
     error = 100 / math.sqrt(2 * (count - 1))
     lines = ["## Share of each block", "",
-             f"Each block was run again with its own devices free of mismatch and the same {count} seeds, every other "
-             "device keeping its draw. The sigma of the sample-by-sample difference from the full run is that block's "
+             f"The untrimmed testbench was run on the schematic with the same {count} seeds as the record above, then once "
+             f"for each block with that block's own devices free of mismatch, every other "
+             "device keeping its draw (on the schematic, since extraction renumbers the core's devices and so their draws). "
+             "The sigma of the sample-by-sample difference from the full schematic run is that block's "
              f"share. With {count} samples a sigma is known to about {error:.0f} % (one standard error)"
              + (", which is enough to rank the blocks." if error <= 15 else ", too coarse to rank the blocks."), ""]
     common = [k for k in range(1, count + 1) if k in full]
@@ -179,9 +186,28 @@ def share_section(full, shares, count, failures):
         status = "ok" if len(used) == count else f"**{count - len(used)} samples missing**"
         table.append([block, f"{share:.3f}", fraction, status])
     if total:
-        table.append(["full run", f"{total:.3f}", "100", f"{len(common)} samples"])
+        table.append(["full run (schematic)", f"{total:.3f}", "100", f"{len(common)} samples"])
         table.append(["sum of the shares", f"{math.sqrt(variance):.3f}", f"{100 * variance / total ** 2:.0f}", "root of the summed variances"])
     return lines + [records.table(["Block", "Sigma (°C)", "Share of the variance (%)", "Status"], table), ""]
+
+
+def margin_section(margins, count, failures):
+    lines = ["## Saturation margin of the core", "",
+             "The core's operating-point testbench on the schematic, with mismatch: the smallest margin of VDS above "
+             "VDSAT over the core's devices that must stay saturated (the triode pair, the m1 bottoms and the sink "
+             "stacks excluded), at each corner. The design keeps it positive at 3 sigma.", ""]
+    table = []
+    for corner, values in margins.items():
+        if len(values) < 2:
+            failures.append(f"core margin at {corner}: only {len(values)} of {count} samples")
+            table.append([corner, f"{len(values)} of {count}", "", "", "", "**not measured**"])
+            continue
+        mean, sigma = statistics.fmean(values.values()), records.sigma(values.values())
+        low = mean - 3 * sigma
+        table.append([corner, f"{len(values)} of {count}", f"{mean:.2f}", f"{sigma:.2f}",
+                      f"{min(values.values()):.2f}", f"{low:.2f}, " + ("met" if low > 0 else "**missed**")])
+    return lines + [records.table(["Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Least (mV)", "Mean - 3 sigma (mV)"],
+                                  table), ""]
 
 
 def trimmed_section(results, all_limits, failures):
@@ -237,6 +263,13 @@ def main(argv=None):
     full = figure(printed, "reading_c", "untrimmed at tt", failures)
     print(f"untrimmed: {len(full)} of {full_count} samples, {cpu['untrimmed'] / 60:.1f} CPU-min")
 
+    # shares: the extracted core renumbers its devices, so the paired runs are all on the schematic
+    schematic = ["--schematic"]
+    printed, _, lost, cpu["untrimmed, schematic"] = simulate(config, "untrimmed", "tt", args.share, args,
+                                                             WORK / "schematic", schematic)
+    failures += lost
+    reference = figure(printed, "reading_c", "untrimmed at tt on the schematic", failures)
+    print(f"untrimmed on the schematic: {len(reference)} of {args.share} samples, {cpu['untrimmed, schematic'] / 60:.1f} CPU-min")
     models = WORK / "quiet_models.spice"
     devices = set()
     for cell in cells:
@@ -248,11 +281,21 @@ def main(argv=None):
             shares[block] = ({}, f"{block} is not a cell of {config}")
             continue
         block_config, _ = share_config(block, cells, models)
-        printed, _, lost, cpu[block] = simulate(block_config, "untrimmed", "tt", args.share, args, WORK / f"share_{block}" / "run")
+        printed, _, lost, cpu[block] = simulate(block_config, "untrimmed", "tt", args.share, args,
+                                                WORK / f"share_{block}" / "run", schematic)
         failures += lost
         quiet = figure(printed, "reading_c", f"untrimmed at tt without {block} mismatch", failures)
         shares[block] = (quiet, "" if quiet else "no sample gave a reading")
         print(f"share of {block}: {len(quiet)} of {args.share} samples, {cpu[block] / 60:.1f} CPU-min")
+
+    margins = {}
+    crossings = records.crossing_config(WORK / "crossings.toml")
+    for corner in MARGIN_CORNERS:
+        printed, _, lost, cpu[f"core_op {corner}"] = simulate(crossings, "core_op", corner, args.margin, args,
+                                                              WORK / f"margin_{corner}", schematic)
+        failures += lost
+        margins[corner] = figure(printed, "margin_min_mv", f"core_op at {corner}", failures)
+        print(f"core margin at {corner}: {len(margins[corner])} of {args.margin} samples")
 
     trimmed = {}
     for corner in trim_corners:
@@ -262,12 +305,13 @@ def main(argv=None):
         trimmed[corner] = (printed, args.trimmed)
         print(f"trimmed at {corner}: {len(printed)} of {args.trimmed} samples, {cpu[f'trim {corner}'] / 60:.1f} CPU-min")
 
-    short = (args.samples, args.share, args.trimmed) < (300, 30, 30) or trim_corners != TRIM_CORNERS
+    short = min(args.samples, args.share, args.trimmed, args.margin) < 30 or args.samples < 300 or trim_corners != TRIM_CORNERS
     text = [f"Generated by bench/mismatch.py (make mismatch) with `{command.strip()}`"
             + (", a short test run with fewer samples or corners than the record needs" if short else "") + ". Do not edit.", "",
             "# Mismatch records", ""]
     text += untrimmed_section(full, rows, args.samples, full_count, all_limits, failures)
-    text += share_section(full, shares, args.share, failures)
+    text += share_section(reference, shares, args.share, failures)
+    text += margin_section(margins, args.margin, failures)
     text += trimmed_section(trimmed, all_limits, failures)
     text += ["## Runs", "", records.table(["Run", "CPU time (min)"], [[name, f"{seconds / 60:.1f}"] for name, seconds in cpu.items()]),
              "", "## Failures", "", "\n".join(f"- {line}" for line in failures) if failures else "None.", ""]

@@ -39,6 +39,15 @@ Core mismatch
 Sink current
    Eight-device VDD-gated stacks drew about 1 uA each. The stacks have twelve devices.
 
+Core loop ringing after a current step
+   With the follower sink at about 0.25 uA (twelve 0.6/20 devices) and 1.8 pF on nb, a 100 nA step pulled from PBIAS made VSENSE ring at about 2 MHz at fs_cold, with successive extremes in a ratio of 0.52 (a damping ratio of about 0.21). The follower's small current put its pole close to the loop's dominant pole. The sink is now three 1.2/20 devices (about 2 uA) and the MIM on nb is 42 x 42 um; the ratio fell to 0.07 and the core_loop row reads a damping ratio of 0.63 at fs_cold.
+
+Untrimmed spread from the core's thresholds
+   A run that moved each core device's gate by a small offset gave VSENSE's sensitivity to each threshold. Weighted by the kit's 1/sqrt(W L) mismatch, m1 (0.32), the master PMOS (0.28) and m2 (0.17) led, and m6a and m6b, the follower and the cascodes were small. m1 became 20 series pairs of w = 2, l = 1 (four times the area at the same W/L) and m2 w = 32, l = 8 (four times the area), which cut the core's weighted sum by about a quarter and moved VSENSE by -10 mV at tt.
+
+Mirror margin with the larger m2
+   The larger m2 lowered the output mirror's smallest saturation margin at fs_cold from 39 to 29 mV on the schematic. Its sigma under mismatch is about 0.4 mV, so the margin stays positive at 3 sigma at fs_cold and at the slow, cold, low-resistance crossing.
+
 Offset and gain trims
 ---------------------
 
@@ -50,6 +59,12 @@ Offset code loop too slow
 
 Gain sweep inside a DC analysis
    Sweeping the gain code inside one DC analysis with a stiff ideal amplifier fell into gmin stepping at bit changes and gave code 31 about 1.7 % high. Each gain code is now set with alter before its own analysis.
+
+Curvature differs by process
+   The trim first corrected every part with the typical curvature, which left 1.03 C at sf_cold, because the bend of the trimmed output is larger where the loop current is lower. The curvature table now holds the bend of three processes (sf, tt and fs at 1.8 V), each under VSENSE at the pivot, and the trim script interpolates between them by the part's own VSENSE, which it computes from the part's first reading at the reset codes.
+
+Slope that depends on the output level
+   At sf_cold the output's slope was 6.2626, 6.2714 and 6.2807 mV/C at offset codes 256, 180 and 100, because the chain's current flows through the core's output resistance, which rises about four times from -20 to 100 C. The trim measured the slope at the reset code and trimmed to another level. The table carries this loading per volt of output for each process, and the trim script corrects the measured slope by the distance between the reset output and the target. With both corrections the trim bench reads -0.58 to +0.81 C at sf_cold, against -0.38 to +1.00 C before the loading term.
 
 Window against the reference
    With the first core (VSENSE about 1.18 V, G = 3.33) a centred reset code put the top code 55.9 mV below VREF. Once the core's real slope moved G to 2.70 the window is centred and its top code sits 36 mV below VREF. The needed VOFS at fs_cold with 3 sigma mismatch stays below VREF - 60 mV.
@@ -100,4 +115,7 @@ Gain sweep of the whole macro
    The gain testbench of the whole macro set up an operating point of all 2,300 MOSFETs for each of its 32 codes at reltol 1e-7 and took about 16 CPU-minutes at a cold corner, which ran past signoff's 30-minute limit on a loaded machine. The offset tree does not take part in the gain rows, so the gain testbench now simulates the gain block with its real neighbours and a VOFS source, about one CPU-minute a corner. A VOFS sweep in 10 mV steps fell into gmin stepping at every point (47 s at tt), so the source is swept in 50 mV steps, over which VOUT is linear.
 
 Out of memory
-   One ngspice run of the whole macro holds about 2.2 GB, because every kit MOSFET instance expands its own binned models. Thirteen parallel runs exceeded the 24 GB machine and the kernel ended some of them. ``make check`` sets signoff's job count from memory as well as cores.
+   One ngspice run of the whole macro holds about 2.2 GB, because every kit MOSFET instance expands its own binned models. Thirteen parallel runs exceeded the 24 GB machine and the kernel ended some of them. ``make check`` sets signoff's job count from memory as well as cores. A 30-sample run at eight jobs beside three trim runs was ended the same way, so ``make corners`` and ``make mismatch`` take their job count from ``RECORD_JOBS``.
+
+Plain Newton before gmin stepping
+   Every DC point of the whole macro failed its plain Newton attempt and went on to gmin stepping, so the first attempt was time lost. The configuration's ngspice options add ``noopiter``, which starts with gmin stepping: the trim testbench at sf_cold went from about 375 s to about 220 s for its sweep, with the same figures.
