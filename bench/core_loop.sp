@@ -3,33 +3,8 @@ romtherm_trim core loop ringing after a current step at PBIAS
 * closed at a port: a 100 nA step pulled from PBIAS, and the decay from the first to the
 * second extremum of VSENSE, read as the damping ratio of a second-order loop.
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 2
-
-xcore vdd 0 vsense pbias pcas su rt_core
-xstartup vdd 0 su rt_startup
-xgain vdd 0 vsense vout gain0 gain1 gain2 gain3 gain4 vfb rt_gain_trim
+.include block.spice
 xota vdd 0 vofs vfb vout pbias pcas rt_ota
-
-* offset tap from the bench, through the string and tree's source impedance
-vofs vofs_src 0 1.08
-rofs vofs_src vofs 110k
-
-* reset gain code 16 from the tester's drivers
-vgain_high gain_high 0 {vdd}
-rgain0 0 gain0 1k
-rgain1 0 gain1 1k
-rgain2 0 gain2 1k
-rgain3 0 gain3 1k
-rgain4 gain_high gain4 1k
-
-* ADC stand-in tracking from its own supply
-vadc vdd_adc 0 {vdd}
-vclock clock_src 0 {vdd}
-rclock clock_src clock 1k
-vclear clear_src 0 0
-rclear clear_src clear 1k
-xadc vdd_adc 0 vout clock clear sample rt_sampler
 
 ikick pbias 0 pulse(0 100n 5u 10n 10n 1 2)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17.
+The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - A 30-sample sigma has about 13 % standard error, so a design at 2.4 C fails the 2.67 C row about one run in five.
      - minor
      - The design aims at sigma at most 2.1 C, and ``make mismatch`` records 300 samples.
-     - The untrimmed bench's 30 samples. ``make mismatch`` is not built yet.
+     - The untrimmed testbench's 30 samples in CI, and ``make mismatch``'s 300 samples in ``records/mismatch.md``.
    * - DR-13
      - Between 0.85 and 1.15 V at 1.62 V and -20 C both switch devices of the sampler are below threshold.
      - minor
@@ -100,10 +100,55 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - RV-1
      - On a machine shared with other ngspice runs, the gain testbench of the whole macro (32 operating points of 2,300 MOSFETs at reltol 1e-7, about 16 CPU-minutes at a cold corner) ran past signoff's 30-minute limit at ss_cold and fs_cold.
      - serious
-     - Every testbench run stays within about 8 CPU-minutes at every corner. The gain and phase-margin testbenches simulate the gain block with the core, start-up, OTA and sampler as transistors, and feed VOFS from a source through the offset tree's measured output impedance.
-     - The CPU time of each testbench run in the README (the gain testbench takes 0.8 to 1.1 CPU-minutes at the five corners), and the CI time.
+     - Every testbench run stays within about 8 CPU-minutes at every corner. The gain and phase-margin testbenches simulate the gain block with the core, start-up, OTA and sampler as transistors, and feed VOFS from a source through the offset tree's measured output impedance. DC points start with gmin stepping (ngspice option noopiter) from the typical nodeset.
+     - The CPU time of each testbench at each corner in the README and in ``records/corners.md``, and the CI time in the README.
+   * - RV-2
+     - The core's level-shifted diode master is a loop (follower, mirror, attenuator) with no stability figure. After a 100 nA step at PBIAS the first cut rang at about 2 MHz at fs_cold with a damping ratio of about 0.21.
+     - serious
+     - The follower sink carries about 2 uA (three 1.2/20 devices) and the MIM on nb is 42 x 42 um.
+     - The configuration's own row core_loop_damping (at least 0.5), judged at the ports PBIAS and VSENSE, so that it runs on the extracted core at the five corners; ``make corners`` runs it at the crossings (least 0.58 at ss_cold_rlow).
    * - RV-3
      - The OTA's bias follows the core's loop current, which falls about three times from -20 to 100 C, so the buffer's margin was 61.9 degrees at ff_hot and 58.7 to 60.4 degrees at hot crossings. With VOFS fed through the offset tree's impedance the margin at ff_hot fell to 49.5 degrees, because the noninverting gate followed the tail.
      - serious
      - A 1 pF MIM capacitor holds the OTA's noninverting input and the nulling resistor is about 30 kOhm. The phase-margin testbench prints the gain margin and the number of 0 dB crossings at both extreme gain codes and at 0.15, 0.7 and 3.3 MOhm of VOFS source impedance.
-     - The phase-margin testbench at every corner (64.2 degrees or more), and its run with signoff sim on ``bench/crossings_pm.toml`` at 100 C, both supplies and every process (64.2 degrees or more), which CI does not run.
+     - The phase-margin testbench at the five corners and, through ``make corners``, at the thirteen crossings, all with the extracted core: at least 62.9 degrees (ff_hot), one 0 dB crossing everywhere, gain margin at least 14.6 dB. The planted fault that shorts the nulling resistor fails the phase_margin row.
+   * - RV-4
+     - The trim corrected every part with the typical curvature, which left 1.03 C at sf_cold and up to 1.17 C on held-out mismatch samples there.
+     - serious for the stretch row
+     - The curvature table holds the bend of sf, tt and fs under VSENSE at the pivot, and the trim script interpolates by each part's VSENSE, computed from its reading at the reset codes. The table also holds the slope's change per volt of output (the chain's current through the core's output resistance), and the script corrects the measured slope by the distance from the reset output to the target.
+     - The trim testbench at the five corners and ``make corners`` at the crossings; the trimmed samples of ``make mismatch`` at tt and sf_cold; the trim script's tests of the table family and the loading term.
+   * - RV-5
+     - 3 sigma of the untrimmed reading was 3.4 C over 100 held-out samples and 4.5 C over the project's 30, set mostly by the core's threshold mismatch.
+     - minor
+     - m1 is 20 series pairs of w = 2, l = 1 and m2 is w = 32, l = 8 (four times the area of each); a gate-offset run ranked m1, the master PMOS and m2 as the largest contributors.
+     - untrimmed_spread on the extracted core, and ``make mismatch`` (300 samples and each block's share).
+   * - RV-6
+     - At ss, 1.62 V, -20 C with low resistors the output mirror's saturation margin was 35 mV before mismatch.
+     - minor
+     - The core's operating-point testbench prints the smallest margin over the devices that must stay saturated, and a headroom row reads node voltages only.
+     - ``make mismatch``: the operating-point testbench on the schematic with 30 samples at fs_cold and at ss_cold_rlow; the row core_headroom of the rt_core configuration (at least 50 mV below 1.62 V) on the extracted cell.
+   * - RV-7
+     - The core's loops close inside rt_core and the extracted netlist renumbers devices, so device probes and a loop break inside the cell cannot run on the extracted core.
+     - serious
+     - The loop is judged closed at its ports (a current step at PBIAS, ringing read at VSENSE), and headroom from node voltages: the lowest VDD at which VSENSE still rejects the supply, printed as margin below 1.62 V.
+     - core_loop_damping in the macro's configuration and core_headroom in the rt_core configuration, both on the extracted core.
+   * - RV-8
+     - One output resistance in the model misses 0.38 to 0.70 C, since the core's output resistance rises 3.4 to 3.9 times from -20 to 100 C.
+     - serious
+     - The model is not built yet.
+     - Not covered yet: model_error and the model testbench are listed in ``signoff/pending``.
+   * - RV-9
+     - The planned NMOS matching group shares no unit, and its isolated p-wells cannot sit close together.
+     - serious
+     - m1 is one strip of series pairs with a dummy at each end, m6a and m6b sit side by side, the mirror and cascode units are common-centroid rows with dummies, and m2, m2c, m3 and the follower sit in one deep n-well as four p-well holes split by n-well bars tied to VDD.
+     - LVS of rt_core in its analog configuration, and untrimmed_spread on the extracted core.
+   * - RV-10
+     - The kit's KLayout device cells do not load in the Python that has the klayout module.
+     - serious
+     - ``layout/core.py`` draws every device, tap, resistor, MIM and isolated well with klayout.db.
+     - ``make layout`` (DRC in Magic's rules and the kit's KLayout deck, LVS, extraction) on a clean clone, and the same checks in CI.
+   * - RV-11
+     - The CPU estimate was low, the model's planted fault must be judged on a short row, the datasheet's curves need recorded sweeps, and a block testbench must feed its block through the real source impedance with IP blocks as transistors.
+     - minor
+     - The CPU time is measured; the layout and circuit faults are judged on DRC/LVS and on the phase-margin row; ``make corners`` keeps the trimmed sweeps at every corner; the gain and phase-margin testbenches feed VOFS through the offset tree's measured impedance.
+     - The README's CPU table, ``records/corners.md`` and ``records/sweeps/``; the model's fault is listed in ``signoff/pending``.
