@@ -40,9 +40,12 @@ corners: gds
 mismatch: gds
 	$(PYTHON) bench/mismatch.py -j $(RECORD_JOBS) --samples $(SAMPLES) --trimmed $(TRIMMED) --share $(SHARE)
 
-.PHONY: gds
+.PHONY: gds pictures
 gds:
 	$${PYTHON_EXE:-$(PYTHON)} layout/core.py
+
+pictures: gds
+	$${PYTHON_EXE:-$(PYTHON)} layout/picture.py
 
 layout: gds
 	$(SIGNOFF) run signoff/rt_startup.toml

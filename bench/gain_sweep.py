@@ -16,18 +16,12 @@ VOFS_SWEEP = "0.90 1.25 0.05"
 
 
 def deck(control):
+    """The block netlist with the OTA in place, VOFS from its source through the tree's impedance."""
     return f"""
 .include block.spice
 .param ofs_code={macro.RESET_OFS} gain_code={macro.RESET_GAIN}
 xota vdd 0 vofs vfb vout pbias pcas rt_ota
-.option reltol=1e-7 abstol=1e-15 vntol=1e-10
-.save v(vout)
-.control
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-option numdgt=12
-""" + "\n".join(control) + "\n.endc\n"
+""" + macro.vout_control(control, reltol="1e-7", abstol="1e-15", vntol="1e-10")
 
 
 def slopes(corner, workdir):

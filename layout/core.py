@@ -1,3 +1,11 @@
+"""Draws rt_core and rt_startup into build/layout/ with klayout.db (make gds).
+
+Every device, tap, resistor, MIM and isolated p-well is drawn here; the device sizes come from
+the cells' netlists in circuit/. Rows of unit strips carry the matching: the mirror and cascode
+units in common-centroid rows with dummies, the m1 pairs in one strip with dummies, m6a and m6b
+side by side, and the NMOS whose bulk is not VSS in p-well holes of one deep n-well.
+"""
+
 import os
 import sys
 

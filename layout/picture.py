@@ -1,3 +1,5 @@
+"""Writes doc/rt_core.png and doc/rt_startup.png from the drawn cells in build/layout/ (make pictures)."""
+
 import sys
 
 import klayout.db as db

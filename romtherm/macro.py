@@ -37,9 +37,9 @@ def fixture(ofs_code, gain_code, nodeset=True):
     ])
 
 
-def vout_deck(ofs_code, gain_code, control, reltol="1e-6", abstol="1e-14", vntol="1e-9"):
-    """A deck of the macro that runs the control lines, saving VOUT alone and appending wrdata."""
-    return fixture(ofs_code, gain_code) + f"""
+def vout_control(control, reltol="1e-6", abstol="1e-14", vntol="1e-9"):
+    """Options and a control block that runs the control lines, saving VOUT alone and appending wrdata."""
+    return f"""
 .option reltol={reltol} abstol={abstol} vntol={vntol}
 .save v(vout)
 .control
@@ -48,6 +48,11 @@ set wr_vecnames
 set appendwrite
 option numdgt=12
 """ + "\n".join(control) + "\n.endc\n"
+
+
+def vout_deck(ofs_code, gain_code, control, reltol="1e-6", abstol="1e-14", vntol="1e-9"):
+    """A deck of the whole macro that runs the control lines (see vout_control)."""
+    return fixture(ofs_code, gain_code) + vout_control(control, reltol, abstol, vntol)
 
 
 def dc_points(corner, steps, name, workdir=None, reltol="1e-6"):

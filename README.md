@@ -25,11 +25,11 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 
 | Block | Design |
 |---|---|
-| rt_core | attenuator branch (saturated NMOS with cascode over two long triode NMOS), level-shifted diode master, output branch of nine cascoded unit mirrors into a diode-connected NMOS over a weak-inversion NMOS driven by the attenuator, PCAS generator; 13.6 µA at tt |
-| rt_startup | always-on long pull-up against a long NMOS senses the attenuator input and injects into it until the loop runs; 0.24 µA after start |
+| rt_core | attenuator branch (saturated NMOS with cascode over two long triode NMOS), level-shifted diode master with a 2 µA follower sink and a 3.5 pF MIM at its dominant node, output branch of nine cascoded unit mirrors into a diode-connected NMOS over 20 series pairs of weak-inversion NMOS driven by the attenuator, PCAS generator; drawn, and every bench simulates its extracted netlist |
+| rt_startup | always-on long pull-up against a long NMOS senses the attenuator input and injects into it until the loop runs; 0.24 µA after start; drawn, and every bench simulates its extracted netlist |
 | rt_offset_trim | 3,625 identical res_high_po units of 331 Ω from VREF to VSS, 512 taps of 0.331 mV, 9-level tree of 1,022 TGs with its select inverters |
 | rt_gain_trim | 4.0 MΩ res_high_po chain from VSENSE to VOUT, 32 taps with G from 2.316 to 3.149 in steps of 0.995 %, 5-level TG tree with PMOS wells tied to the tap side, 200 fF from VOUT and 140 fF to VSENSE at VFB |
-| rt_ota | NMOS-input folded cascode, PMOS second stage, 4 pF Miller MIM with a 25 kΩ nulling res_high_po; about 26 I_U |
+| rt_ota | NMOS-input folded cascode, PMOS second stage, 4 pF Miller MIM with a 30 kΩ nulling res_high_po, 1 pF MIM holding the noninverting input against the offset tree's impedance; about 26 I_U |
 | rt_sampler | testbench ADC stand-in: TG switch with its PMOS well on the input, 2 pF MIM, reset NMOS, clock inverter |
 
 ## Results
@@ -81,12 +81,16 @@ The core's operating-point table (`bench/core_op.sp`, every device's margin abov
 
 ## Use
 
-    make typ      # trimmed transfer and error over temperature at typical, curvature table, doc/typ_transfer.png
-    make check    # the tests, then signoff run on every configuration in signoff/
+    make typ       # trimmed transfer at sf, tt and fs, curvature table, doc/typ_transfer.png
+    make gds       # draws rt_core and rt_startup into build/layout/ (make pictures: their PNGs in doc/)
+    make layout    # draws both cells, then signoff's DRC, LVS, extraction and row of each cell
+    make corners   # each block's shortest testbench at the corners and crossings: records/corners.md, records/sweeps/
+    make mismatch  # 300 untrimmed samples, each block's share, trimmed samples, core margin: records/mismatch.md
+    make check     # the tests, then signoff run on every configuration in signoff/
 
-`make trim MEAS=meas.csv` prints the two trim codes, their range check and the predicted residual error from a measurement file with the columns `temp_c, vout_v, ofs_code, gain_code` and three rows: 25 and 85 °C at the reset codes (offset 256, gain 16), and 25 °C at a second offset code (320 in the testbenches). `make corners`, `make mismatch`, `make layout`, `make model` and `make datasheet` are not built yet and are listed in `signoff/pending`.
+`make trim MEAS=meas.csv` prints the two trim codes, their range check and the predicted residual error from a measurement file with the columns `temp_c, vout_v, ofs_code, gain_code` and three rows: 25 and 85 °C at the reset codes (offset 256, gain 16), and 25 °C at a second offset code (320 in the testbenches). `make corners` and `make mismatch` run `RECORD_JOBS` simulations at once (default 2; each run of the whole macro holds about 2.2 GB). `make model` and `make datasheet` are not built yet and are listed in `signoff/pending`.
 
-The project needs `signoff`, the sign-off command of this flow (`signoff help`), with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. Python 3.11 with the packages of `requirements.txt` runs the trim script, the command testbenches and the tests. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command of this flow (`signoff help`), with ngspice 45, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`, and the klayout Python module in `$PYTHON_EXE` for the layout script. Python 3.11 with the packages of `requirements.txt` runs the trim script, the command testbenches, the record scripts and the tests. The test command is `make check`, which `.ci/run` calls. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -116,17 +120,19 @@ The error after trim is judged on the schematic at each corner, trimmed and chec
 
 ## Trim
 
-The trim script (`romtherm/trim.py`) sorts the three readings by temperature, so their order never changes the result. The output's step per offset code at 25 °C gives the loaded gain, the slope between 25 and 85 °C gives the gain code from the ratios of the gain table, and the offset code puts the trimmed line on the target at 25 °C. Both measured points are corrected by the typical curvature table (`romtherm/curvature_tt.csv`, written by `make typ`), so that the trimmed line is the best fit from -20 to 100 °C rather than the chord through 25 and 85 °C. A missing file, a missing column or row, a garbled number, equal temperatures, gain codes that differ, a code out of range or a result out of range ends with a message on standard error, exit code 2 and no output file.
+The trim script (`romtherm/trim.py`) sorts the three readings by temperature, so their order never changes the result. The output's step per offset code at 25 °C gives the loaded gain, the slope between 25 and 85 °C gives the gain code from the ratios of the gain table, and the offset code puts the trimmed line on the target at 25 °C. Both measured points are corrected by the curvature table (`romtherm/curvature.csv`, written by `make typ`), so that the trimmed line is the best fit from -20 to 100 °C rather than the chord through 25 and 85 °C. The table holds the bend of three processes (sf, tt and fs at 1.8 V), each under its VSENSE at 25 °C, and the script interpolates between them by the part's own VSENSE, computed from its first reading. The table also gives, for each process, the slope's change per volt of output: the chain's current flows through the core's output resistance, which rises about four times from -20 to 100 °C, so the slope measured at the reset code is corrected to the target's level. The script then tries the neighbouring codes (gain ±1, offset ±3) and keeps the pair whose predicted peak error is least. A missing file, a missing column or row, a garbled number, equal temperatures, gain codes that differ, a code out of range or a result out of range ends with a message on standard error, exit code 2 and no output file.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file, the hand-written top `romtherm_trim.spice`, and `gen_trim.py`, which types out the two trim netlists and their code tables |
-| bench/ | ngspice testbenches, the command testbenches that trim and sweep the whole macro, and `make_nodeset.py`, which writes `nodeset.spice` |
-| romtherm/ | trim script, transfer function, simulation and measurement helpers, curvature table |
-| signoff/ | configuration, the locked limits and the list of open items |
-| tests/ | pytest tests; `tests/cases/` holds their inputs and the script that writes them |
+| bench/ | ngspice testbenches, the command testbenches that trim and sweep the whole macro, the block netlist of the gain and phase-margin testbenches, the crossings, and the record scripts of `make corners` and `make mismatch` |
+| layout/ | `core.py`, the klayout.db script that draws rt_core and rt_startup, and `picture.py`, which draws their PNGs |
+| romtherm/ | trim script, transfer function, simulation, measurement and record helpers, curvature table |
+| records/ | generated records of `make corners` and `make mismatch`, and the trimmed sweeps at each corner |
+| signoff/ | configurations, the locked limits and the list of open items |
+| tests/ | pytest tests; `tests/cases/` holds their inputs and the script that writes them, `tests/faults/` the planted faults |
 | doc/ | design review, design failures and plots |
 
-Three generators write files that are committed beside them. `circuit/gen_trim.py` writes the trim netlists and code tables, and CI regenerates them and fails if they differ from what is committed. `bench/typ.py` (`make typ`) writes `romtherm/curvature_tt.csv` and `doc/typ_transfer.png`, and `bench/make_nodeset.py` writes `bench/nodeset.spice`, the typical operating point that the DC testbenches use as a first guess. These two need simulations of the whole macro, so CI does not regenerate them, and they must be rerun after a change to the core, the start-up or the OTA.
+Generators write files that are committed beside them, each naming its generator. `circuit/gen_trim.py` writes the trim netlists and code tables, and CI regenerates them and fails if they differ from what is committed. `bench/typ.py` (`make typ`) writes `romtherm/curvature.csv` and `doc/typ_transfer.png`, `bench/make_nodeset.py` writes `bench/nodeset.spice`, the typical operating point that the DC testbenches use as a first guess, `layout/picture.py` writes `doc/rt_core.png` and `doc/rt_startup.png`, and `bench/corners.py` and `bench/mismatch.py` write `records/`. These need simulations of the whole macro, so CI does not regenerate them; they must be rerun after a change to the core, the start-up or the OTA.
