@@ -118,4 +118,4 @@ Out of memory
    One ngspice run of the whole macro holds about 2.2 GB, because every kit MOSFET instance expands its own binned models. Thirteen parallel runs exceeded the 24 GB machine and the kernel ended some of them. ``make check`` sets signoff's job count from memory as well as cores. A 30-sample run at eight jobs beside three trim runs was ended the same way, so ``make corners`` and ``make mismatch`` take their job count from ``RECORD_JOBS``.
 
 Plain Newton before gmin stepping
-   Every DC point of the whole macro failed its plain Newton attempt and went on to gmin stepping, so the first attempt was time lost. The configuration's ngspice options add ``noopiter``, which starts with gmin stepping: the trim testbench at sf_cold went from about 375 s to about 220 s for its sweep, with the same figures.
+   With the first cut's nodeset, every DC point of the whole macro failed its plain Newton attempt and went on to gmin stepping, so ngspice's ``noopiter`` option, which starts with gmin stepping, was set for every testbench. Once the nodeset was written again from the resized core, plain Newton converged from it, and ``noopiter`` doubled the offset testbench's code sweep (476 against 217 CPU-s at tt) while it still cut the trimmed temperature sweep (about 135 against 208 CPU-s at sf_cold). The option is now set only for that sweep.

@@ -55,14 +55,16 @@ def vout_deck(ofs_code, gain_code, control, reltol="1e-6", abstol="1e-14", vntol
     return fixture(ofs_code, gain_code) + vout_control(control, reltol, abstol, vntol)
 
 
-def dc_points(corner, steps, name, workdir=None, reltol="1e-6"):
+def dc_points(corner, steps, name, workdir=None, reltol="1e-6", gmin_first=False):
     """VOUT for each (offset code, gain code, temperatures) step, all in one ngspice run.
 
     The temperatures of a step must be evenly spaced. The codes move by alter on the select
-    sources, which keeps the setup of the 2,300-device netlist to once a run.
+    sources, which keeps the setup of the 2,300-device netlist to once a run. gmin_first skips
+    the plain Newton attempt of each point (ngspice's noopiter): it cut the trimmed sweep at
+    sf_cold from about 210 to 160 CPU-s, but doubled the offset bench's code sweep.
     """
     workdir = workdir or sim.folder("sim")
-    lines = []
+    lines = ["option noopiter"] if gmin_first else []
     for ofs_code, gain_code, temps in steps:
         temps = [float(t) for t in temps]
         step = temps[1] - temps[0] if len(temps) > 1 else 1.0
@@ -81,9 +83,9 @@ def dc_points(corner, steps, name, workdir=None, reltol="1e-6"):
     return result
 
 
-def dc_vout(corner, ofs_code, gain_code, temps, name, workdir=None, reltol="1e-6"):
+def dc_vout(corner, ofs_code, gain_code, temps, name, workdir=None, reltol="1e-6", gmin_first=False):
     """VOUT at each temperature, from one DC sweep of temperature."""
-    return dc_points(corner, [(ofs_code, gain_code, temps)], name, workdir, reltol)[0]
+    return dc_points(corner, [(ofs_code, gain_code, temps)], name, workdir, reltol, gmin_first)[0]
 
 
 def readings(corner, workdir=None):
@@ -102,4 +104,4 @@ def trimmed(corner, workdir=None, tables=None):
 
 def sweep(corner, ofs_code, gain_code, name="sweep", workdir=None, step=5.0):
     temps = np.arange(transfer.LOW_C, transfer.HIGH_C + step / 2, step)
-    return temps, dc_vout(corner, ofs_code, gain_code, temps, name, workdir)
+    return temps, dc_vout(corner, ofs_code, gain_code, temps, name, workdir, gmin_first=True)
