@@ -116,17 +116,17 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - The trim corrected every part with the typical curvature, which left 1.03 C at sf_cold and up to 1.17 C on held-out mismatch samples there.
      - serious for the stretch row
      - The curvature table holds the bend of sf, tt and fs under VSENSE at the pivot, and the trim script interpolates by each part's VSENSE, computed from its reading at the reset codes. The table also holds the slope's change per volt of output (the chain's current through the core's output resistance), and the script corrects the measured slope by the distance from the reset output to the target.
-     - The trim testbench at the five corners and ``make corners`` at the crossings; the trimmed samples of ``make mismatch`` at tt and sf_cold; the trim script's tests of the table family and the loading term.
+     - The trim testbench at the five corners with the extracted core (-0.58 to +0.81 C at sf_cold, the worst) and ``make corners`` at the crossings (-0.63 to +0.81 C); the trimmed samples of ``make mismatch``, 30 at tt (worst -0.58 C) and 30 at sf_cold (worst +0.97 C), all within the stretch row's 1.0 C; the trim script's tests of the table family and the loading term.
    * - RV-5
      - 3 sigma of the untrimmed reading was 3.4 C over 100 held-out samples and 4.5 C over the project's 30, set mostly by the core's threshold mismatch.
      - minor
      - m1 is 20 series pairs of w = 2, l = 1 and m2 is w = 32, l = 8 (four times the area of each); a gate-offset run ranked m1, the master PMOS and m2 as the largest contributors.
-     - untrimmed_spread on the extracted core, and ``make mismatch`` (300 samples and each block's share).
+     - untrimmed_spread on the extracted core (sigma 1.02 C over the 30 samples of CI), and ``make mismatch``: sigma 1.09 C, 3 sigma 3.27 C over 300 samples; the core's share 0.88 C and the OTA's 0.53 C on the schematic.
    * - RV-6
      - At ss, 1.62 V, -20 C with low resistors the output mirror's saturation margin was 35 mV before mismatch.
      - minor
      - The core's operating-point testbench prints the smallest margin over the devices that must stay saturated, and a headroom row reads node voltages only.
-     - ``make mismatch``: the operating-point testbench on the schematic with 30 samples at fs_cold and at ss_cold_rlow; the row core_headroom of the rt_core configuration (at least 50 mV below 1.62 V) on the extracted cell.
+     - ``make mismatch``: the operating-point testbench on the schematic with 30 samples, smallest margin 29.3 mV with sigma 0.39 mV at fs_cold and 31.1 mV with sigma 0.40 mV at ss_cold_rlow; the row core_headroom of the rt_core configuration (at least 50 mV below 1.62 V) on the extracted cell, least 60 mV at fs_cold.
    * - RV-7
      - The core's loops close inside rt_core and the extracted netlist renumbers devices, so device probes and a loop break inside the cell cannot run on the extracted core.
      - serious

@@ -34,50 +34,80 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 
 ## Results
 
-Every figure below comes from the schematic: all blocks are simulated as transistors from their SPICE netlists with estimated wire loads, and no block is drawn or extracted yet. The figures are those of `signoff run signoff/romtherm_trim.toml` in `.ci/run` on a clean clone of commit f7a29e2 with an empty HOME, read from its `spec/table.md` and `spec/values.csv`. The verdict was SIGNOFF OPEN: every binding row was met except model_error, whose testbench is not built yet and which is listed in `signoff/pending`. An earlier run of commit 6647d91 gave the same figures. A range gives the least and greatest value at that corner (over temperature, supply or gain code).
+The figures below are those of `.ci/run` on a clean clone of commit b7c0603 with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv` of each configuration. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. The verdict of the macro's configuration was SIGNOFF OPEN: every binding row was met except model_error, whose testbench is not built yet and which is listed in `signoff/pending`. rt_core and rt_startup each gave SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance).
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| trim_error (°C) | -1.5 to 1.5 | -0.58 to 0.62 | -0.72 to 0.61 | -0.45 to 0.74 | -0.77 to 0.21 | -0.18 to 1.03 |
-| trim_error_stretch (°C) | -1.0 to 1.0 (stretch) | met | met | met | met | missed, 1.03 |
-| output_low (V, at 1.62 V) | at least 0.3 | 0.437 | 0.436 | 0.437 | 0.435 | 0.441 |
-| output_high (V, at 1.62 V) | at most 1.3 | 1.164 | 1.164 | 1.165 | 1.161 | 1.166 |
-| untrimmed_spread (sigma, °C) | at most 2.67 | 1.51 (30 samples) | | | | |
-| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | missed, 1.51 | | | | |
-| offset_step (°C) | at most 0.25 | 0.207 | 0.208 | 0.205 | 0.209 | 0.204 |
-| offset_monotonic (smallest step, °C) | at least 0 | 0.206 | 0.207 | 0.205 | 0.209 | 0.203 |
-| offset_range (%) | at least 10 | 546 | 326 | 349 | 135 | 155 |
-| gain_step (%) | at most 1.0 | 0.993 | 0.994 | 0.993 | 0.994 | 0.993 |
-| gain_range (%) | at least 15 | 15.20 | 15.20 | 15.19 | 15.19 | 15.19 |
-| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.14 to 0.19 | 0.15 to 0.20 | 0.13 to 0.18 | 0.13 to 0.17 | 0.14 to 0.20 |
-| startup (°C, -20 and 100 °C) | at most 0.5 | 5e-5 | 7e-4 | 7e-5 | 1e-5 | 6e-5 |
-| phase_margin (degrees, gain codes 0 and 31) | at least 55 | 96.6 to 105 | 128 to 129 | 61.9 to 65.6 | 121 to 126 | 108 to 116 |
-| supply_current (µA) | at most 60 | 44.6 | | | | |
+| trim_error (°C) | -1.5 to 1.5 | -0.38 to 0.37 | -0.36 to 0.31 | -0.54 to 0.39 | -0.48 to 0.47 | -0.58 to 0.81 |
+| trim_error_stretch (°C) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
+| output_low (V, at 1.62 V) | at least 0.3 | 0.438 | 0.438 | 0.439 | 0.439 | 0.441 |
+| output_high (V, at 1.62 V) | at most 1.3 | 1.162 | 1.161 | 1.163 | 1.159 | 1.165 |
+| untrimmed_spread (sigma, °C) | at most 2.67 | 1.02 (30 samples) | | | | |
+| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, 1.02 | | | | |
+| offset_step (°C) | at most 0.25 | 0.204 | 0.205 | 0.202 | 0.207 | 0.201 |
+| offset_monotonic (smallest step, °C) | at least 0 | 0.204 | 0.204 | 0.202 | 0.206 | 0.200 |
+| offset_range (%) | at least 10 | 480 | 402 | 254 | 212 | 60.5 |
+| gain_step (%) | at most 1.0 | 0.993 | 0.993 | 0.992 | 0.994 | 0.992 |
+| gain_range (%) | at least 15 | 15.19 | 15.20 | 15.18 | 15.20 | 15.18 |
+| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.07 to 0.21 | 0.11 to 0.23 | 0.03 to 0.20 | 0.06 to 0.20 | 0.13 to 0.22 |
+| startup (°C, -20 and 100 °C) | at most 0.5 | 3e-5 | 6e-5 | 2e-6 | 7e-6 | 0.004 |
+| phase_margin (degrees, gain codes 0 and 31, VOFS source 0.15 to 3.3 MΩ) | at least 55 | 115 to 125 | 88.3 to 89.6 | 62.9 to 67.9 | 98.8 to 99.6 | 108 to 112 |
+| supply_current (µA) | at most 60 | 45.7 | | | | |
 | model_error (°C) | at most 0.3 | not measured: the model bench is not built yet (pending) | | | | |
-| function_tt (°C) | -1.5 to 1.5 | 0.13 | | | | |
-| function (°C) | -1.5 to 1.5 | 0.13 | -0.72 | 0.74 | -0.77 | 0.09 |
-| vref_sensitivity (°C/mV, own row) | at most 0.75 | 0.56 | 0.58 | 0.54 | 0.60 | 0.52 |
+| function_tt (°C) | -1.5 to 1.5 | 0.17 | | | | |
+| function (°C) | -1.5 to 1.5 | 0.17 | -0.35 | 0.39 | -0.24 | 0.02 |
+| vref_sensitivity (°C/mV, own row) | at most 0.75 | 0.54 | 0.56 | 0.52 | 0.58 | 0.50 |
+| core_loop_damping (own row) | at least 0.5 | 0.92 | 0.67 | 0.92 | 0.63 | 0.72 |
+| core_headroom (mV below 1.62 V, rt_core's row) | at least 50 | 240 | 90 | 435 | 60 | 335 |
+| startup_leak (nA, rt_startup's row) | at most 1 | 2e-6 | 1e-6 | 0.002 | 1e-6 | 1e-6 |
 
-The trimmed codes at the corners were offset 261, 347, 175, 421 and 100 and gain 17, 18, 16, 19 and 14 (tt, ss_cold, ff_hot, fs_cold, sf_cold), well inside both windows. At typical the best-fit nonlinearity of the trimmed output is 0.45 °C (`make typ`).
+The trimmed codes at the corners were offset 228, 315, 140, 390 and 64 and gain 14, 15, 13, 16 and 11 (tt, ss_cold, ff_hot, fs_cold, sf_cold), inside both windows. At 1.8 V the best-fit nonlinearity of the trimmed output is 0.38 °C at tt, 0.62 °C at sf and 0.39 °C at fs (`make typ`, on the schematic).
 
-CPU time of each testbench in that run, one thread an ngspice run, on 8 cores (the wall time of each run from its files):
+From schematic to extracted core at tt (the schematic figures from `signoff sim ... --corner tt --schematic` of each testbench of commit b7c0603, the untrimmed sigma from the schematic run of `make mismatch`): trim_error -0.412 to 0.383 became -0.382 to 0.369 °C (the offset code moved from 225 to 228), untrimmed sigma 1.058 became 1.021 °C over the same 30 seeds, supply_current 45.56 became 45.70 µA, function_tt 0.108 became 0.175 °C, core_loop_damping 1.00 became 0.92, phase_margin 115.0 became 115.3 degrees; offset_range 472 became 480 %, supply_shift at 100 °C 0.072 became 0.073 °C, and offset_step, gain_step, gain_range, output_low, output_high and vref_sensitivity moved by 0.2 % or less.
 
-| Testbench | Runs | At tt | All corners |
+### Drawn cells
+
+`make layout` draws both cells with `layout/core.py` (klayout.db) and runs signoff's DRC (Magic's rules and the kit's KLayout deck), LVS (netgen) and extraction on each, with its own row on the extracted cell.
+
+| Cell | Area (µm², CELL.area_um2) | Verdict | Matching |
 |---|---|---|---|
-| trim | 10 (the corner's supply and 1.62 V) | 6.4 min (2 runs) | 37.1 min |
-| untrimmed | 30 samples | 8.0 min (30 runs) | 8.0 min |
-| offset | 5 | 3.0 min | 21.0 min |
-| gain | 5 | 5.5 min | 57.2 min |
-| supply | 10 (-20 and 100 °C) | 0.9 min (2 runs) | 4.4 min |
-| startup | 10 (-20 and 100 °C) | 4.1 min (2 runs) | 21.0 min |
-| pm | 5 | 0.9 min | 4.5 min |
-| current | 1 | 0.5 min | 0.5 min |
-| function | 5 | 2.3 min | 12.1 min |
-| vref | 5 | 0.9 min | 7.2 min |
+| rt_core | 9743.9 | SIGNOFF PASS | mirror and cascode units in common-centroid rows with dummies, m1 pairs in one strip with dummies, m6a and m6b side by side, m2, m2c, m3 and the follower in four p-well holes of one deep n-well with an n-well ring on VDD |
+| rt_startup | 1030.3 | SIGNOFF PASS | pull-up stack and sense devices in two rows |
 
-The spec check took 25.5 minutes of wall time and 170 CPU-minutes for the whole of `.ci/run`, so a machine with 2 cores needs about 85 minutes. One ngspice run of the whole macro holds about 2 GB, because every kit MOSFET instance expands its own binned models, and `make check` sets signoff's job count from memory as well as cores.
+![rt_core](doc/rt_core.png)
 
-The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) is a testbench of the configuration that no row uses, so `signoff run` does not run it. It is run with `signoff sim signoff/romtherm_trim.toml core_op --corner fs_cold`. At fs_cold it gives VSENSE = 1.385 V and VDD - VSENSE = 0.236 V against the 0.196 V that 2 VDSsat,p + 50 mV asks for, with the smallest margins 39 mV (attenuator NMOS), 47 mV (output mirror) and 43 mV (output cascodes).
+![rt_startup](doc/rt_startup.png)
+
+The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p-well of m2 tapped to VSS) fails rt_core's LVS, and the planted circuit fault (`tests/faults/ota_nulling_short.patch`, the OTA's nulling resistor shorted) fails phase_margin; both were caught in that run.
+
+### Records
+
+`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 63.4 degrees (ff_hot_low), with one 0 dB crossing and at least 14.6 dB of gain margin everywhere; the least core loop damping is 0.58 (ss_cold_rlow); the trimmed error reaches +0.81 °C (sf at 1.62 V) and -0.63 °C (sf_hot at 1.98 V). `records/sweeps/` keeps the trimmed sweep of VOUT at each corner.
+
+`make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.09 °C, 3 sigma 3.27 °C (stretch 4 °C met); on the schematic the core carries 69 % of the variance (0.88 °C), the OTA 25 % (0.53 °C), the trims under 0.06 °C each. Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.58 °C and 30 at sf_cold within +0.97 °C, so the stretch row of ±1.0 °C is met in every sample. The core's smallest saturation margin is 29.3 mV with sigma 0.39 mV at fs_cold and 31.1 mV with sigma 0.40 mV at ss_cold_rlow, positive at 3 sigma.
+
+### CPU time
+
+Wall time of each testbench's runs in that CI run, from the times of its run folder's files; each run is one ngspice thread and `make check` ran at most six at once on 8 cores, so this is close to CPU time.
+
+| Testbench (runs a corner) | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners |
+|---|---|---|---|---|---|---|
+| trim (2: the corner's supply and 1.62 V) | 7.2 min | 10.5 min | 6.9 min | 10.3 min | 7.2 min | 42.0 min |
+| untrimmed (30 samples at tt) | 7.6 min | | | | | 7.6 min |
+| offset | 4.3 min | 8.5 min | 4.6 min | 6.2 min | 6.3 min | 29.9 min |
+| gain | 0.7 min | 0.7 min | 0.8 min | 0.7 min | 0.7 min | 3.6 min |
+| supply (2: -20 and 100 °C) | 1.1 min | 0.9 min | 1.2 min | 1.1 min | 1.4 min | 5.7 min |
+| startup (2: -20 and 100 °C) | 5.3 min | 5.0 min | 5.1 min | 5.3 min | 5.4 min | 26.0 min |
+| pm | 0.7 min | 0.6 min | 0.9 min | 1.1 min | 1.1 min | 4.5 min |
+| current | 1.0 min | | | | | 1.0 min |
+| function | 3.0 min | 3.2 min | 2.5 min | 3.0 min | 3.1 min | 14.9 min |
+| vref | 1.1 min | 1.8 min | 0.9 min | 1.9 min | 1.7 min | 7.4 min |
+| core_loop | 0.2 min | 0.2 min | 0.2 min | 0.2 min | 0.2 min | 0.8 min |
+| total of the macro's testbenches | | | | | | 143.5 min |
+
+The planted OTA fault reran the phase-margin testbench at the five corners (48 s of wall time), and both cells' configurations took under 20 s each. `make check` took 1,351 s (22.5 minutes) of wall time, and the whole of `.ci/run` 8,537 CPU-seconds of user and 171 of system time (145 CPU-minutes), so a machine with 2 cores needs about 75 minutes. One ngspice run of the whole macro holds about 2.2 GB, because every kit MOSFET instance expands its own binned models, and `make check` sets signoff's job count from memory as well as cores. The trim testbench runs twice at every corner, at the corner's supply and at 1.62 V for the output rows; at the three cold corners, already at 1.62 V, the second run repeats the first, because signoff reruns a row's testbench under the row's own conditions.
+
+The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) reads device probes, so it runs on the schematic only, and no row uses it, so `signoff run` does not run it. It is run with `signoff sim signoff/romtherm_trim.toml core_op --corner fs_cold --schematic`, and `make mismatch` runs it with 30 samples at fs_cold and ss_cold_rlow.
 
 ## Use
 
@@ -109,14 +139,15 @@ Code pins are static levels. The macro contains no synthesised logic and nothing
 
 ## Error budget
 
-The error after trim is judged on the schematic at each corner, trimmed and checked at the same supply and the same VREF. The budget below adds what the testbenches can't see.
+The error after trim is judged at each corner with the extracted core and start-up, trimmed and checked at the same supply and the same VREF. The budget below adds what the testbenches can't see.
 
 | Contributor | Allowance |
 |---|---|
-| trimmed transfer at the worst corner (trim bench at sf_cold: curvature, both code steps, loading of VSENSE, OTA gain) | 1.03 °C |
+| trimmed transfer at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`: curvature, both code steps, loading of VSENSE, OTA gain and offset; 0.81 °C without mismatch) | 0.97 °C |
 | VREF change between trim and use, at most ±0.2 mV | 0.12 °C |
-| total | 1.25 °C against 1.5 °C |
-| drawn and extracted core (not built yet) | 0.10 °C |
+| total | 1.09 °C against 1.5 °C, and against the stretch row's 1.0 °C only without the VREF allowance |
+
+The offset trim, the gain trim, the OTA and the sampler are not drawn yet; their netlists carry estimated wire loads, and their extraction is not in these figures.
 
 ## Trim
 
