@@ -323,8 +323,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except records.RecordError as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        sys.exit(2)
+    records.command_line(main, "mismatch")

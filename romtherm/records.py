@@ -7,6 +7,7 @@ import os
 import re
 import signal
 import statistics
+import sys
 import subprocess
 import time
 import tomllib
@@ -365,3 +366,12 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell).replace("|", r"\|") for cell in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def command_line(main, name):
+    """Runs a record script's main and exits with its code; a RecordError exits 2 with its message."""
+    try:
+        sys.exit(main())
+    except RecordError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(2)
