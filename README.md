@@ -82,7 +82,7 @@ The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p
 
 ### Records
 
-`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 63.4 degrees (ff_hot_low), with one 0 dB crossing and at least 14.6 dB of gain margin everywhere; the least core loop damping is 0.58 (ss_cold_rlow); the trimmed error reaches +0.81 °C (sf at 1.62 V) and -0.63 °C (sf_hot at 1.98 V). `records/sweeps/` keeps the trimmed sweep of VOUT at each corner.
+`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 63.4 degrees (ff_hot_low), with one 0 dB crossing and at least 14.6 dB of gain margin everywhere; the least core loop damping is 0.58 (ss_cold_rlow); the trimmed error reaches +0.81 °C (sf at 1.62 V) and -0.63 °C (sf_hot at 1.98 V). `records/sweeps/` keeps the trimmed sweep of VOUT at each corner. Both records were made from the tree of commit c083139 (0beeef5 changed how two decks are written, not what they simulate), with ngspice's noopiter set for every testbench; commit b7c0603 keeps it for the trimmed sweep only, which leaves the figures unchanged (the trim at sf_cold moved by 2e-5 °C) and the offset testbench about half as long as recorded.
 
 `make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.09 °C, 3 sigma 3.27 °C (stretch 4 °C met); on the schematic the core carries 69 % of the variance (0.88 °C), the OTA 25 % (0.53 °C), the trims under 0.06 °C each. Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.58 °C and 30 at sf_cold within +0.97 °C, so the stretch row of ±1.0 °C is met in every sample. The core's smallest saturation margin is 29.3 mV with sigma 0.39 mV at fs_cold and 31.1 mV with sigma 0.40 mV at ss_cold_rlow, positive at 3 sigma.
 
