@@ -15,8 +15,9 @@ foreach code 0 31
   alterparam gain_code = $code
   reset
 
-  * VOFS that puts VOUT on the trimmed line, from one sweep of the source
-  dc vofs 0.85 1.3 0.01
+  * VOFS that puts VOUT on the trimmed line, from one sweep of the source; VOUT is linear in
+  * VOFS, and 50 mV steps take about a third of the time of 10 mV steps (14 against 41 s at ff_hot)
+  dc vofs 0.85 1.3 0.05
   let miss = v(vout) - v(target)
   meas dc vofs_v when miss = 0
   alter vofs dc = vofs_v

@@ -7,7 +7,8 @@ vsupply vdd 0 {vdd}
 x1 vdd 0 su rt_startup
 vleak su su_load 0
 rsu su_load vsense 3k
-csu su_load 0 2.5p
+* gates of m2, m2c, m6a and m6b, about 4 pF; a load only in time, not in the operating point
+csu su_load 0 4p
 vsense vsense 0 1.2
 
 x2 vdd 0 su_start rt_startup
