@@ -21,8 +21,6 @@ csu su 0 5f
 
 .option reltol=1e-6
 .control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
 op
 let vsense_v = v(vsense)
 print vsense_v

@@ -12,8 +12,6 @@ ikick pbias 0 pulse(0 100n 5u 10n 10n 1 2)
 .save v(vsense) v(vout)
 
 .control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
 * put VOUT near the trimmed line before the step
 op
 let vofs_trimmed = (0.71 + 2.7 * v(vsense)) / 3.7

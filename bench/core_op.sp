@@ -17,8 +17,6 @@ cpcas pcas vddc 1p
 
 .option reltol=1e-6
 .control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
 op
 let vsense = v(vsense)
 let i_u = @m.x1.xmp0a.msky130_fd_pr__pfet_01v8[id]

@@ -6,12 +6,7 @@ romtherm_trim supply current
 vsupply vdd_src 0 {vdd}
 vreference vref_src 0 {vref}
 
-.control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
-tran 10n 6u
-meas tran idd_a avg i(vsupply) from=1u to=6u
-let idd_ua = -idd_a * 1e6
-print idd_ua
-.endc
+.tran 10n 6u
+.meas tran idd_a avg i(vsupply) from=1u to=6u
+.meas tran idd_ua param='-idd_a * 1e6'
 .end

@@ -11,8 +11,6 @@ iprobe 0 inn dc 0 ac 0
 btarget target 0 v = 0.710 + 6e-3 * (temper - 25)
 
 .control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
 foreach code 0 31
   alterparam gain_code = $code
   reset

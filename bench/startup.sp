@@ -14,13 +14,8 @@ vclear clear_src 0 0
 rclear clear_src clear 1k
 xadc vdd_adc 0 vout clock clear sample rt_sampler
 
-.control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
-tran 20n 60u
-meas tran vout_early find v(vout) at=30u
-meas tran vout_final avg v(vout) from=55u to=60u
-let error_c = abs(vout_early - vout_final) / 6e-3
-print error_c
-.endc
+.tran 20n 60u
+.meas tran vout_early find v(vout) at=30u
+.meas tran vout_final avg v(vout) from=55u to=60u
+.meas tran error_c param='abs(vout_early - vout_final) / 6e-3'
 .end

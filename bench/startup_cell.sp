@@ -17,8 +17,6 @@ vkick su_start 0 0
 * the default gmin of 1e-12 S alone draws 1.2 pA at SU, far above the devices' leakage
 .option gmin=1e-15
 .control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
 op
 * the sign flips between subthreshold and junction leakage, and either sign moves the loop
 let leak_signed_na = 1e9 * i(vleak)

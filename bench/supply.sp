@@ -8,8 +8,6 @@ vreference vref_src 0 {vref}
 .option reltol=1e-6
 
 .control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
 dc vsupply 1.62 1.981 0.36
 let vout_low = v(vout)[0]
 let vout_high = v(vout)[1]

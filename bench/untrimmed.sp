@@ -7,8 +7,6 @@ vsupply vdd_src 0 {vdd}
 vreference vref_src 0 {vref}
 
 .control
-* one thread a run: OpenMP device evaluation only adds CPU time when runs share the machine
-set num_threads=1
 op
 let reading_c = 25 + (v(vout) - 0.710) / 6e-3
 print reading_c
