@@ -107,7 +107,7 @@ Wall time of each testbench's runs in that CI run, from the times of its run fol
 
 Since that run the phase-margin testbench finds its VOFS level in 50 mV steps instead of 10 mV, with the same figures at fs_cold and ff_hot and about 14 s a corner instead of 36 to 66 s. The planted OTA fault reran the phase-margin testbench at the five corners (48 s of wall time), and both cells' configurations took under 20 s each. `make check` took 1,351 s (22.5 minutes) of wall time, and the whole of `.ci/run` 8,537 CPU-seconds of user and 171 of system time (145 CPU-minutes), so a machine with 2 cores needs about 75 minutes. One ngspice run of the whole macro holds about 2.2 GB, because every kit MOSFET instance expands its own binned models, and `make check` sets signoff's job count from memory as well as cores. The trim testbench runs twice at every corner, at the corner's supply and at 1.62 V for the output rows; at the three cold corners, already at 1.62 V, the second run repeats the first, because signoff reruns a row's testbench under the row's own conditions.
 
-Clean-clone runs of `.ci/run` of later commits on a second 8-core machine gave the same verdicts and the same table (romtherm_trim SIGNOFF OPEN with only model_error open, rt_core and rt_startup SIGNOFF PASS, both faults caught) in about twice the time: for commit 8acaa03, 2,559 s of `make check` (43 minutes) and 16,666 CPU-seconds of user and 288 of system time (283 CPU-minutes). The phase-margin testbench at ff_hot, run alone there with `signoff sim`, took 40 s against 14 s on the first machine, so the machine's speed made the difference, not the checks. On a machine of that speed `.ci/run` exceeds 30 minutes on 8 cores, and with 2 cores it would need about 140 minutes, past the 120 that a CI run may take; the CPU time of the checks has to come down further before the model's testbench joins them.
+Clean-clone runs of `.ci/run` of three later commits on a second 8-core machine gave the same verdicts (romtherm_trim SIGNOFF OPEN with only model_error open, rt_core and rt_startup SIGNOFF PASS, both faults caught) in about twice the time; the macro's table of the last of them, commit 8acaa03, gives the same worst figure in every row as the table above. That run took 2,559 s of `make check` (43 minutes) and 16,666 CPU-seconds of user and 288 of system time (283 CPU-minutes). The phase-margin testbench at ff_hot, run alone there with `signoff sim`, took 40 s against 14 s on the first machine, with the same deck, so the machine's speed made the difference, not a change in the checks. On a machine of that speed `.ci/run` exceeds 30 minutes on 8 cores, and with 2 cores it would need about 140 minutes, past the 120 that a CI run may take; the CPU time of the checks has to come down further before the model's testbench joins them.
 
 The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) reads device probes, so it runs on the schematic only, and no row uses it, so `signoff run` does not run it. It is run with `signoff sim signoff/romtherm_trim.toml core_op --corner fs_cold --schematic`, and `make mismatch` runs it with 30 samples at fs_cold and ss_cold_rlow.
 
