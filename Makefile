@@ -51,5 +51,8 @@ layout: gds
 	$(SIGNOFF) run signoff/rt_startup.toml
 	$(SIGNOFF) run signoff/rt_core.toml
 
-model datasheet:
+model:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
