@@ -51,8 +51,10 @@ layout: gds
 	$(SIGNOFF) run signoff/rt_startup.toml
 	$(SIGNOFF) run signoff/rt_core.toml
 
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+PARTS ?= 1000
 
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+model: gds
+	$(PYTHON) model/corners.py -j $(RECORD_JOBS) --parts $(PARTS)
+
+datasheet: gds
+	$(PYTHON) doc/datasheet.py --run $(or $(RUN),build/signoff/romtherm_trim) $(if $(NAME),--name "$(NAME)") $(DATASHEET_ARGS)

@@ -51,13 +51,18 @@ def folder(name):
     return path
 
 
-def run(corner, body, name, workdir=None, minutes=30):
-    """Runs one deck and returns {name: [values]} of its 'name = value' lines."""
+def run(corner, body, name, workdir=None, minutes=30, kit=True):
+    """Runs one deck and returns {name: [values]} of its 'name = value' lines.
+
+    Without kit the deck gets only the corner's temperature and parameters, for decks of the
+    behavioural model alone.
+    """
     workdir = Path(workdir or folder("sim"))
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     text = re.sub(r"(?m)^\.include\s+(\S+)", lambda m: _absolute(m[1]), body)
-    deck.write_text(f"* {name}\n{corner.header()}\n{text}\n.end\n")
+    header = corner.header() if kit else f".temp {corner.temp}\n.param vdd={corner.vdd} vref={corner.vref}"
+    deck.write_text(f"* {name}\n{header}\n{text}\n.end\n")
     started = _child_seconds()
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True, timeout=minutes * 60,
@@ -80,6 +85,21 @@ def run(corner, body, name, workdir=None, minutes=30):
 
 def table(path, rows):
     """The last column of a wrdata file (appended runs too), checked for its row count."""
+    data = _rows(path)
+    if len(data) != rows:
+        raise SimulationError(f"{path}: {len(data)} rows where {rows} were expected")
+    return np.array([row[-1] for row in data])
+
+
+def columns(path, rows, count):
+    """Every value column of a wrdata file with one scale column, checked for its shape."""
+    data = _rows(path)
+    if len(data) != rows or any(len(row) != count + 1 for row in data):
+        raise SimulationError(f"{path}: expected {rows} rows of {count} values after the scale")
+    return np.array(data)[:, 1:]
+
+
+def _rows(path):
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
@@ -93,9 +113,7 @@ def table(path, rows):
             data.append([float(word) for word in words])
         except ValueError:
             raise SimulationError(f"{path}: unreadable line {line!r}") from None
-    if len(data) != rows:
-        raise SimulationError(f"{path}: {len(data)} rows where {rows} were expected")
-    return np.array([row[-1] for row in data])
+    return data
 
 
 def one(values, name):

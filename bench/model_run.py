@@ -1,0 +1,252 @@
+"""Model bench: block runs, the fit of model/romtherm_trim.va, and the model against the whole macro."""
+
+import json
+import subprocess
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from romtherm import macro, model, sim, transfer, trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "romtherm_trim.va"
+CORE_TEMPS = np.arange(-20.0, 100.5, 15.0)
+SWEEP_TEMPS = np.arange(transfer.LOW_C, transfer.HIGH_C + 5.0, 10.0)
+OTA_TEMPS = np.arange(-20.0, 100.5, 10.0)
+FAR_STEP_V = 0.1
+OPTIONS = ".option reltol=1e-7 abstol=1e-15 vntol=1e-10"
+WRITE = "set wr_singlescale\nset wr_vecnames\nset appendwrite\noption numdgt=12"
+
+CORE = f"""
+.include codes.spice
+vsupply vdd_src 0 {{vdd}}
+rsupply vdd_src vdd 2
+xcore vdd 0 vsense pbias pcas su rt_core
+xstartup vdd 0 su rt_startup
+xgain vdd 0 vsense far gain0 gain1 gain2 gain3 gain4 vfb rt_gain_trim
+cfb vfb 0 140f
+
+* far end of the chain on the trimmed output line
+bline line 0 v = {transfer.VOUT_AT_PIVOT_V} + {transfer.SLOPE_V_PER_C} * (temper - {transfer.PIVOT_C})
+vshift far line 0
+{OPTIONS}
+.control
+{WRITE}
+dc temp {CORE_TEMPS[0]} {CORE_TEMPS[-1] + 1} {CORE_TEMPS[1] - CORE_TEMPS[0]}
+wrdata core_line.dat v(far) v(vsense) i(vshift)
+destroy all
+alter vshift dc = {FAR_STEP_V}
+dc temp {CORE_TEMPS[0]} {CORE_TEMPS[-1] + 1} {CORE_TEMPS[1] - CORE_TEMPS[0]}
+wrdata core_shifted.dat v(far) v(vsense) i(vshift)
+destroy all
+alter vshift dc = 0
+alter vsupply dc = OTHER_VDD
+dc temp {CORE_TEMPS[0]} {CORE_TEMPS[-1] + 1} {CORE_TEMPS[1] - CORE_TEMPS[0]}
+wrdata core_supply.dat v(far) v(vsense) i(vshift)
+.endc
+"""
+
+OFFSET = f"""
+.include codes.spice
+vsupply vdd_src 0 {{vdd}}
+rsupply vdd_src vdd 2
+vreference vref_src 0 {{vref}}
+rreference vref_src vref 100
+xtrim vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 vofs rt_offset_trim
+cgate vofs 0 50f
+{OPTIONS}
+.control
+{WRITE}
+FIRST
+op
+wrdata offset_ends.dat v(vref) v(vofs) i(vreference)
+destroy all
+LAST
+op
+wrdata offset_ends.dat v(vref) v(vofs) i(vreference)
+.endc
+"""
+
+
+def core_runs(corner, workdir):
+    other = 1.98 if corner.vdd < 1.8 else 1.62
+    for name in ("core_line", "core_shifted", "core_supply"):
+        (workdir / f"{name}.dat").unlink(missing_ok=True)
+    sim.run(corner, CORE.replace("OTHER_VDD", str(other)), "core", workdir)
+    runs = []
+    for name, vdd in (("core_line", corner.vdd), ("core_shifted", corner.vdd), ("core_supply", other)):
+        far, vsense, current = sim.columns(workdir / f"{name}.dat", len(CORE_TEMPS), 3).T
+        # the source's current flows from the line into the far end
+        runs.append(model.CoreRun(CORE_TEMPS, vdd, far, vsense, -current))
+    return runs
+
+
+def offset_run(corner, workdir):
+    (workdir / "offset_ends.dat").unlink(missing_ok=True)
+    body = OFFSET.replace("FIRST", "\n".join(macro.select(0, macro.RESET_GAIN)[:9]))
+    body = body.replace("LAST", "\n".join(macro.select(model.OFS_LAST, macro.RESET_GAIN)[:9]))
+    sim.run(corner, body, "offset", workdir)
+    (vref, vofs_first, current), (_, vofs_last, _) = sim.columns(workdir / "offset_ends.dat", 2, 3)
+    return model.OffsetRun(vref, vofs_first, vofs_last, -current)
+
+
+def gain_run(corner, workdir):
+    """Tap voltages at every gain code at 25 C, then the reset code over temperature."""
+    control = ["option temp=25", "dc vofs 0.85 1.3 0.05", f"meas dc vofs_v when v(vout) = {transfer.VOUT_AT_PIVOT_V}",
+               "alter vofs dc = vofs_v", 'echo "vofs_v = $&vofs_v"', "destroy all"]
+    for code in range(model.GAIN_CODES):
+        control += [*macro.select(macro.RESET_OFS, code)[9:], "dc temp 25 25.5 1",
+                    "wrdata gain_taps.dat v(vofs) v(vsense) v(vfb) v(vout)", "destroy all"]
+    control += [*macro.select(macro.RESET_OFS, macro.RESET_GAIN)[9:],
+                f"dc temp {OTA_TEMPS[0]} {OTA_TEMPS[-1] + 1} {OTA_TEMPS[1] - OTA_TEMPS[0]}",
+                "wrdata gain_ota.dat v(vofs) v(vsense) v(vfb) v(vout)"]
+    for name in ("gain_taps", "gain_ota"):
+        (workdir / f"{name}.dat").unlink(missing_ok=True)
+    body = f"""
+.include block.spice
+.param ofs_code={macro.RESET_OFS} gain_code={macro.RESET_GAIN}
+xota vdd 0 vofs vfb vout pbias pcas rt_ota
+{OPTIONS}
+.control
+{WRITE}
+""" + "\n".join(control) + "\n.endc\n"
+    sim.run(corner, body, "gain", workdir)
+    taps = sim.columns(workdir / "gain_taps.dat", model.GAIN_CODES, 4).T
+    ota = sim.columns(workdir / "gain_ota.dat", len(OTA_TEMPS), 4).T
+    return model.GainRun(*taps, OTA_TEMPS, *ota)
+
+
+def macro_sweep(corner, ofs_code, gain_code, workdir):
+    """The whole macro at the trimmed codes: VOUT, VSENSE, VOFS, VREF and the supply current."""
+    (workdir / "macro_sweep.dat").unlink(missing_ok=True)
+    step = SWEEP_TEMPS[1] - SWEEP_TEMPS[0]
+    body = macro.fixture(ofs_code, gain_code) + f"""
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+.save v(vout) v(xdut.vsense) v(xdut.vofs) v(vref) i(vsupply)
+.control
+{WRITE}
+option noopiter
+dc temp {SWEEP_TEMPS[0]} {SWEEP_TEMPS[-1] + step / 2} {step}
+wrdata macro_sweep.dat v(vout) v(xdut.vsense) v(xdut.vofs) v(vref) i(vsupply)
+.endc
+"""
+    sim.run(corner, body, "macro_sweep", workdir)
+    return sim.columns(workdir / "macro_sweep.dat", len(SWEEP_TEMPS), 5).T
+
+
+def compile_model(workdir):
+    library = workdir / "romtherm_trim.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(SOURCE), "-o", str(library)], capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise sim.SimulationError(f"openvaf did not run: {error}") from None
+    (workdir / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not library.exists():
+        raise sim.SimulationError(f"openvaf failed on {SOURCE}; see {workdir / 'openvaf.log'}")
+    return library
+
+
+def model_points(corner, params, library, steps, name, workdir):
+    """VOUT and VREF of the compiled model in the macro's fixture, for each (offset code, gain code, temperatures)."""
+    control = []
+    for ofs_code, gain_code, temps in steps:
+        step = temps[1] - temps[0] if len(temps) > 1 else 1.0
+        control += [*macro.select(ofs_code, gain_code), f"dc temp {temps[0]} {temps[-1] + step / 2} {step}",
+                    f"wrdata {name}.dat v(vout) v(vref)", "destroy all"]
+    (workdir / f"{name}.dat").unlink(missing_ok=True)
+    body = f"""
+{params.card("romtherm_model")}
+.include codes.spice
+.param ofs_code={steps[0][0]} gain_code={steps[0][1]}
+vsupply vdd_src 0 {{vdd}}
+rsupply vdd_src vdd 2
+vreference vref_src 0 {{vref}}
+rreference vref_src vref 100
+cvout vout 0 50f
+ndut vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 gain0 gain1 gain2 gain3 gain4 vout romtherm_model
+.include sampler_tracking.spice
+.option reltol=1e-7 abstol=1e-15 vntol=1e-10
+.control
+pre_osdi {library}
+{WRITE}
+""" + "\n".join(control) + "\n.endc\n"
+    sim.run(corner, body, name, workdir)
+    found = sim.columns(workdir / f"{name}.dat", sum(len(temps) for _, _, temps in steps), 2)
+    result, start = [], 0
+    for _, _, temps in steps:
+        result.append(found[start:start + len(temps)].T)
+        start += len(temps)
+    return result
+
+
+def model_trim(corner, params, library, workdir):
+    """The codes that the trim script gives from the model's three readings."""
+    (pivot, _), (other, _) = model_points(corner, params, library, [
+        (macro.RESET_OFS, macro.RESET_GAIN, [macro.TRIM_LOW_C, macro.TRIM_HIGH_C]),
+        (macro.SECOND_OFS, macro.RESET_GAIN, [macro.TRIM_LOW_C])], "model_readings", workdir)
+    readings = [trim.Reading(macro.TRIM_LOW_C, float(pivot[0]), macro.RESET_OFS, macro.RESET_GAIN),
+                trim.Reading(macro.TRIM_HIGH_C, float(pivot[1]), macro.RESET_OFS, macro.RESET_GAIN),
+                trim.Reading(macro.TRIM_LOW_C, float(other[0]), macro.SECOND_OFS, macro.RESET_GAIN)]
+    return trim.compute(readings, trim.load_tables(), corner.vref)
+
+
+def main():
+    corner = sim.Corner()
+    workdir = sim.folder("sim")
+
+    # block runs and the fit
+    line, shifted, other_supply = core_runs(corner, workdir)
+    offset = offset_run(corner, workdir)
+    gain = gain_run(corner, workdir)
+    params = model.fit(line, shifted, other_supply, offset, gain, 0.0)
+    gains, residual = model.fit_gain(gain)[1:]
+
+    # codes from the trim script on the model's readings, then the whole macro at those codes
+    library = compile_model(workdir)
+    result = model_trim(corner, params, library, workdir)
+    vout, vsense, vofs, vref, supply = macro_sweep(corner, result.ofs_code, result.gain_code, workdir)
+    params.supply_current = float(np.interp(model.REFERENCE_C, SWEEP_TEMPS, -supply))
+    (workdir / "model_params.json").write_text(json.dumps(
+        {"corner": corner.name, "ofs_code": result.ofs_code, "gain_code": result.gain_code, "params": asdict(params)}, indent=1))
+
+    # the compiled model at the same codes, and its own equations
+    (vout_model, vref_model), = model_points(corner, params, library, [(result.ofs_code, result.gain_code, SWEEP_TEMPS)],
+                                             "model_sweep", workdir)
+    vout_equations = params.vout(SWEEP_TEMPS, result.ofs_code, result.gain_code, corner.vdd, vref_model)
+    vsense_model = params.vsense_pin(SWEEP_TEMPS, vout_model, corner.vdd)
+    vofs_model = params.vofs(result.ofs_code, vref_model)
+    error = model.error_c(vout_model, vout)
+
+    print(f"ofs_code = {result.ofs_code}")
+    print(f"gain_code = {result.gain_code}")
+    for temp, value, here, there in zip(SWEEP_TEMPS, error, vsense_model, vsense):
+        print(f"* {temp:6.1f} C  error {value:+.4f} C  vsense model {here:.6f} macro {there:.6f} V")
+        print(f"error_c = {abs(value):.5f}")
+    print(f"error_signed_min_c = {error.min():.5f}")
+    print(f"error_signed_max_c = {error.max():.5f}")
+    worst = int(np.argmax(np.abs(vsense_model - vsense)))
+    print(f"vsense_model_v = {vsense_model[worst]:.6f}")
+    print(f"vsense_macro_v = {vsense[worst]:.6f}")
+    print(f"vsense_miss_mv = {1e3 * np.max(np.abs(vsense_model - vsense)):.4f}")
+    worst = int(np.argmax(np.abs(vofs_model - vofs)))
+    print(f"vofs_model_v = {vofs_model[worst]:.6f}")
+    print(f"vofs_macro_v = {vofs[worst]:.6f}")
+    print(f"vofs_miss_mv = {1e3 * np.max(np.abs(vofs_model - vofs)):.4f}")
+    print(f"vref_miss_uv = {1e6 * np.max(np.abs(vref_model - vref)):.3f}")
+    print(f"equations_miss_uv = {1e6 * np.max(np.abs(vout_equations - vout_model)):.3f}")
+    print(f"gain_reset = {gains[macro.RESET_GAIN]:.6f}")
+    print(f"gain_fit_residual_pct = {100 * np.max(np.abs(residual)):.4f}")
+    print(f"rout_low_ohm = {params.rout(transfer.LOW_C):.1f}")
+    print(f"rout_high_ohm = {params.rout(transfer.HIGH_C):.1f}")
+    print(f"chain_res_ohm = {params.chain_res_27:.1f}")
+    print(f"ota_gain = {params.ota_gain:.1f}")
+    print(f"ota_offset_uv = {1e6 * params.ota_offset:.2f}")
+    print(f"supply_current_ua = {1e6 * params.supply_current:.3f}")
+
+
+if __name__ == "__main__":
+    main()

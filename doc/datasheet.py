@@ -1,0 +1,958 @@
+"""make datasheet: doc/datasheet.md and its plots from a signoff run of the macro, the drawn cells and the records."""
+
+import argparse
+import concurrent.futures
+import csv
+import json
+import math
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from romtherm import macro, records, sim, transfer  # noqa: E402
+
+CONFIG = "signoff/romtherm_trim.toml"
+DEFAULT_RUN = "build/signoff/romtherm_trim"
+WORK = Path("build/datasheet")
+DRAWN = ("rt_core", "rt_startup")
+UNDRAWN = ("rt_offset_trim", "rt_gain_trim", "rt_ota", "rt_sampler")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# testbenches of the datasheet alone: their figures and what each must print
+BENCHES = {
+    "psrr": ("bench/psrr.sp", ["vout_v", "psrr_1khz_db", "psrr_1mhz_db", "ripple_1khz_c", "ripple_1mhz_c"]),
+    "noise": ("bench/noise.sp", ["noise_uv_rms", "noise_c_rms", "density_hz", "density_nv_per_rthz"]),
+}
+BENCH_MINUTES = 15
+
+# area estimate: footprint of each device (um), then one placement factor
+MOS_EXTRA_L = 1.4     # two 0.29 um contacted diffusions and 0.8 um to the next strip
+MOS_EXTRA_W = 0.65    # gate contact above the diffusion and implant enclosure below
+RES_EXTRA_L = 4.56    # two 2.08 um contact heads and the rpm overlap
+RES_EXTRA_W = 0.92    # rpm and p+ implant on both sides
+MIM_EXTRA = 0.4       # met3 margin, both sides
+PLACEMENT = 2.5
+
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "fs_cold": "tab:green", "sf_cold": "tab:orange"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# signoff's tables
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    limit: str
+    worst: str
+    unit: str
+    where: str
+    least: str
+    greatest: str
+    status: str
+    stretch: bool = False
+    source: str = ""
+
+    @property
+    def measured(self):
+        return not self.status.startswith("not measured")
+
+
+@dataclass
+class Value:
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+    @property
+    def corner(self):
+        return re.split(r"[ ,]", self.where, maxsplit=1)[0]
+
+    @property
+    def conditions(self):
+        return dict(re.findall(r"(\w+)=(\S+)", self.where))
+
+
+def _text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+
+
+def read_table(path):
+    """The rows of signoff's spec/table.md as lists of cells, in order."""
+    lines = [line.strip() for line in _text(path).splitlines() if line.strip()]
+    if len(lines) < 2 or _cells(lines[0]) != TABLE_HEADER or not re.fullmatch(r"\|(-+\|)+", lines[1]):
+        raise DatasheetError(f"{path}: not signoff's table (expected the header {' | '.join(TABLE_HEADER)})")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = _cells(line)
+        if cells is None or len(cells) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}: line {number} is not a row of {len(TABLE_HEADER)} cells: {line!r}")
+        rows.append(cells)
+    if not rows:
+        raise DatasheetError(f"{path}: the table has no rows")
+    return rows
+
+
+def _cells(line):
+    if not (line.startswith("|") and line.endswith("|")) or len(line) < 2:
+        return None
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def read_values(path):
+    """{row: [Value]} of signoff's spec/values.csv."""
+    reader = csv.reader(_text(path).splitlines())
+    header = next(reader, None)
+    if header != VALUES_HEADER:
+        raise DatasheetError(f"{path}: the header must be {','.join(VALUES_HEADER)}, not {','.join(header or [])!r}")
+    values = {}
+    for number, fields in enumerate(reader, start=2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, not {len(VALUES_HEADER)}")
+        name, where, value, unit, netlist = fields
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number}: {value!r} is not a number") from None
+        if not math.isfinite(number_value) or not name:
+            raise DatasheetError(f"{path}: line {number} has no row name or no finite value")
+        values.setdefault(name, []).append(Value(where, number_value, unit, netlist))
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def load_config(path, root):
+    """Corners and rows of a configuration with everything that it includes."""
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    merged = {"corner": [], "spec": [], "bench": []}
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        for key, entries in load_config(root / name, root).items():
+            merged[key] += entries
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def name_rows(table, specs, path):
+    """Table rows with the names of the configuration's rows, which they follow one for one."""
+    if len(table) != len(specs):
+        raise DatasheetError(f"{path}: {len(table)} rows where the configuration has {len(specs)}")
+    rows = []
+    for cells, spec in zip(table, specs):
+        about = spec.get("about", spec["name"])
+        if cells[0] != about:
+            raise DatasheetError(f"{path}: row {cells[0]!r} stands where the configuration has {spec['name']} ({about!r})")
+        rows.append(Row(spec["name"], *cells, stretch=bool(spec.get("stretch"))))
+    return rows
+
+
+def check_values(rows, values, path):
+    for row in rows:
+        if row.measured and row.name not in values:
+            raise DatasheetError(f"{path}: no values for row {row.name}, which the table gives as {row.status}")
+    unknown = set(values) - {row.name for row in rows}
+    if unknown:
+        raise DatasheetError(f"{path}: values of rows that the table lacks: {', '.join(sorted(unknown))}")
+
+
+def read_report(path):
+    try:
+        report = json.loads(_text(path))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    for key in ("verdict", "figures", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{path}: no {key}")
+    return report
+
+
+def pending_reasons(report):
+    reasons = {}
+    for check in report["checks"].values():
+        for item in check.get("items", []):
+            if "pending" in item:
+                reasons[item["name"]] = item["pending"]
+    return reasons
+
+
+def cell_area(report, cell, path):
+    key = f"{cell}.area_um2"
+    if key not in report["figures"]:
+        raise DatasheetError(f"{path}: no figure {key}")
+    return float(report["figures"][key])
+
+
+def extracted_cells(folder):
+    """Cells that a run simulated from their extraction, and those from their schematic."""
+    names = sorted(path.name for path in Path(folder).glob("*.spice"))
+    if not names:
+        raise DatasheetError(f"{folder}: no netlists")
+    schematic = [name.removesuffix(".schematic.spice") for name in names if name.endswith(".schematic.spice")]
+    extracted = [name.removesuffix(".spice") for name in names if not name.endswith(".schematic.spice")]
+    return extracted, schematic
+
+
+def source_of(extracted, schematic):
+    if set(extracted) == set(DRAWN) and schematic:
+        return "extracted core, other blocks schematic"
+    if not extracted:
+        return "schematic"
+    if not schematic:
+        return "extracted"
+    return f"extracted {', '.join(extracted)}, other blocks schematic"
+
+
+# the run's bench folders
+
+def log_values(path):
+    try:
+        return records.log_values(path)
+    except records.RecordError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def one(values, name, path):
+    if name not in values:
+        raise DatasheetError(f"{path}: no {name}")
+    return values[name][-1]
+
+
+def wrdata(path, rows):
+    try:
+        return sim.table(path, rows)
+    except sim.SimulationError as error:
+        raise DatasheetError(str(error)) from None
+
+
+@dataclass
+class Trim:
+    ofs_code: int
+    gain_code: int
+    temps: np.ndarray
+    vout: np.ndarray
+    error: np.ndarray
+
+
+def read_trim(folder):
+    log = folder / "command.log"
+    values = log_values(log)
+    errors = np.array(values.get("error_c", []))
+    try:
+        sweep = np.array(records.sweep_table(folder / "sim" / "sweep.dat"))
+    except records.RecordError as error:
+        raise DatasheetError(str(error)) from None
+    temps, vout = sweep[:, 0], sweep[:, 1]
+    if len(errors) != len(temps):
+        raise DatasheetError(f"{log}: {len(errors)} errors for {len(temps)} temperatures of its sweep")
+    # the sweep and the printed error must tell the same story
+    if np.abs(transfer.reading(vout) - temps - errors).max() > 2e-3:
+        raise DatasheetError(f"{folder}: the printed errors do not follow from the sweep's VOUT")
+    return Trim(int(one(values, "ofs_code", log)), int(one(values, "gain_code", log)), temps, vout, errors)
+
+
+def offset_steps(folder):
+    """Output step of every offset code in C, converted as the offset testbench converts it."""
+    log = folder / "command.log"
+    values = log_values(log)
+    vofs = wrdata(folder / "sim" / "offset_codes.dat", 512)
+    reset, second, low, high = wrdata(folder / "sim" / "conversion.dat", 4)
+    slope = (high - low) / 10
+    volts_to_c = (second - reset) / (vofs[macro.SECOND_OFS] - vofs[macro.RESET_OFS]) / slope
+    steps = np.diff(vofs) * volts_to_c
+    printed = one(values, "step_max_c", log)
+    if abs(steps.max() - printed) > 1e-4:
+        raise DatasheetError(f"{folder}: largest step {steps.max():.5f} C where the testbench printed {printed}")
+    return steps, one(values, "iref_ua", log)
+
+
+def gain_steps(folder):
+    log = folder / "command.log"
+    points = wrdata(folder / "sim" / "gain_codes.dat", 64).reshape(32, 2)
+    slopes = (points[:, 1] - points[:, 0]) / 10
+    steps = 100 * (slopes[1:] / slopes[:-1] - 1)
+    printed = one(log_values(log), "step_max_pct", log)
+    if abs(steps.max() - printed) > 1e-4:
+        raise DatasheetError(f"{folder}: largest step {steps.max():.5f} % where the testbench printed {printed}")
+    return steps
+
+
+def crossovers(path):
+    values = log_values(path)
+    if "crossover_hz" not in values:
+        raise DatasheetError(f"{path}: no crossover_hz")
+    return min(values["crossover_hz"]), max(values["crossover_hz"])
+
+
+# area estimate
+
+DEVICE = re.compile(r"^x\S*\s.*?\b(sky130_fd_pr__\w+)\b(.*)$", re.I)
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def device_areas(path):
+    """Summed footprints in um^2 of the MOSFETs, res_high_po units and MIM capacitors of a netlist."""
+    totals = {"mos": [0, 0.0], "res": [0, 0.0], "mim": [0, 0.0]}
+    for number, line in enumerate(_text(path).splitlines(), start=1):
+        found = DEVICE.match(line.split("$")[0].strip())
+        if not found:
+            continue
+        model = found[1].lower()
+        parameters = {key.lower(): value for key, value in PARAMETER.findall(found[2])}
+        if int(float(parameters.get("nf", 1))) != 1 or "m" in parameters or "mult" in parameters:
+            raise DatasheetError(f"{path}: line {number}: fingers or multipliers are not counted: {line.strip()}")
+        try:
+            width, length = float(parameters["w"]), float(parameters["l"])
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path}: line {number}: no w and l: {line.strip()}") from None
+        if "fet" in model:
+            kind, area = "mos", (width + MOS_EXTRA_W) * (length + MOS_EXTRA_L)
+        elif "res_high_po" in model:
+            kind, area = "res", (width + RES_EXTRA_W) * (length + RES_EXTRA_L)
+        elif "cap_mim" in model:
+            kind, area = "mim", (width + MIM_EXTRA) * (length + MIM_EXTRA)
+        else:
+            raise DatasheetError(f"{path}: line {number}: no footprint for {model}")
+        totals[kind][0] += 1
+        totals[kind][1] += area
+    if not any(count for count, _ in totals.values()):
+        raise DatasheetError(f"{path}: no devices")
+    return totals
+
+
+def estimate(circuits):
+    blocks = {}
+    for block in UNDRAWN + DRAWN:
+        totals = device_areas(circuits / f"{block}.spice")
+        devices = totals["mos"][1] + totals["res"][1]
+        blocks[block] = totals | {"devices": devices, "placed": PLACEMENT * devices + totals["mim"][1]}
+    return blocks
+
+
+# the datasheet's own testbenches
+
+def tree_name(root):
+    head = _git(root, "rev-parse", "--short", "HEAD")
+    if head is None:
+        return "a tree outside git"
+    changed = _git(root, "status", "--porcelain", "--", "bench", "circuit", "romtherm", "signoff", "layout")
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")
+
+
+def _git(root, *words):
+    done = subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else None
+
+
+def bench_config():
+    """The macro's configuration, which must list the datasheet's testbenches."""
+    try:
+        data = records.load(CONFIG)
+    except records.RecordError as error:
+        raise DatasheetError(str(error)) from None
+    missing = set(BENCHES) - {bench["name"] for bench in data.get("bench", [])}
+    if missing:
+        raise DatasheetError(f"{CONFIG} has no testbench {', '.join(sorted(missing))}")
+    return Path(CONFIG)
+
+
+def run_bench(config, name):
+    folder = WORK / name
+    command = ["signoff", "sim", str(config), name, "--corner", "tt", "-j", "1", "--out", str(folder)]
+    outcome = records.execute(command, WORK / f"{name}.log", BENCH_MINUTES)
+    if outcome.timed_out or outcome.returncode != 0:
+        state = "ran out of time" if outcome.timed_out else f"exit code {outcome.returncode}"
+        raise DatasheetError(f"{shlex.join(command)}: {state}; see {WORK / (name + '.log')}")
+    made = {"command": shlex.join(command), "tree": tree_name(ROOT), "cpu_seconds": round(outcome.cpu_seconds, 1)}
+    (ROOT / WORK / f"{name}.json").write_text(json.dumps(made, indent=1) + "\n")
+    return made
+
+
+def bench_results(run_them):
+    if run_them:
+        config = bench_config()
+        with concurrent.futures.ThreadPoolExecutor(len(BENCHES)) as pool:
+            list(pool.map(lambda name: run_bench(config, name), BENCHES))
+    results = {}
+    for name, (_, figures) in BENCHES.items():
+        made_path = ROOT / WORK / f"{name}.json"
+        try:
+            made = json.loads(_text(made_path))
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{made_path}: {error}") from None
+        log = ROOT / WORK / name / "spec" / name / "tt" / "run.log"
+        values = log_values(log)
+        made["figures"] = {figure: one(values, figure, log) for figure in figures}
+        made["source"] = source_of(*extracted_cells(ROOT / WORK / name / "netlists"))
+        made["codes"] = deck_codes(ROOT / WORK / name / "spec" / name / "tt" / "run.sp")
+        results[name] = made
+    return results
+
+
+def deck_codes(path):
+    """The codes of a deck, whose last .param line holds them as ngspice's last definition wins."""
+    found = re.findall(r"^\.param\s+ofs_code\s*=\s*(\d+)\s+gain_code\s*=\s*(\d+)", _text(path), re.M | re.I)
+    if not found:
+        raise DatasheetError(f"{path}: no .param ofs_code= gain_code= line")
+    return int(found[-1][0]), int(found[-1][1])
+
+
+# records of make corners and make typ
+
+def read_sweep(path):
+    """{supply: (temperatures, VOUT, errors)} of a trimmed sweep that make corners recorded."""
+    lines = [line for line in _text(path).splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].strip() != "vdd_v,temp_c,vout_v,error_c":
+        raise DatasheetError(f"{path}: expected the columns vdd_v,temp_c,vout_v,error_c")
+    curves = {}
+    for line in lines[1:]:
+        try:
+            vdd, temp, vout, error = (float(word) for word in line.split(","))
+        except ValueError:
+            raise DatasheetError(f"{path}: unreadable line {line!r}") from None
+        curves.setdefault(vdd, ([], [], []))
+        for column, value in zip(curves[vdd], (temp, vout, error)):
+            column.append(value)
+    return {vdd: tuple(np.array(column) for column in columns) for vdd, columns in curves.items()}
+
+
+def read_curvature(path):
+    """[(VSENSE at 25 C, largest bend about the minimax line)] of the curvature table."""
+    lines = [line for line in _text(path).splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].strip() != "vsense_v,loading_per_v,temp_c,error_c":
+        raise DatasheetError(f"{path}: expected the columns vsense_v,loading_per_v,temp_c,error_c")
+    bends = {}
+    for line in lines[1:]:
+        try:
+            vsense, _, _, error = (float(word) for word in line.split(","))
+        except ValueError:
+            raise DatasheetError(f"{path}: unreadable line {line!r}") from None
+        bends[vsense] = max(bends.get(vsense, 0.0), abs(error))
+    return sorted(bends.items())
+
+
+def last_commit(path):
+    found = _git(ROOT, "log", "-1", "--format=%h", "--", str(path))
+    return f"commit {found}" if found else "files not in git"
+
+
+# plots
+
+def _pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
+
+
+def _save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    _pyplot().close(figure)
+    if path.stat().st_size > 100_000:
+        raise DatasheetError(f"{path}: {path.stat().st_size} bytes, more than a datasheet plot should take")
+
+
+def plot_error(path, trims, crossings, run_name):
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    names = sorted({name for name, _, _, _ in crossings})
+    for index, (_, _, temps, errors) in enumerate(crossings):
+        label = f"{len(names)} crossings (make corners)" if index == 0 else None
+        axes.plot(temps, errors, color="0.7", linewidth=0.8, label=label)
+    for corner, trim in trims.items():
+        axes.plot(trim.temps, trim.error, "o-", markersize=2.5, color=COLOURS.get(corner), label=corner)
+    for limit in (-1.5, 1.5):
+        axes.axhline(limit, color="red", linewidth=0.8)
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("error after trim (°C)")
+    axes.set_ylim(-1.7, 1.7)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=3, loc="lower center")
+    axes.set_title(f"trimmed error, corners of {run_name}", fontsize=9)
+    _save(figure, path)
+
+
+def plot_vout(path, trims, run_name):
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    temps = np.array([transfer.LOW_C, transfer.HIGH_C])
+    axes.plot(temps, transfer.vout(temps), "--", color="0.5", linewidth=1, label="0.710 V + 6.00 mV/°C (T - 25 °C)")
+    for corner, trim in trims.items():
+        axes.plot(trim.temps, trim.vout, "o", markersize=2.5, color=COLOURS.get(corner), label=corner)
+    for index, limit in enumerate((0.3, 1.3)):
+        axes.axhline(limit, color="red", linewidth=0.8, label="output limits" if index == 0 else None)
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_ylim(0.2, 1.4)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title(f"trimmed VOUT at each corner's supply, {run_name}", fontsize=9)
+    _save(figure, path)
+
+
+def plot_steps(path, steps, limit, ylabel, title):
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    for corner, values in steps.items():
+        axes.plot(np.arange(1, len(values) + 1), values, ".-" if len(values) < 64 else "-", markersize=3,
+                  linewidth=0.8, color=COLOURS.get(corner), label=corner)
+    axes.axhline(limit, color="red", linewidth=0.8, label=f"limit {limit:g}")
+    axes.set_xlabel("code (step from the code below)")
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=3)
+    axes.set_title(title, fontsize=9)
+    _save(figure, path)
+
+
+# text
+
+def fmt(value, digits=3):
+    if value == 0:
+        return "0"
+    if abs(value) < 1e-3 or abs(value) >= 1e5:
+        return f"{value:.{digits - 1}e}"
+    return f"{value:.{max(0, digits - 1 - int(math.floor(math.log10(abs(value)))))}f}"
+
+
+def rounded(value, digits=3):
+    """A figure of an estimate, to so many significant digits."""
+    return f"{round(value, digits - 1 - int(math.floor(math.log10(abs(value))))):,.0f}"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+
+
+def per_corner(values, name, corner, condition=None):
+    found = [value.value for value in values.get(name, []) if value.corner == corner
+             and (condition is None or value.conditions.get(condition[0]) == condition[1])]
+    if not found:
+        place = corner + (f" {condition[0]}={condition[1]}" if condition else "")
+        raise DatasheetError(f"values.csv: no value of {name} at {place}")
+    return found
+
+
+def write(args):
+    run = Path(args.run).resolve()
+    if not run.is_dir():
+        raise DatasheetError(f"{run}: no such run folder; signoff run {CONFIG} writes it")
+    checkout = _git(run, "rev-parse", "--show-toplevel")
+    source_root = Path(checkout) if checkout else ROOT
+    if args.name:
+        run_name = args.name
+    else:
+        head = _git(run, "rev-parse", "--short", "HEAD") if checkout else None
+        if not head:
+            raise DatasheetError(f"{run} is not in a git checkout, so --name must name the run")
+        run_name = f"commit {head}"
+    cells_folder = Path(args.cells).resolve() if args.cells else run.parent
+    out = Path(args.out).resolve()
+    doc = out.parent
+
+    # the macro's run
+    config = load_config(source_root / CONFIG, source_root)
+    rows = name_rows(read_table(run / "spec" / "table.md"), config["spec"], run / "spec" / "table.md")
+    values = read_values(run / "spec" / "values.csv")
+    check_values(rows, values, run / "spec" / "values.csv")
+    report = read_report(run / "report.json")
+    pending = pending_reasons(report)
+    macro_source = source_of(*extracted_cells(run / "netlists"))
+    for row in rows:
+        row.source = "model against extracted core" if row.name == "model_error" else macro_source
+    corners = [corner["name"] for corner in config["corner"]]
+
+    # the drawn cells' runs
+    areas, cell_rows, cell_verdicts = {}, [], {}
+    for cell in DRAWN:
+        folder = cells_folder / cell
+        cell_report = read_report(folder / "report.json")
+        areas[cell] = cell_area(cell_report, cell, folder / "report.json")
+        cell_verdicts[cell] = cell_report["verdict"]
+        cell_config = load_config(source_root / "signoff" / f"{cell}.toml", source_root)
+        named = name_rows(read_table(folder / "spec" / "table.md"), cell_config["spec"], folder / "spec" / "table.md")
+        cell_values = read_values(folder / "spec" / "values.csv")
+        check_values(named, cell_values, folder / "spec" / "values.csv")
+        for row in named:
+            row.source = "extracted cell"
+        cell_rows += named
+        values |= cell_values
+
+    # per corner from the run's testbench folders
+    spec = run / "spec"
+    trims = {corner: read_trim(spec / "trim" / corner) for corner in corners}
+    offsets = {corner: offset_steps(spec / "offset" / corner) for corner in corners}
+    gains = {corner: gain_steps(spec / "gain" / corner) for corner in corners}
+    loops = {corner: crossovers(spec / "pm" / corner / "run.log") for corner in corners}
+
+    # records and the new testbenches
+    sweeps = sorted((ROOT / "records" / "sweeps").glob("*.csv"))
+    if not sweeps:
+        raise DatasheetError("records/sweeps: no sweeps; make corners writes them")
+    crossings = []
+    for path in sweeps:
+        if path.stem not in corners:
+            crossings += [(path.stem, vdd, temps, errors) for vdd, (temps, _, errors) in read_sweep(path).items()]
+    bends = read_curvature(ROOT / "romtherm" / "curvature.csv")
+    if len(bends) != 3:
+        raise DatasheetError(f"romtherm/curvature.csv: {len(bends)} processes where make typ writes 3")
+    benches = bench_results(not args.reuse)
+    typical = next((corner for corner in config["corner"] if corner["name"] == "tt"), None)
+    if typical is None:
+        raise DatasheetError(f"{CONFIG}: no corner tt")
+    # both testbenches must hold a trimmed part, not the reset codes
+    reading = transfer.reading(benches["psrr"]["figures"]["vout_v"])
+    if abs(reading - typical["temp"]) > 1.5:
+        raise DatasheetError(f"bench/psrr.sp: VOUT reads {reading:.2f} °C at {typical['temp']} °C, so its codes do not trim tt")
+    blocks = estimate(source_root / "circuit")
+
+    facts = SimpleNamespace(run_name=run_name, report=report, rows=rows, cell_rows=cell_rows, values=values,
+                            pending=pending, corners=corners, cell_verdicts=cell_verdicts, trims=trims, offsets=offsets,
+                            gains=gains, loops=loops, benches=benches, blocks=blocks, areas=areas, bends=bends,
+                            typical=typical, circuits=f"`circuit/` of {run_name if checkout else 'this checkout'}",
+                            command=shlex.join(["python3", "doc/datasheet.py", *args.argv]))
+    text = compose(facts)
+
+    plot_error(doc / "datasheet_error.png", trims, crossings, run_name)
+    plot_vout(doc / "datasheet_vout.png", trims, run_name)
+    plot_steps(doc / "datasheet_offset_steps.png", {corner: steps for corner, (steps, _) in offsets.items()}, 0.25,
+               "offset step (°C)", f"offset trim, step of each code at the trimmed gain, {run_name}")
+    plot_steps(doc / "datasheet_gain_steps.png", gains, 1.0, "gain step (%)",
+               f"gain trim, slope step of each code at 25 °C, {run_name}")
+
+    out.write_text(text)
+    print(f"wrote {out} and four plots beside it")
+
+
+def compose(d):
+    run_name, rows, values, corners = d.run_name, d.rows, d.values, d.corners
+    trims, offsets, gains, loops, benches, blocks, areas = d.trims, d.offsets, d.gains, d.loops, d.benches, d.blocks, d.areas
+    report, command = d.report, d.command
+    lines = [f"Generated by doc/datasheet.py (make datasheet) with `{command}`. Do not edit.", ""]
+
+    # what it is
+    lines += [
+        "# romtherm_trim",
+        "",
+        "romtherm_trim is a trimmed on-die temperature sensor hard macro for a SKY130 radio transceiver. It delivers "
+        "a buffered voltage that the radio's housekeeping ADC reads as die temperature from -20 to 100 °C, running "
+        "from 1.62 to 1.98 V. A self-biased threshold-voltage loop with an active attenuator presents VSENSE, which "
+        "falls by about 2.2 mV/°C. A two-stage Miller OTA wired as a difference amplifier subtracts VSENSE from VOFS, "
+        "a tap of a resistor string fed from VREF, and scales the difference by its feedback chain. After a two-point "
+        "trim at 25 and 85 °C every part follows one transfer function, so the ADC needs no table of its own.",
+        "",
+        f"Every figure below names its source. The specification's rows come from `signoff run {CONFIG}` of "
+        f"{run_name} (verdict SIGNOFF {report['verdict']}). Its testbenches simulate the extracted rt_core and "
+        "rt_startup and the offset trim, gain trim, OTA and sampler from their netlists with estimated wire loads, "
+        "which signoff prints as \"met on the schematic\".",
+        "",
+        "## Pins",
+        "",
+        *table(["Pin", "Direction", "Level", "Function"], [
+            ["VDD", "supply", "1.62 to 1.98 V", "only supply"],
+            ["VSS", "ground", "0 V", "substrate and ground"],
+            ["VREF", "input", "1.20 V", "reference of the offset string, about 1 µA"],
+            ["OFS[8:0]", "input", "CMOS", "offset code, reset value 256, a higher code gives a higher VOUT"],
+            ["GAIN[4:0]", "input", "CMOS", "gain code, reset value 16, a higher code gives a steeper VOUT"],
+            ["VOUT", "output", "0.3 to 1.3 V", "buffered temperature voltage into the ADC's switch and 2 pF"],
+        ]),
+        "",
+        "Code pins are static levels. Nothing in the macro is clocked.",
+        "",
+        "## Transfer function",
+        "",
+        "    VOUT = VOFS + G (VOFS - VSENSE)",
+        "    trimmed: VOUT = 0.710 V + 6.00 mV/°C × (T - 25 °C)     (0.440 V at -20 °C, 1.160 V at 100 °C)",
+        "    reading: T = 25 °C + (VOUT - 0.710 V) / 6.00 mV/°C",
+        "",
+        "![trimmed VOUT](datasheet_vout.png)",
+        "",
+        "![trimmed error](datasheet_error.png)",
+        "",
+        f"The coloured curves are the trimmed sweeps of the trim testbench at the five corners of {run_name}, "
+        "each trimmed and read at its own supply. The grey curves are the crossings that `make corners` recorded in "
+        f"`records/sweeps/` (last changed in {last_commit('records/sweeps')}, extracted core, other blocks "
+        "schematic). The red lines are the specification's limits.",
+        "",
+    ]
+
+    # the specification's rows
+    table_rows = []
+    for row in rows + d.cell_rows:
+        if row.measured:
+            worst = f"{row.worst} {row.unit}".strip()
+            where = row.where
+        else:
+            worst = "not measured" + (f": {d.pending[row.name]}" if row.name in d.pending else "")
+            where = ""
+        limit = row.limit + (" (stretch)" if row.stretch else "")
+        table_rows.append([row.name, row.about, limit, worst, where, row.status, row.source])
+    lines += [
+        "## Performance against the specification",
+        "",
+        f"Each row of `signoff run` with its limit, its worst figure and where that occurs. The rows "
+        f"{' and '.join(row.name for row in d.cell_rows)} come from the configurations of the drawn cells "
+        "(`signoff/rt_core.toml` and `signoff/rt_startup.toml`), which simulate the extracted cell alone, from their "
+        f"runs beside that of the macro (verdicts SIGNOFF {d.cell_verdicts['rt_core']} and "
+        f"SIGNOFF {d.cell_verdicts['rt_startup']}). Stretch rows gate nothing.",
+        "",
+        *table(["Row", "Description", "Limit", "Worst", "Where", "Status", "Source"], table_rows),
+        "",
+    ]
+
+    # trim
+    trim_rows = []
+    for corner in corners:
+        trim = trims[corner]
+        low = per_corner(values, "output_low", corner)
+        high = per_corner(values, "output_high", corner)
+        trim_rows.append([corner, trim.ofs_code, trim.gain_code, f"{trim.error.min():+.2f} to {trim.error.max():+.2f}",
+                          f"{min(low):.3f} to {max(high):.3f}", f"{per_corner(values, 'function', corner)[0]:+.2f}"])
+    lines += [
+        "## Normal operation",
+        "",
+        "### Trim",
+        "",
+        "The part is read three times on the tester: at 25 and 85 °C with the reset codes (offset 256, gain 16), and "
+        "at 25 °C with offset code 320. `make trim MEAS=meas.csv` (`romtherm/trim.py`) takes these readings, corrects "
+        "them by the curvature table of `make typ`, and prints both codes, their range check and the predicted "
+        "residual error. The part is trimmed and read at the same supply.",
+        "",
+        f"The codes below are those that the trim testbench found from each corner's own readings in {run_name}. The "
+        "error is over -20 to 100 °C at the corner's supply, the output range at 1.62 V, and the function figure is the "
+        "sampled output after power-up and trim, read as temperature, at the corner's temperature.",
+        "",
+        *table(["Corner", "Offset code", "Gain code", "Error after trim (°C)", "VOUT at 1.62 V (V)", "Function (°C)"],
+               trim_rows),
+        "",
+    ]
+
+    # reference, supply and start-up
+    sensitivities = {corner: per_corner(values, "vref_sensitivity", corner)[0] for corner in corners}
+    vref_rows = [[corner, fmt(sensitivities[corner]), fmt(offsets[corner][1])] for corner in corners]
+    lines += [
+        "### VREF",
+        "",
+        "The offset string is ratiometric to VREF but VSENSE is not, so the reading follows VREF, and the part must be "
+        "trimmed on the reference that it uses in operation. Between trim and use VREF may change by at most ±0.2 mV, "
+        f"drift and source resistance included, which costs up to {0.2 * max(sensitivities.values()):.2f} °C at the "
+        "steepest corner below. A drop across VREF's source resistance counts the same way, "
+        f"{-sensitivities['tt'] * offsets['tt'][1]:.2f} °C per kΩ at tt. The reading per mV is from the VREF "
+        "testbench of the trimmed macro, and the current is the largest over all offset codes in the offset "
+        "testbench, with VREF fed through 100 Ω.",
+        "",
+        *table(["Corner", "Reading per mV of VREF (°C/mV)", "VREF current (µA)"], vref_rows),
+        "",
+    ]
+    shift_rows = [[corner] + [fmt(per_corner(values, "supply_shift", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
+                  + [fmt(per_corner(values, "startup", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
+                  for corner in corners]
+    current = per_corner(values, "supply_current", "tt")[0]
+    lines += [
+        "### Supply and start-up",
+        "",
+        f"The supply current is {current:.1f} µA at tt (average of a transient with the reset codes). The specification "
+        "states it at typical only, so the run simulated no other corner. The supply shift is the change of the "
+        "reading from 1.62 to 1.98 V. Start-up is the distance from the final reading 20 µs after a 10 µs supply ramp. "
+        f"The start-up cell's leak into SU while the loop runs is at most {by_name_cell(d.cell_rows, 'startup_leak')}.",
+        "",
+        *table(["Corner", "Supply shift at -20 °C (°C)", "at 100 °C (°C)", "Start-up error at -20 °C (°C)", "at 100 °C (°C)"],
+               shift_rows),
+        "",
+    ]
+
+    # sampling load and the output amplifier
+    pm_rows = [[corner, fmt(min(per_corner(values, "phase_margin", corner))),
+                f"{loops[corner][0] / 1e6:.2f} to {loops[corner][1] / 1e6:.2f}"] for corner in corners]
+    lines += [
+        "### Sampling load",
+        "",
+        "VOUT drives the ADC's sampler directly, a transmission gate with its PMOS well on the input onto 2 pF. The "
+        "function rows above read that sampler's capacitor after about 10 µs of tracking. The phase margin is the "
+        "worst of gain codes 0 and 31 with VOFS sources of 0.15, 0.7 and 3.3 MΩ (the offset tree's impedance), into "
+        "the sampler while it tracks.",
+        "",
+        *table(["Corner", "Least phase margin (degrees)", "Loop crossover (MHz)"], pm_rows),
+        "",
+    ]
+
+    # supply rejection and noise
+    psrr, noise = benches["psrr"], benches["noise"]
+    figures_psrr, figures_noise = psrr["figures"], noise["figures"]
+    tt_codes = (trims["tt"].ofs_code, trims["tt"].gain_code)
+    if psrr["codes"] != noise["codes"]:
+        raise DatasheetError(f"bench/psrr.sp holds codes {psrr['codes']} and bench/noise.sp {noise['codes']}")
+    codes_note = (f"the codes to which {run_name} trimmed tt" if psrr["codes"] == tt_codes else
+                  f"while {run_name} trimmed tt to {tt_codes[0]} and {tt_codes[1]}")
+    if not math.isclose(figures_noise["density_hz"], 1e3, rel_tol=1e-6):
+        raise DatasheetError(f"noise testbench: its spot density is at {figures_noise['density_hz']} Hz, not 1 kHz")
+    lines += [
+        "### Supply rejection and noise",
+        "",
+        f"Both figures are at tt with offset code {psrr['codes'][0]} and gain code {psrr['codes'][1]}, {codes_note}. "
+        "VOUT drives the tracking sampler, VDD is fed through its 2 Ω source with 1 V of AC, and VREF is quiet. The "
+        "figures come from testbenches of this datasheet alone, `bench/psrr.sp` and `bench/noise.sp`, which "
+        f"`make datasheet` ran with `signoff sim` on {psrr['tree']} ({psrr['source']}), and no row of the "
+        f"specification judges them. At these codes VOUT reads {transfer.reading(figures_psrr['vout_v']):.2f} °C at "
+        f"{d.typical['temp']} °C.",
+        "",
+        *table(["Ripple on VDD", "Rejection at VOUT (dB)", "Reading per 100 mV of ripple (°C)"], [
+            ["1 kHz", fmt(figures_psrr["psrr_1khz_db"]), fmt(figures_psrr["ripple_1khz_c"])],
+            ["1 MHz", fmt(figures_psrr["psrr_1mhz_db"]), fmt(figures_psrr["ripple_1mhz_c"])],
+        ]),
+        "",
+        f"The output noise from 1 Hz to 10 MHz, past the loop's crossover of {loops['tt'][0] / 1e6:.1f} to "
+        f"{loops['tt'][1] / 1e6:.1f} MHz at tt, is "
+        f"{fmt(figures_noise['noise_uv_rms'])} µV rms, or {fmt(figures_noise['noise_c_rms'], 2)} °C rms at 6.00 mV/°C, "
+        f"with {fmt(figures_noise['density_nv_per_rthz'])} nV/√Hz at 1 kHz. This is an estimate from ngspice's small-signal "
+        "noise analysis at the operating point. The sampler's switching and the noise that it folds onto 2 pF are not "
+        "in it, because ngspice has no periodic noise analysis. ngspice runs no noise analysis with KLU, so "
+        "`bench/noise.sp` selects Sparse 1.3 for itself.",
+        "",
+        f"CPU time of these runs: {psrr['cpu_seconds']:.0f} s for `bench/psrr.sp` and {noise['cpu_seconds']:.0f} s for "
+        "`bench/noise.sp`, each on one ngspice thread, extraction of the drawn cells included.",
+        "",
+    ]
+
+    # code steps
+    offset_rows = [[corner, fmt(offsets[corner][0].max()), fmt(offsets[corner][0].min()), fmt(gains[corner].max()),
+                    fmt(gains[corner].min())] for corner in corners]
+    lines += [
+        "## Trim codes in detail",
+        "",
+        "The offset testbench sweeps all 512 codes of the offset trim and converts each VOFS step into output "
+        "temperature through the whole macro at the trimmed gain. The gain testbench measures the output slope "
+        "from 20 to 30 °C at each of the 32 gain codes, with the gain block, the OTA and the sampler.",
+        "",
+        *table(["Corner", "Largest offset step (°C)", "Smallest (°C)", "Largest gain step (%)", "Smallest (%)"],
+               offset_rows),
+        "",
+        "![offset steps](datasheet_offset_steps.png)",
+        "",
+        "![gain steps](datasheet_gain_steps.png)",
+        "",
+    ]
+
+    # make typ
+    bend_rows = [[f"{vsense:.3f}", f"{bend:.2f}"] for vsense, bend in d.bends]
+    lines += [
+        "## Curvature at 1.8 V",
+        "",
+        "`make typ` trims the macro at sf, tt and fs at 1.8 V and 27 °C and sweeps it from -20 to 100 °C, on the "
+        "schematic of every block. Its curvature table (`romtherm/curvature.csv`, "
+        f"last changed in {last_commit('romtherm/curvature.csv')}) holds each process's bend about its best straight "
+        "line. The trim script corrects its two readings by it, so that the trimmed line is that best fit, and the "
+        "largest bend of each process is the nonlinearity that remains after trim.",
+        "",
+        *table(["VSENSE at 25 °C (V)", "Nonlinearity (°C)"], bend_rows),
+        "",
+        "![make typ at tt](typ_transfer.png)",
+        "",
+        f"The trimmed transfer at tt from `make typ` (last changed in {last_commit('doc/typ_transfer.png')}, schematic).",
+        "",
+    ]
+
+    # area
+    drawn_total = sum(areas.values())
+    undrawn_total = sum(blocks[block]["placed"] for block in UNDRAWN)
+    core = blocks["rt_core"]
+    core_ratio = areas["rt_core"] / core["devices"]
+    area_rows = [[cell, f"{areas[cell]:,.0f}", "drawn (CELL.area_um2 of its signoff run)"] for cell in DRAWN]
+    for block in UNDRAWN:
+        totals = blocks[block]
+        counts = ", ".join(f"{totals[kind][0]:,} {label}" for kind, label in
+                           (("mos", "MOSFETs"), ("res", "res_high_po"), ("mim", "MIM")) if totals[kind][0])
+        area_rows.append([block, rounded(totals["placed"]), f"estimate from {counts}"])
+    total = drawn_total + undrawn_total
+    area_rows.append(["romtherm_trim", rounded(total), "drawn cells and estimate"])
+    high = drawn_total + sum(core_ratio * blocks[block]["devices"] + blocks[block]["mim"][1] for block in UNDRAWN)
+    offset = blocks["rt_offset_trim"]
+    lines += [
+        "## Area",
+        "",
+        "rt_core and rt_startup are drawn. The other four blocks are not, so their area is an estimate from their "
+        f"netlists ({d.circuits}), not a layout. Each MOSFET counts as (W + 0.65 µm) × (L + 1.4 µm) for its contacted diffusions, "
+        "gate contact and spacing, and each res_high_po unit as (W + 0.92 µm) × (L + 4.56 µm) for its two contact "
+        f"heads and implant. The sum is multiplied by a placement factor of {PLACEMENT:g} for wells, taps and routing. "
+        "MIM capacitors count as their plate plus 0.2 µm on each side, on their own area, although they may sit over "
+        "other devices.",
+        "",
+        *table(["Block", "Area (µm²)", "Basis"], area_rows),
+        "",
+        f"By the same rule the drawn rt_core holds {core['devices']:,.0f} µm² of MOSFET and resistor footprint in "
+        f"{areas['rt_core']:,.0f} µm², {core_ratio:.1f} times, with its MIM over the devices and its matching dummies, "
+        "guard rings and deep n-well. The trims are regular arrays that need less. At the drawn core's density the "
+        f"macro would take about {rounded(high)} µm² ({high / 1e6:.2f} mm² against {total / 1e6:.2f} mm²). The offset "
+        f"trim is {100 * offset['placed'] / total:.0f} % of the estimate, most of it the footprint of its "
+        f"{offset['res'][0]:,} resistor units.",
+        "",
+        "![rt_core](rt_core.png)",
+        "",
+        "![rt_startup](rt_startup.png)",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def by_name_cell(rows, name):
+    for row in rows:
+        if row.name == name:
+            return f"{row.worst} {row.unit} ({row.where})"
+    raise DatasheetError(f"no row {name} in the drawn cells' tables")
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=DEFAULT_RUN, help="signoff's run folder of the macro")
+    parser.add_argument("--name", help="the run's name (default: the commit of the checkout that holds the run)")
+    parser.add_argument("--cells", help="folder of the drawn cells' run folders (default: beside the run)")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"), help="datasheet file; plots go beside it")
+    parser.add_argument("--reuse", action="store_true", help="take the PSRR and noise runs of an earlier make datasheet")
+    args = parser.parse_args(argv)
+    args.argv = argv
+    return args
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        write(arguments(argv))
+    except DatasheetError as error:
+        print(f"make datasheet: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+// romtherm_trim behavioural model, DC transfer with the loading of the core by the gain chain
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module romtherm_trim(VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, OFS7, OFS8,
+                     GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT);
+    inout VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, OFS7, OFS8;
+    inout GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT;
+    electrical VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, OFS7, OFS8;
+    electrical GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT;
+    electrical vsense;
+
+    // core: open-circuit VSENSE, a cubic in t = T - 27 C, plus its supply term
+    parameter real vdd_fit = 1.8;
+    parameter real vsense_27 = 1.1;
+    parameter real vsense_tc1 = -2.2e-3;
+    parameter real vsense_tc2 = 0.0;
+    parameter real vsense_tc3 = 0.0;
+    parameter real vsense_psr = 0.0;
+    parameter real vsense_psr_tc1 = 0.0;
+
+    // core output resistance, ln R quadratic in t
+    parameter real rout_27 = 8e3 from (0:inf);
+    parameter real rout_tc1 = 0.0;
+    parameter real rout_tc2 = 0.0;
+
+    // gain chain from VSENSE to VOUT, geometric gain codes about code 15.5
+    parameter real chain_res_27 = 4e6 from (0:inf);
+    parameter real chain_tc1 = 0.0;
+    parameter real chain_tc2 = 0.0;
+    parameter real gain_centre = 2.7 from (0:inf);
+    parameter real gain_ratio = 1.00995 from (0:inf);
+
+    // offset string from VREF
+    parameter real ofs_ratio_0 = 0.83;
+    parameter real ofs_ratio_step = 2.76e-4;
+    parameter real string_res = 1.2e6 from (0:inf);
+
+    // output amplifier; its offset, cubic in t, also carries the drift of the chain's ratio
+    parameter real ota_gain = 1e4 from (0:inf);
+    parameter real ota_offset = 0.0;
+    parameter real ota_offset_tc1 = 0.0;
+    parameter real ota_offset_tc2 = 0.0;
+    parameter real ota_offset_tc3 = 0.0;
+
+    parameter real supply_current = 45e-6;
+
+    real t, half, vs_open, rout, rchain, gain, tap, vofs, vos;
+    integer ofs_code, gain_code;
+
+    analog begin
+        t = $temperature - `P_CELSIUS0 - 27.0;
+
+        // code pins, static CMOS levels
+        half = 0.5 * V(VDD, VSS);
+        ofs_code = (V(OFS0, VSS) > half) + 2 * (V(OFS1, VSS) > half) + 4 * (V(OFS2, VSS) > half)
+                 + 8 * (V(OFS3, VSS) > half) + 16 * (V(OFS4, VSS) > half) + 32 * (V(OFS5, VSS) > half)
+                 + 64 * (V(OFS6, VSS) > half) + 128 * (V(OFS7, VSS) > half) + 256 * (V(OFS8, VSS) > half);
+        gain_code = (V(GAIN0, VSS) > half) + 2 * (V(GAIN1, VSS) > half) + 4 * (V(GAIN2, VSS) > half)
+                  + 8 * (V(GAIN3, VSS) > half) + 16 * (V(GAIN4, VSS) > half);
+
+        // core behind its output resistance
+        vs_open = vsense_27 + t * (vsense_tc1 + t * (vsense_tc2 + t * vsense_tc3))
+                + (vsense_psr + vsense_psr_tc1 * t) * (V(VDD, VSS) - vdd_fit);
+        rout = rout_27 * exp(t * (rout_tc1 + t * rout_tc2));
+        I(vsense, VSS) <+ (V(vsense, VSS) - vs_open) / rout;
+
+        // chain loads VSENSE, its tap sets the closed-loop gain
+        rchain = chain_res_27 * (1.0 + t * (chain_tc1 + t * chain_tc2));
+        I(VOUT, vsense) <+ V(VOUT, vsense) / rchain;
+        gain = gain_centre * pow(gain_ratio, gain_code - 15.5);
+        tap = 1.0 / (1.0 + gain);
+
+        // offset string
+        vofs = V(VREF, VSS) * (ofs_ratio_0 + ofs_ratio_step * ofs_code);
+        I(VREF, VSS) <+ V(VREF, VSS) / string_res;
+
+        // difference amplifier: VOUT = A (VOFS + Vos - VFB), VFB = VSENSE + tap (VOUT - VSENSE)
+        vos = ota_offset + t * (ota_offset_tc1 + t * (ota_offset_tc2 + t * ota_offset_tc3));
+        V(VOUT, VSS) <+ ota_gain * (vofs + vos - (1.0 - tap) * V(vsense, VSS)) / (1.0 + ota_gain * tap);
+
+        I(VDD, VSS) <+ supply_current;
+    end
+endmodule

@@ -1,0 +1,226 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+def named_rows():
+    config = datasheet.load_config(CASES / "config.toml", CASES)
+    return datasheet.name_rows(datasheet.read_table(CASES / "table.md"), config["spec"], CASES / "table.md")
+
+
+# signoff's table and values
+
+def test_rows_take_their_names_from_the_configuration_in_order():
+    rows = named_rows()
+    assert [row.name for row in rows] == ["trim_error", "trim_error_stretch", "model_error", "vref_sensitivity"]
+    trim = rows[0]
+    assert (trim.worst, trim.unit, trim.where, trim.limit) == ("0.80623", "°C", "sf_cold", "at least -1.5, at most 1.5")
+    assert rows[1].stretch and not rows[0].stretch
+    assert not rows[2].measured and rows[3].measured
+
+
+def test_values_group_by_row_with_corner_and_conditions():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert [value.value for value in values["trim_error"]] == [-0.38204, 0.80623]
+    last = values["vref_sensitivity"][1]
+    assert (last.corner, last.conditions, last.unit) == ("sf_cold", {"temp": "-20"}, "°C/mV")
+    datasheet.check_values(named_rows(), values, CASES / "values.csv")
+
+
+def test_missing_files_fail_with_their_path(tmp_path):
+    for reader in (datasheet.read_table, datasheet.read_values):
+        with pytest.raises(DatasheetError, match="nothing.here"):
+            reader(tmp_path / "nothing.here")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not signoff's table"),
+    ("| Row | Limit | Worst |\n|---|---|---|\n| a | b | c |\n", "not signoff's table"),
+    ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n", "no rows"),
+    ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+     "| error | at most 1 | 0.5 | °C | tt |\n", "line 3"),
+    ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+     "error, at most 1, 0.5\n", "line 3"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    path = tmp_path / "table.md"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_table(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,value\ntrim_error,0.1\n", "header"),
+    ("row,where,value,unit,netlist\ntrim_error,tt,0.1x,°C,schematic\n", "line 2.*not a number"),
+    ("row,where,value,unit,netlist\ntrim_error,tt,0.1,°C\n", "line 2 has 4 fields"),
+    ("row,where,value,unit,netlist\ntrim_error,tt,nan,°C,schematic\n", "no finite value"),
+    ("row,where,value,unit,netlist\n", "no values"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_rows_out_of_step_with_the_configuration_fail():
+    config = datasheet.load_config(CASES / "config.toml", CASES)
+    table = datasheet.read_table(CASES / "table.md")
+    with pytest.raises(DatasheetError, match="stands where the configuration has trim_error"):
+        datasheet.name_rows(table[1:] + table[:1], config["spec"], CASES / "table.md")
+    with pytest.raises(DatasheetError, match="3 rows where the configuration has 4"):
+        datasheet.name_rows(table[:3], config["spec"], CASES / "table.md")
+
+
+def test_a_measured_row_without_values_fails():
+    values = datasheet.read_values(CASES / "values.csv")
+    del values["vref_sensitivity"]
+    with pytest.raises(DatasheetError, match="no values for row vref_sensitivity"):
+        datasheet.check_values(named_rows(), values, CASES / "values.csv")
+
+
+def test_report_gives_pending_reasons_and_fails_without_an_area(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"verdict": "OPEN", "figures": {"rt_core.area_um2": 9743.9}, "checks": {"spec": {"items": '
+                    '[{"name": "model_error", "status": "fail", "pending": "not built"}]}}}')
+    report = datasheet.read_report(path)
+    assert datasheet.pending_reasons(report) == {"model_error": "not built"}
+    assert datasheet.cell_area(report, "rt_core", path) == 9743.9
+    with pytest.raises(DatasheetError, match="rt_startup.area_um2"):
+        datasheet.cell_area(report, "rt_startup", path)
+    path.write_text('{"verdict": "OPEN"')
+    with pytest.raises(DatasheetError, match="report.json"):
+        datasheet.read_report(path)
+
+
+def test_source_follows_the_netlists_of_the_run(tmp_path):
+    for name in ("rt_core.spice", "rt_startup.spice", "rt_ota.schematic.spice"):
+        (tmp_path / name).write_text("*\n")
+    assert datasheet.source_of(*datasheet.extracted_cells(tmp_path)) == "extracted core, other blocks schematic"
+    assert datasheet.source_of([], ["rt_ota"]) == "schematic"
+    with pytest.raises(DatasheetError, match="no netlists"):
+        datasheet.extracted_cells(tmp_path / "empty")
+
+
+# code steps, converted as the testbenches convert them
+
+def write_offset(folder, printed):
+    (folder / "sim").mkdir(parents=True)
+    codes = np.arange(512)
+    (folder / "sim" / "offset_codes.dat").write_text(
+        " v-sweep v(vofs)\n" + "".join(f"{code} {1.0 + 3e-4 * code:.9f}\n" for code in codes))
+    # reset and second code at 25 C, then the trimmed codes at 20 and 30 C
+    (folder / "sim" / "conversion.dat").write_text(
+        " temp-sweep v(vout)\n25 0.700\n temp-sweep v(vout)\n25 0.760\n temp-sweep v(vout)\n20 0.700\n30 0.760\n")
+    (folder / "command.log").write_text(f"step_max_c = {printed}\niref_ua = 1.0\n")
+
+
+def test_offset_steps_in_output_temperature(tmp_path):
+    write_offset(tmp_path, 0.15625)
+    steps, current = datasheet.offset_steps(tmp_path)
+    # 0.3 mV of VOFS, 3.125 V/V to VOUT, 6 mV/C
+    assert len(steps) == 511 and np.allclose(steps, 0.15625) and current == 1.0
+
+
+def test_offset_steps_that_disagree_with_the_testbench_fail(tmp_path):
+    write_offset(tmp_path, 0.3125)
+    with pytest.raises(DatasheetError, match="largest step"):
+        datasheet.offset_steps(tmp_path)
+
+
+def test_gain_steps_in_percent(tmp_path):
+    (tmp_path / "sim").mkdir()
+    slopes = 5e-3 * 1.01 ** np.arange(32)
+    text = "".join(f" temp-sweep v(vout)\n20 0.7\n30 {0.7 + 10 * slope:.12f}\n" for slope in slopes)
+    (tmp_path / "sim" / "gain_codes.dat").write_text(text)
+    (tmp_path / "command.log").write_text("step_max_pct = 1.0\n")
+    assert np.allclose(datasheet.gain_steps(tmp_path), 1.0, atol=1e-6)
+    (tmp_path / "command.log").write_text("step_max_pct = 2.0\n")
+    with pytest.raises(DatasheetError, match="largest step"):
+        datasheet.gain_steps(tmp_path)
+
+
+# area estimate
+
+def test_device_footprints_of_a_small_netlist():
+    totals = datasheet.device_areas(CASES / "devices.spice")
+    assert totals["mos"] == [1, pytest.approx(1.65 * 2.4)]
+    assert totals["res"] == [1, pytest.approx(1.61 * 14.56)]
+    assert totals["mim"] == [1, pytest.approx(10.4 * 10.4)]
+
+
+def test_fingers_and_unknown_devices_fail(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text("xn a b c c sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2\n")
+    with pytest.raises(DatasheetError, match="line 1: fingers"):
+        datasheet.device_areas(path)
+    path.write_text("xd a b sky130_fd_pr__diode_pw2nd_05v5 area=1\n")
+    with pytest.raises(DatasheetError, match="no w and l"):
+        datasheet.device_areas(path)
+    path.write_text("* nothing\n")
+    with pytest.raises(DatasheetError, match="no devices"):
+        datasheet.device_areas(path)
+
+
+# records
+
+def test_recorded_sweep_splits_by_supply(tmp_path):
+    path = tmp_path / "tt_hot.csv"
+    path.write_text("# generated\nvdd_v,temp_c,vout_v,error_c\n1.98,-20,0.44,+0.1\n1.98,100,1.16,-0.2\n1.62,-20,0.45,+0.3\n")
+    curves = datasheet.read_sweep(path)
+    assert sorted(curves) == [1.62, 1.98]
+    temps, _, errors = curves[1.98]
+    assert list(temps) == [-20, 100] and list(errors) == [0.1, -0.2]
+    path.write_text("vdd_v,temp_c,vout_v,error_c\n1.98,-20,0.44\n")
+    with pytest.raises(DatasheetError, match="unreadable line"):
+        datasheet.read_sweep(path)
+
+
+def write_trim(folder, errors):
+    (folder / "sim").mkdir(parents=True, exist_ok=True)
+    (folder / "sim" / "sweep.dat").write_text(" temp-sweep v(vout)\n-20 0.44\n25 0.71\n100 1.161\n")
+    (folder / "command.log").write_text("ofs_code = 228\ngain_code = 14\n" + "".join(f"error_c = {e}\n" for e in errors))
+
+
+def test_trim_codes_and_errors_of_a_corner(tmp_path):
+    write_trim(tmp_path, [0.0, 0.0, 0.16667])
+    trim = datasheet.read_trim(tmp_path)
+    assert (trim.ofs_code, trim.gain_code) == (228, 14)
+    assert list(trim.temps) == [-20, 25, 100] and trim.error[2] == 0.16667
+
+
+def test_trim_errors_that_the_sweep_does_not_give_fail(tmp_path):
+    write_trim(tmp_path, [0.0, 0.0, -0.16667])
+    with pytest.raises(DatasheetError, match="do not follow"):
+        datasheet.read_trim(tmp_path)
+    write_trim(tmp_path, [0.0, 0.0])
+    with pytest.raises(DatasheetError, match="2 errors for 3 temperatures"):
+        datasheet.read_trim(tmp_path)
+
+
+def test_curvature_gives_the_largest_bend_of_each_process(tmp_path):
+    path = tmp_path / "curvature.csv"
+    path.write_text("# generated\nvsense_v,loading_per_v,temp_c,error_c\n1.2,0.01,-20,0.3\n1.2,0.01,100,-0.4\n"
+                    "1.1,0.02,-20,0.1\n")
+    assert datasheet.read_curvature(path) == [(1.1, 0.1), (1.2, 0.4)]
+    path.write_text("vsense_v,temp_c,error_c\n1.2,-20,0.3\n")
+    with pytest.raises(DatasheetError, match="columns"):
+        datasheet.read_curvature(path)
+
+
+def test_deck_codes_are_those_of_the_last_param_line(tmp_path):
+    path = tmp_path / "run.sp"
+    path.write_text("* deck\n.param ofs_code=256 gain_code=16\nv1 a 0 1\n.param ofs_code=228 gain_code=14\n")
+    assert datasheet.deck_codes(path) == (228, 14)
+    path.write_text("* deck\nv1 a 0 1\n")
+    with pytest.raises(DatasheetError, match="no .param"):
+        datasheet.deck_codes(path)
