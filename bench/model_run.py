@@ -240,6 +240,7 @@ def main():
     print(f"equations_miss_uv = {1e6 * np.max(np.abs(vout_equations - vout_model)):.3f}")
     print(f"gain_reset = {gains[macro.RESET_GAIN]:.6f}")
     print(f"gain_fit_residual_pct = {100 * np.max(np.abs(residual)):.4f}")
+    print(f"gain_fit_worst_code = {int(np.argmax(np.abs(residual)))}")
     print(f"rout_low_ohm = {params.rout(transfer.LOW_C):.1f}")
     print(f"rout_high_ohm = {params.rout(transfer.HIGH_C):.1f}")
     print(f"chain_res_ohm = {params.chain_res_27:.1f}")

@@ -135,8 +135,8 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - RV-8
      - One output resistance in the model misses 0.38 to 0.70 C, since the core's output resistance rises 3.4 to 3.9 times from -20 to 100 C.
      - serious
-     - The model is not built yet.
-     - Not covered yet: model_error and the model testbench are listed in ``signoff/pending``.
+     - The model's output resistance is ln R quadratic in temperature, fitted from a 0.1 V step of the chain's far end at nine temperatures, and the chain's current through it sets VSENSE at the pin.
+     - model_error on the whole macro with the extracted core at every corner (``bench/model_run.py``), worst 0.042 C in the runs recorded in ``records/model.md``.
    * - RV-9
      - The planned NMOS matching group shares no unit, and its isolated p-wells cannot sit close together.
      - serious
@@ -150,5 +150,5 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - RV-11
      - The CPU estimate was low, the model's planted fault must be judged on a short row, the datasheet's curves need recorded sweeps, and a block testbench must feed its block through the real source impedance with IP blocks as transistors.
      - minor
-     - The CPU time is measured; the layout and circuit faults are judged on DRC/LVS and on the phase-margin row; ``make corners`` keeps the trimmed sweeps at every corner; the gain and phase-margin testbenches feed VOFS through the offset tree's measured impedance.
-     - The README's CPU table, ``records/corners.md`` and ``records/sweeps/``; the model's fault is listed in ``signoff/pending``.
+     - The CPU time is measured; the layout and circuit faults are judged on DRC/LVS, on the phase-margin row and on gain_step; ``make corners`` keeps the trimmed sweeps at every corner; the gain and phase-margin testbenches feed VOFS through the offset tree's measured impedance.
+     - The README's CPU table, ``records/corners.md`` and ``records/sweeps/``; the model's fault (``tests/faults/gain_tap_slip.patch``) is judged on gain_step, about one CPU-minute a corner, and moves the model testbench's gain fit residual from 0.002 to 0.96 %.

@@ -119,3 +119,12 @@ Out of memory
 
 Plain Newton before gmin stepping
    With the first cut's nodeset, every DC point of the whole macro failed its plain Newton attempt and went on to gmin stepping, so ngspice's ``noopiter`` option, which starts with gmin stepping, was set for every testbench. Once the nodeset was written again from the resized core, plain Newton converged from it, and ``noopiter`` doubled the offset testbench's code sweep (476 against 217 CPU-s at tt) while it still cut the trimmed temperature sweep (about 135 against 208 CPU-s at sf_cold). The option is now set only for that sweep.
+
+Model
+-----
+
+OTA gain from two VOFS levels
+   The first fit took the OTA's gain from two VOFS levels 60 mV apart at each temperature. Its input difference changed by about 1 µV, less than the change that the input pair's common mode made, so the gain came out negative at -20 C and 560,000 at 40 C. The gain is now taken from the 32 gain codes at 25 C, which move VOUT by about 110 mV at a fixed VOFS, and the offset from the reset code over temperature.
+
+Drift of VFB against the tap ratio
+   With the OTA's offset taken as VOFS - VFB, the model read 0.17 C low at 100 C against the macro at tt. VFB itself drifts against the 25 C tap ratio by +78 µV at -20 C to -321 µV at 100 C, which the gain block shows as well, so it is a property of the chain and its tree, not of the core. The offset is now taken against the 25 C tap ratio at 13 temperatures and fitted with a cubic, and the model's error at tt fell to 0.041 C.

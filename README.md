@@ -118,11 +118,13 @@ The core's operating-point table (`bench/core_op.sp`, every device's margin abov
     make layout    # draws both cells, then signoff's DRC, LVS, extraction and row of each cell
     make corners   # each block's shortest testbench at the corners and crossings: records/corners.md, records/sweeps/
     make mismatch  # 300 untrimmed samples, each block's share, trimmed samples, core margin: records/mismatch.md
+    make model     # model testbench at every corner: model/corners.spice, records/model.md with 1,000 trimmed model parts a corner
+    make datasheet # doc/datasheet.md and its plots from the last signoff run, with supply rejection and noise at tt
     make check     # the tests, then signoff run on every configuration in signoff/
 
-`make trim MEAS=meas.csv` prints the two trim codes, their range check and the predicted residual error from a measurement file with the columns `temp_c, vout_v, ofs_code, gain_code` and three rows: 25 and 85 °C at the reset codes (offset 256, gain 16), and 25 °C at a second offset code (320 in the testbenches). `make corners` and `make mismatch` run `RECORD_JOBS` simulations at once (default 2; each run of the whole macro holds about 2.2 GB). `make model` and `make datasheet` are not built yet and are listed in `signoff/pending`.
+`make trim MEAS=meas.csv` prints the two trim codes, their range check and the predicted residual error from a measurement file with the columns `temp_c, vout_v, ofs_code, gain_code` and three rows: 25 and 85 °C at the reset codes (offset 256, gain 16), and 25 °C at a second offset code (320 in the testbenches). `make corners`, `make mismatch` and `make model` run `RECORD_JOBS` simulations at once (default 2; each run of the whole macro holds about 2.2 GB). `make datasheet RUN=build/signoff/romtherm_trim` writes `doc/datasheet.md` from that run of `signoff run signoff/romtherm_trim.toml` and the drawn cells' runs beside it, and runs the supply-rejection and noise testbenches at tt (`DATASHEET_ARGS=--reuse` takes their last runs).
 
-The project needs `signoff`, the sign-off command of this flow (`signoff help`), with ngspice 45, Magic, Netgen and the sky130A PDK under `$PDK_ROOT`, and the klayout Python module in `$PYTHON_EXE` for the layout script. Python 3.11 with the packages of `requirements.txt` runs the trim script, the command testbenches, the record scripts and the tests. The test command is `make check`, which `.ci/run` calls. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command of this flow (`signoff help`), with ngspice 45, OpenVAF (for the model), Magic, Netgen and the sky130A PDK under `$PDK_ROOT`, and the klayout Python module in `$PYTHON_EXE` for the layout script. Python 3.11 with the packages of `requirements.txt` runs the trim script, the command testbenches, the record scripts and the tests. The test command is `make check`, which `.ci/run` calls. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -137,7 +139,7 @@ The project needs `signoff`, the sign-off command of this flow (`signoff help`),
 
 The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.56 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.56 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.2 mV, drift and source resistance included, and that change is carried as 0.12 °C in the error budget below (0.60 °C/mV at fs_cold, the steepest corner). A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C.
 
-Code pins are static levels. The macro contains no synthesised logic and nothing in it is clocked, so the specification's logic checks have nothing to judge here.
+Code pins are static levels. The macro contains no synthesised logic and nothing in it is clocked, so the specification's logic checks (a self-checking bench, a reset test in Icarus, the OpenROAD flow and its slack) and its planted logic fault have nothing to judge here, and none is configured.
 
 ## Error budget
 
@@ -155,6 +157,31 @@ The offset trim, the gain trim, the OTA and the sampler are not drawn yet; their
 
 The trim script (`romtherm/trim.py`) sorts the three readings by temperature, so their order never changes the result. The output's step per offset code at 25 °C gives the loaded gain, the slope between 25 and 85 °C gives the gain code from the ratios of the gain table, and the offset code puts the trimmed line on the target at 25 °C. Both measured points are corrected by the curvature table (`romtherm/curvature.csv`, written by `make typ`), so that the trimmed line is the best fit from -20 to 100 °C rather than the chord through 25 and 85 °C. The table holds the bend of three processes (sf, tt and fs at 1.8 V), each under its VSENSE at 25 °C, and the script interpolates between them by the part's own VSENSE, computed from its first reading. The table also gives, for each process, the slope's change per volt of output: the chain's current flows through the core's output resistance, which rises about four times from -20 to 100 °C, so the slope measured at the reset code is corrected to the target's level. The script then tries the neighbouring codes (gain ±1, offset ±3) and keeps the pair whose predicted peak error is least. A missing file, a missing column or row, a garbled number, equal temperatures, gain codes that differ, a code out of range or a result out of range ends with a message on standard error, exit code 2 and no output file.
 
+## Model
+
+`model/romtherm_trim.va` is a DC model of the macro with the macro's own pins, so a radio's top level can take it in place of the netlist. It compiles with OpenVAF and loads in ngspice as an OSDI device (`pre_osdi romtherm_trim.osdi`, an instance name that starts with N). With t = T - 27 °C:
+
+    VSENSE_open = a0 + a1 t + a2 t² + a3 t³ + (p0 + p1 t) (VDD - VDD_fit)
+    Rout = R27 exp(r1 t + r2 t²)               Rchain = Rc27 (1 + c1 t + c2 t²)
+    VSENSE = (VSENSE_open Rchain + VOUT Rout) / (Rchain + Rout)
+    G = G_centre × ratio^(GAIN - 15.5)         tap = 1 / (1 + G)
+    VOFS = VREF (k0 + k1 OFS)
+    VOUT = A (VOFS + Vos(t) - VSENSE - tap (VOUT - VSENSE))     Vos cubic in t
+
+The code pins are read as logic levels against half of VDD, VREF draws VREF / Rstring and VDD draws a constant current. The model has no dynamics. `model/corners.spice` holds the fitted parameters of every corner as model cards, written by `make model`.
+
+The model testbench (`bench/model_run.py`, testbench `model` of the macro's configuration) fits the parameters at its corner from three block runs and then compares the model with the whole macro.
+
+| Run | Circuit | Parameters |
+|---|---|---|
+| core into the chain | rt_core, rt_startup and rt_gain_trim, the chain's far end held on the trimmed output line, then 0.1 V above it, then at the other end of the supply range, -20 to 100 °C in 15 °C steps | VSENSE_open, Rout at nine temperatures, Rchain, supply term |
+| offset block | rt_offset_trim at codes 0 and 511, VREF through 100 Ω | k0, k1, Rstring |
+| gain block | rt_gain_trim and rt_ota with the core and the sampler, VOFS through 700 kΩ, every code at 25 °C, the reset code from -20 to 100 °C in 10 °C steps | G_centre and ratio from the tap voltages, A from the OTA's input against VOUT at a fixed VOFS, Vos against the 25 °C tap ratio |
+
+The trim script then gives the codes from the model's own three readings, the whole macro with its extracted core and the compiled model are swept from -20 to 100 °C in 10 °C steps at those codes, and the largest difference of their readings is `model.error_c`. VSENSE and VOFS of model and macro are printed beside it, and so are the gain fit's largest residual and its code, the figure that the planted gain fault (`tests/faults/gain_tap_slip.patch`, the gate of code 20 on the tap of code 21) moves from 0.002 to 0.96 % while model_error stays at 0.042 °C (`signoff sim` at tt on a patched copy). That fault is judged on gain_step, which it fails with a step of 2.0 %.
+
+`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In its run from the tree of commit a484e66 (the next commit only adds the worst code to the printout) the model's largest error was 0.041, 0.042, 0.031, 0.028 and 0.042 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -162,10 +189,11 @@ The trim script (`romtherm/trim.py`) sorts the three readings by temperature, so
 | circuit/ | one block a file, the hand-written top `romtherm_trim.spice`, and `gen_trim.py`, which types out the two trim netlists and their code tables |
 | bench/ | ngspice testbenches, the command testbenches that trim and sweep the whole macro, the block netlist of the gain and phase-margin testbenches, the crossings, and the record scripts of `make corners` and `make mismatch` |
 | layout/ | `core.py`, the klayout.db script that draws rt_core and rt_startup, and `picture.py`, which draws their PNGs |
-| romtherm/ | trim script, transfer function, simulation, measurement and record helpers, curvature table |
-| records/ | generated records of `make corners` and `make mismatch`, and the trimmed sweeps at each corner |
+| romtherm/ | trim script, transfer function, model parameters and their fit, simulation, measurement and record helpers, curvature table |
+| records/ | generated records of `make corners`, `make mismatch` and `make model`, and the trimmed sweeps at each corner |
 | signoff/ | configurations, the locked limits and the list of open items |
 | tests/ | pytest tests; `tests/cases/` holds their inputs and the script that writes them, `tests/faults/` the planted faults |
-| doc/ | design review, design failures and plots |
+| model/ | the Verilog-A model, `corners.py` (`make model`) and the fitted parameters of every corner |
+| doc/ | datasheet and its generator, design review, design failures and plots |
 
 Generators write files that are committed beside them, each naming its generator. `circuit/gen_trim.py` writes the trim netlists and code tables, and CI regenerates them and fails if they differ from what is committed. `bench/typ.py` (`make typ`) writes `romtherm/curvature.csv` and `doc/typ_transfer.png`, `bench/make_nodeset.py` writes `bench/nodeset.spice`, the typical operating point that the DC testbenches use as a first guess, `layout/picture.py` writes `doc/rt_core.png` and `doc/rt_startup.png`, and `bench/corners.py` and `bench/mismatch.py` write `records/`. These need simulations of the whole macro, so CI does not regenerate them; they must be rerun after a change to the core, the start-up or the OTA.
