@@ -293,6 +293,12 @@ def offset_steps(folder):
     return steps, one(values, "iref_ua", log)
 
 
+def model_current(folder):
+    """Supply current of the trimmed macro at 27 C, from the model testbench's DC sweep."""
+    log = folder / "command.log"
+    return one(log_values(log), "supply_current_ua", log)
+
+
 def gain_steps(folder):
     log = folder / "command.log"
     points = wrdata(folder / "sim" / "gain_codes.dat", 64).reshape(32, 2)
@@ -615,6 +621,7 @@ def write(args):
     offsets = {corner: offset_steps(spec / "offset" / corner) for corner in corners}
     gains = {corner: gain_steps(spec / "gain" / corner) for corner in corners}
     loops = {corner: crossovers(spec / "pm" / corner / "run.log") for corner in corners}
+    currents = {corner: model_current(spec / "model" / corner) for corner in corners}
 
     # records and the new testbenches
     sweeps = sorted((ROOT / "records" / "sweeps").glob("*.csv"))
@@ -639,7 +646,7 @@ def write(args):
 
     facts = SimpleNamespace(run_name=run_name, report=report, rows=rows, cell_rows=cell_rows, values=values,
                             pending=pending, corners=corners, cell_verdicts=cell_verdicts, trims=trims, offsets=offsets,
-                            gains=gains, loops=loops, benches=benches, blocks=blocks, areas=areas, bends=bends,
+                            gains=gains, loops=loops, currents=currents, benches=benches, blocks=blocks, areas=areas, bends=bends,
                             typical=typical, circuits=f"`circuit/` of {run_name if checkout else 'this checkout'}",
                             command=shlex.join(["python3", "doc/datasheet.py", *args.argv]))
     text = compose(facts)
@@ -775,19 +782,22 @@ def compose(d):
         *table(["Corner", "Reading per mV of VREF (°C/mV)", "VREF current (µA)"], vref_rows),
         "",
     ]
-    shift_rows = [[corner] + [fmt(per_corner(values, "supply_shift", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
+    shift_rows = [[corner, f"{d.currents[corner]:.1f}"]
+                  + [fmt(per_corner(values, "supply_shift", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
                   + [fmt(per_corner(values, "startup", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
                   for corner in corners]
     current = per_corner(values, "supply_current", "tt")[0]
     lines += [
         "### Supply and start-up",
         "",
-        f"The supply current is {current:.1f} µA at tt (average of a transient with the reset codes). The specification "
-        "states it at typical only, so the run simulated no other corner. The supply shift is the change of the "
+        f"The supply current is {current:.1f} µA at tt (average of a transient with the reset codes), the figure that the "
+        "specification states at typical. The table gives it at every corner at 27 °C and the corner's supply with the "
+        "trimmed codes, from the DC sweep of the model testbench. The supply shift is the change of the "
         "reading from 1.62 to 1.98 V. Start-up is the distance from the final reading 20 µs after a 10 µs supply ramp. "
         f"The start-up cell's leak into SU while the loop runs is at most {by_name_cell(d.cell_rows, 'startup_leak')}.",
         "",
-        *table(["Corner", "Supply shift at -20 °C (°C)", "at 100 °C (°C)", "Start-up error at -20 °C (°C)", "at 100 °C (°C)"],
+        *table(["Corner", "Supply current (µA)", "Supply shift at -20 °C (°C)", "at 100 °C (°C)",
+                "Start-up error at -20 °C (°C)", "at 100 °C (°C)"],
                shift_rows),
         "",
     ]
