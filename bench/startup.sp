@@ -14,9 +14,9 @@ vclear clear_src 0 0
 rclear clear_src clear 1k
 xadc vdd_adc 0 vout clock clear sample rt_sampler
 
-* A 100 ns step cap leaves the step to truncation error control, and at the default reltol
-* the 30 us reading then moves by up to 50 % of the figure. At 1e-4 it stays within 0.2 %
-* of a 10 ns run.
+* Above a 20 ns step the truncation error control sets the step, and at the default reltol
+* the 30 us reading then wanders by tens of uV. At 1e-4 it stays within 5 uV (0.001 C) of a
+* 20 ns run, and within 0.2 % of a 10 ns run at sf_cold and -20 C.
 .option reltol=1e-4
 .tran 100n 45u
 .meas tran vout_early find v(vout) at=30u

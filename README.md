@@ -34,7 +34,7 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 
 ## Results
 
-The figures below are those of `.ci/run` on a clean clone of commit b7c0603 with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv` of each configuration. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. The verdict of the macro's configuration was SIGNOFF OPEN: every binding row was met except model_error, whose testbench is not built yet and which is listed in `signoff/pending`. rt_core and rt_startup each gave SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance).
+The figures below are those of `.ci/run` on a clean clone of commit cd4c2e1 with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv` of each configuration. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. All three configurations gave SIGNOFF PASS, with `signoff/pending` empty, and all three planted faults were caught. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
@@ -50,10 +50,10 @@ The figures below are those of `.ci/run` on a clean clone of commit b7c0603 with
 | gain_step (%) | at most 1.0 | 0.993 | 0.993 | 0.992 | 0.994 | 0.992 |
 | gain_range (%) | at least 15 | 15.19 | 15.20 | 15.18 | 15.20 | 15.18 |
 | supply_shift (°C, -20 and 100 °C) | at most 2 | 0.07 to 0.21 | 0.11 to 0.23 | 0.03 to 0.20 | 0.06 to 0.20 | 0.13 to 0.22 |
-| startup (°C, -20 and 100 °C) | at most 0.5 | 3e-5 | 6e-5 | 2e-6 | 7e-6 | 0.004 |
+| startup (°C, -20 and 100 °C) | at most 0.5 | 3e-5 | 8e-4 | 4e-5 | 4e-4 | 0.004 |
 | phase_margin (degrees, gain codes 0 and 31, VOFS source 0.15 to 3.3 MΩ) | at least 55 | 115 to 125 | 88.3 to 89.6 | 62.9 to 67.9 | 98.8 to 99.6 | 108 to 112 |
 | supply_current (µA) | at most 60 | 45.7 | | | | |
-| model_error (°C) | at most 0.3 | not measured: the model bench is not built yet (pending) | | | | |
+| model_error (°C) | at most 0.3 | 0.041 | 0.042 | 0.031 | 0.028 | 0.042 |
 | function_tt (°C) | -1.5 to 1.5 | 0.17 | | | | |
 | function (°C) | -1.5 to 1.5 | 0.17 | -0.35 | 0.39 | -0.24 | 0.02 |
 | vref_sensitivity (°C/mV, own row) | at most 0.75 | 0.54 | 0.56 | 0.52 | 0.58 | 0.50 |
@@ -78,7 +78,7 @@ From schematic to extracted core at tt (the schematic figures from `signoff sim 
 
 ![rt_startup](doc/rt_startup.png)
 
-The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p-well of m2 tapped to VSS) fails rt_core's LVS, and the planted circuit fault (`tests/faults/ota_nulling_short.patch`, the OTA's nulling resistor shorted) fails phase_margin; both were caught in that run.
+The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p-well of m2 tapped to VSS) fails rt_core's LVS, the planted circuit fault (`tests/faults/ota_nulling_short.patch`, the OTA's nulling resistor shorted) fails phase_margin, and the planted model fault (`tests/faults/gain_tap_slip.patch`, see Model) fails gain_step; all three were caught in that run.
 
 ### Records
 
@@ -88,26 +88,26 @@ The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p
 
 ### CPU time
 
-Wall time of each testbench's runs in that CI run, from the times of its run folder's files; each run is one ngspice thread and `make check` ran at most six at once on 8 cores, so this is close to CPU time.
+Wall time of each testbench's runs in that CI run, from the times of its run folder's files. Each run is one ngspice thread and `make check` ran at most six at once on 8 cores, but simulations outside CI shared the machine for most of the run, so the figures are upper bounds of the CPU time.
 
 | Testbench (runs a corner) | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners |
 |---|---|---|---|---|---|---|
-| trim (2: the corner's supply and 1.62 V) | 7.2 min | 10.5 min | 6.9 min | 10.3 min | 7.2 min | 42.0 min |
-| untrimmed (30 samples at tt) | 7.6 min | | | | | 7.6 min |
-| offset | 4.3 min | 8.5 min | 4.6 min | 6.2 min | 6.3 min | 29.9 min |
-| gain | 0.7 min | 0.7 min | 0.8 min | 0.7 min | 0.7 min | 3.6 min |
-| supply (2: -20 and 100 °C) | 1.1 min | 0.9 min | 1.2 min | 1.1 min | 1.4 min | 5.7 min |
-| startup (2: -20 and 100 °C) | 5.3 min | 5.0 min | 5.1 min | 5.3 min | 5.4 min | 26.0 min |
-| pm | 0.7 min | 0.6 min | 0.9 min | 1.1 min | 1.1 min | 4.5 min |
-| current | 1.0 min | | | | | 1.0 min |
-| function | 3.0 min | 3.2 min | 2.5 min | 3.0 min | 3.1 min | 14.9 min |
-| vref | 1.1 min | 1.8 min | 0.9 min | 1.9 min | 1.7 min | 7.4 min |
-| core_loop | 0.2 min | 0.2 min | 0.2 min | 0.2 min | 0.2 min | 0.8 min |
-| total of the macro's testbenches | | | | | | 143.5 min |
+| trim (2: the corner's supply and 1.62 V) | 15.4 min | 19.8 min | 16.9 min | 23.1 min | 17.4 min | 92.6 min |
+| untrimmed (30 samples at tt) | 35.8 min | | | | | 35.8 min |
+| offset | 10.4 min | 19.0 min | 11.2 min | 14.0 min | 14.4 min | 69.0 min |
+| model | 7.3 min | 8.8 min | 7.4 min | 8.9 min | 6.8 min | 39.2 min |
+| function | 6.2 min | 7.0 min | 6.0 min | 7.2 min | 7.4 min | 33.8 min |
+| startup (2: -20 and 100 °C) | 6.7 min | 6.2 min | 6.3 min | 4.4 min | 5.8 min | 29.4 min |
+| vref | 4.6 min | 6.4 min | 4.6 min | 6.7 min | 4.9 min | 27.2 min |
+| supply (2: -20 and 100 °C) | 3.6 min | 4.3 min | 4.0 min | 2.8 min | 3.3 min | 18.0 min |
+| gain | 3.2 min | 3.3 min | 3.7 min | 3.1 min | 3.2 min | 16.5 min |
+| pm | 0.9 min | 1.0 min | 1.4 min | 1.2 min | 1.1 min | 5.5 min |
+| core_loop | 0.9 min | 0.9 min | 0.9 min | 0.8 min | 0.8 min | 4.3 min |
+| current | 2.3 min | | | | | 2.3 min |
 
-Since that run the phase-margin testbench finds its VOFS level in 50 mV steps instead of 10 mV, with the same figures at fs_cold and ff_hot and about 14 s a corner instead of 36 to 66 s. The planted OTA fault reran the phase-margin testbench at the five corners (48 s of wall time), and both cells' configurations took under 20 s each. `make check` took 1,351 s (22.5 minutes) of wall time, and the whole of `.ci/run` 8,537 CPU-seconds of user and 171 of system time (145 CPU-minutes), so a machine with 2 cores needs about 75 minutes. One ngspice run of the whole macro holds about 2.2 GB, because every kit MOSFET instance expands its own binned models, and `make check` sets signoff's job count from memory as well as cores. The trim testbench runs twice at every corner, at the corner's supply and at 1.62 V for the output rows; at the three cold corners, already at 1.62 V, the second run repeats the first, because signoff reruns a row's testbench under the row's own conditions.
+`make check` took 3,641 s (61 minutes) of wall time, and the whole of `.ci/run` 20,236 CPU-seconds of user and 348 of system time (343 CPU-minutes). The three planted faults took 263 s of the macro's configuration. This machine is slower than the one of the earlier run of commit b7c0603 (1,351 s and 145 CPU-minutes without the model testbench and the third fault): the phase-margin testbench at ff_hot, run alone with `signoff sim`, takes 40 to 57 s here against 14 s there, with the same deck. By that ratio, about 2.9, this run would take about 120 CPU-minutes there. On this machine the check misses the aim of 30 minutes on 8 cores and would need about 170 minutes on 2 cores.
 
-Clean-clone runs of `.ci/run` of three later commits on a second 8-core machine gave the same verdicts (romtherm_trim SIGNOFF OPEN with only model_error open, rt_core and rt_startup SIGNOFF PASS, both faults caught) in about twice the time; the macro's table of the last of them, commit 8acaa03, gives the same worst figure in every row as the table above. That run took 2,559 s of `make check` (43 minutes) and 16,666 CPU-seconds of user and 288 of system time (283 CPU-minutes). The phase-margin testbench at ff_hot, run alone there with `signoff sim`, took 40 s against 14 s on the first machine, with the same deck, so the machine's speed made the difference, not a change in the checks. On a machine of that speed `.ci/run` exceeds 30 minutes on 8 cores, and with 2 cores it would need about 140 minutes, past the 120 that a CI run may take; the CPU time of the checks has to come down further before the model's testbench joins them.
+The start-up testbench now caps the time step at 100 ns instead of 20 ns, with reltol 1e-4, and takes its settled value from 40 to 45 µs instead of 55 to 60 µs; at sf_cold that cut its CPU time by about a third, and the worst figure (sf_cold, -20 °C) is unchanged at 0.0044 °C, while the small figures of the other corners moved within 1e-3 °C. The model testbench costs about 5 to 9 CPU-minutes a corner here (2 to 3 on the earlier machine); about half of it is the sweep of the whole macro at 13 temperatures. The trim testbench at the cold corners, already at 1.62 V, still runs a second time for the rows judged at 1.62 V.
 
 The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) reads device probes, so it runs on the schematic only, and no row uses it, so `signoff run` does not run it. It is run with `signoff sim signoff/romtherm_trim.toml core_op --corner fs_cold --schematic`, and `make mismatch` runs it with 30 samples at fs_cold and ss_cold_rlow.
 
