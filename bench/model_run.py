@@ -1,7 +1,6 @@
 """Model bench: block runs, the fit of model/romtherm_trim.va, and the model against the whole macro."""
 
 import json
-import subprocess
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -12,8 +11,6 @@ import numpy as np  # noqa: E402
 
 from romtherm import macro, model, sim, transfer, trim  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "model" / "romtherm_trim.va"
 CORE_TEMPS = np.arange(-20.0, 100.5, 15.0)
 SWEEP_TEMPS = np.arange(transfer.LOW_C, transfer.HIGH_C + 5.0, 10.0)
 OTA_TEMPS = np.arange(-20.0, 100.5, 10.0)
@@ -101,7 +98,7 @@ def gain_run(corner, workdir):
     for code in range(model.GAIN_CODES):
         control += [*macro.select(macro.RESET_OFS, code)[9:], "dc temp 25 25.5 1",
                     "wrdata gain_taps.dat v(vofs) v(vsense) v(vfb) v(vout)", "destroy all"]
-    control += [*macro.select(macro.RESET_OFS, macro.RESET_GAIN)[9:],
+    control += [*macro.select(macro.RESET_OFS, model.GAIN_RESET)[9:],
                 f"dc temp {OTA_TEMPS[0]} {OTA_TEMPS[-1] + 1} {OTA_TEMPS[1] - OTA_TEMPS[0]}",
                 "wrdata gain_ota.dat v(vofs) v(vsense) v(vfb) v(vout)"]
     for name in ("gain_taps", "gain_ota"):
@@ -136,18 +133,6 @@ wrdata macro_sweep.dat v(vout) v(xdut.vsense) v(xdut.vofs) v(vref) i(vsupply)
 """
     sim.run(corner, body, "macro_sweep", workdir)
     return sim.columns(workdir / "macro_sweep.dat", len(SWEEP_TEMPS), 5).T
-
-
-def compile_model(workdir):
-    library = workdir / "romtherm_trim.osdi"
-    try:
-        done = subprocess.run(["openvaf", str(SOURCE), "-o", str(library)], capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise sim.SimulationError(f"openvaf did not run: {error}") from None
-    (workdir / "openvaf.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not library.exists():
-        raise sim.SimulationError(f"openvaf failed on {SOURCE}; see {workdir / 'openvaf.log'}")
-    return library
 
 
 def model_points(corner, params, library, steps, name, workdir):
@@ -206,7 +191,7 @@ def main():
     gains, residual = model.fit_gain(gain)[1:]
 
     # codes from the trim script on the model's readings, then the whole macro at those codes
-    library = compile_model(workdir)
+    library = model.compile_library(workdir / "romtherm_trim.osdi")
     result = model_trim(corner, params, library, workdir)
     vout, vsense, vofs, vref, supply = macro_sweep(corner, result.ofs_code, result.gain_code, workdir)
     params.supply_current = float(np.interp(model.REFERENCE_C, SWEEP_TEMPS, -supply))

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from romtherm import macro, records, sim, transfer  # noqa: E402
+from romtherm import macro, records, sim, transfer, trim  # noqa: E402
 
 CONFIG = "signoff/romtherm_trim.toml"
 DEFAULT_RUN = "build/signoff/romtherm_trim"
@@ -450,18 +450,14 @@ def read_sweep(path):
 
 
 def read_curvature(path):
-    """[(VSENSE at 25 C, largest bend about the minimax line)] of the curvature table."""
-    lines = [line for line in _text(path).splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or lines[0].strip() != "vsense_v,loading_per_v,temp_c,error_c":
-        raise DatasheetError(f"{path}: expected the columns vsense_v,loading_per_v,temp_c,error_c")
-    bends = {}
-    for line in lines[1:]:
-        try:
-            vsense, _, _, error = (float(word) for word in line.split(","))
-        except ValueError:
-            raise DatasheetError(f"{path}: unreadable line {line!r}") from None
-        bends[vsense] = max(bends.get(vsense, 0.0), abs(error))
-    return sorted(bends.items())
+    """[(VSENSE at 25 C, largest bend about the minimax line)] of the curvature table, read as the trim script reads it."""
+    try:
+        _, bends, vsense, _ = trim.curvature_table(path)
+    except trim.TrimError as error:
+        raise DatasheetError(str(error)) from None
+    if vsense is None:
+        raise DatasheetError(f"{path}: no vsense_v column, so no process points")
+    return [(float(point), float(np.abs(curve).max())) for point, curve in zip(vsense, bends)]
 
 
 def last_commit(path):

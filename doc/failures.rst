@@ -128,3 +128,6 @@ OTA gain from two VOFS levels
 
 Drift of VFB against the tap ratio
    With the OTA's offset taken as VOFS - VFB, the model read 0.17 C low at 100 C against the macro at tt. VFB itself drifts against the 25 C tap ratio by +78 µV at -20 C to -321 µV at 100 C, which the gain block shows as well, so it is a property of the chain and its tree, not of the core. The offset is now taken against the 25 C tap ratio at 13 temperatures and fitted with a cubic, and the model's error at tt fell to 0.041 C.
+
+Chain resistance where VOUT crosses VSENSE
+   The chain's resistance was first taken as (far end - VSENSE) / current on the trimmed line. Near 85 C the trimmed output crosses VSENSE, the chain carries almost no current, and the estimate read 4.92 MOhm between neighbours of 4.10 and 4.15 MOhm at tt, which bent the quadratic fit. It is now taken from the 0.1 V step of the far end, like the output resistance.

@@ -1,16 +1,19 @@
 """Parameters of model/romtherm_trim.va, their fit from block simulations, and the model's equations."""
 
 import math
+import subprocess
 from dataclasses import dataclass, fields
+from pathlib import Path
 
 import numpy as np
 
-from romtherm import transfer
+from romtherm import macro, sim, transfer
 
 REFERENCE_C = 27.0
 GAIN_CODES = 32
 GAIN_MIDDLE = 15.5
-GAIN_RESET = 16
+GAIN_RESET = macro.RESET_GAIN
+SOURCE = Path(__file__).resolve().parent.parent / "model" / "romtherm_trim.va"
 OFS_LAST = 511
 
 
@@ -156,7 +159,8 @@ def fit_core(line, shifted, other_supply):
         raise FitError(f"output resistance not positive: {rout}")
     open_line = line.vsense - rout * line.chain_current
     open_other = other_supply.vsense - rout * other_supply.chain_current
-    rchain = (line.vfar - line.vsense) / line.chain_current
+    # taken from the step, since the chain carries almost no current where VOUT crosses VSENSE
+    rchain = ((shifted.vfar - shifted.vsense) - (line.vfar - line.vsense)) / current_step
     if np.any(rchain <= 0):
         raise FitError(f"chain resistance not positive: {rchain}")
 
@@ -225,6 +229,21 @@ def fit(line, shifted, other_supply, offset, gain, supply_current):
     values.update(fit_gain(gain)[0])
     values["supply_current"] = supply_current
     return Params.from_dict(values)
+
+
+def compile_library(library):
+    """Compiles the Verilog-A model with OpenVAF into library, its log beside it."""
+    library = Path(library)
+    library.parent.mkdir(parents=True, exist_ok=True)
+    log = library.with_suffix(".log")
+    try:
+        done = subprocess.run(["openvaf", str(SOURCE), "-o", str(library)], capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise sim.SimulationError(f"openvaf did not run: {error}") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not library.exists():
+        raise sim.SimulationError(f"openvaf failed on {SOURCE}; see {log}")
+    return library
 
 
 def error_c(vout_model, vout_macro):

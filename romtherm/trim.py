@@ -126,10 +126,10 @@ def load_tables(offset=OFFSET_TABLE, gain=GAIN_TABLE, curvature=CURVATURE_TABLE)
     gains = _table(gain, "gain", 32)
     if np.any(np.diff(ratio) <= 0) or np.any(np.diff(gains) <= 0):
         raise TrimError("code tables must rise with the code")
-    return Tables(ratio, gains, *_curvature(curvature))
+    return Tables(ratio, gains, *curvature_table(curvature))
 
 
-def _curvature(path):
+def curvature_table(path):
     """(temperatures, bends, VSENSE of each process point, slope loading of each) from the curvature table.
 
     A table with a vsense_v column holds one curve for each process point, all on the same

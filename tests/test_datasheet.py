@@ -210,10 +210,13 @@ def test_trim_errors_that_the_sweep_does_not_give_fail(tmp_path):
 def test_curvature_gives_the_largest_bend_of_each_process(tmp_path):
     path = tmp_path / "curvature.csv"
     path.write_text("# generated\nvsense_v,loading_per_v,temp_c,error_c\n1.2,0.01,-20,0.3\n1.2,0.01,100,-0.4\n"
-                    "1.1,0.02,-20,0.1\n")
+                    "1.1,0.02,-20,0.1\n1.1,0.02,100,-0.05\n")
     assert datasheet.read_curvature(path) == [(1.1, 0.1), (1.2, 0.4)]
-    path.write_text("vsense_v,temp_c,error_c\n1.2,-20,0.3\n")
-    with pytest.raises(DatasheetError, match="columns"):
+    path.write_text("vsense_v,temp_c\n1.2,-20\n1.1,-20\n")
+    with pytest.raises(DatasheetError, match="no column error_c"):
+        datasheet.read_curvature(path)
+    path.write_text("temp_c,error_c\n-20,0.3\n100,-0.4\n")
+    with pytest.raises(DatasheetError, match="no vsense_v"):
         datasheet.read_curvature(path)
 
 

@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 from romtherm import model, transfer
-from romtherm.sim import ROOT
 
 KNOWN = model.Params(
     vdd_fit=1.8, vsense_27=1.18, vsense_tc1=-2.2e-3, vsense_tc2=-1.5e-6, vsense_tc3=2e-9, vsense_psr=3e-4,
@@ -112,9 +111,7 @@ def test_garbled_block_results_fail():
 
 
 def test_compiled_model_follows_its_equations(tmp_path):
-    library = tmp_path / "romtherm_trim.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "romtherm_trim.va"), "-o", str(library)], check=True,
-                   capture_output=True)
+    library = model.compile_library(tmp_path / "romtherm_trim.osdi")
     ofs_code, gain_code = 300, 9
     pins = [f"{'h' if (ofs_code >> k) & 1 else '0'}" for k in range(9)]
     pins += [f"{'h' if (gain_code >> k) & 1 else '0'}" for k in range(5)]

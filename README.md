@@ -180,7 +180,7 @@ The model testbench (`bench/model_run.py`, testbench `model` of the macro's conf
 
 The trim script then gives the codes from the model's own three readings, the whole macro with its extracted core and the compiled model are swept from -20 to 100 °C in 10 °C steps at those codes, and the largest difference of their readings is `model.error_c`. VSENSE and VOFS of model and macro are printed beside it, and so are the gain fit's largest residual and its code, the figure that the planted gain fault (`tests/faults/gain_tap_slip.patch`, the gate of code 20 on the tap of code 21) moves from 0.002 to 0.96 % while model_error stays at 0.042 °C (`signoff sim` at tt on a patched copy). That fault is judged on gain_step, which it fails with a step of 2.0 %.
 
-`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In its run from the tree of commit a484e66 (the next commit only adds the worst code to the printout) the model's largest error was 0.041, 0.042, 0.031, 0.028 and 0.042 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
+`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there, made after the chain's resistance came to be taken from the far-end step, the model's largest error was 0.037, 0.042, 0.032, 0.028 and 0.042 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and no part of the population fell outside ±1.0 °C. The CI run in the results table above fitted the chain's resistance on the line itself and read 0.041, 0.042, 0.031, 0.028 and 0.042 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
 
 ## Layout of the project
 

@@ -8,11 +8,11 @@ Each corner's model bench fits model/romtherm_trim.va from its block runs, trims
 
 | Corner | Codes ofs/gain | Error (°C) | VSENSE miss (mV) | VOFS miss (mV) | Rout -20/100 °C (kΩ) | Gain fit residual (%) | CPU (min) | model_error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 228/14 | -0.01389 to 0.04062 | 0.041 | 0.018 | 4.86 / 17.88 | 0.002 | 5.5 | met on the schematic |
-| ss_cold | 315/15 | -0.00386 to 0.04217 | 0.033 | 0.027 | 4.76 / 16.83 | 0.002 | 7.3 | met on the schematic |
-| ff_hot | 140/13 | -0.01552 to 0.0312 | 0.040 | 0.005 | 4.98 / 19.10 | 0.002 | 6.3 | met on the schematic |
-| fs_cold | 390/16 | -0.00401 to 0.02802 | 0.019 | 0.019 | 4.46 / 15.15 | 0.002 | 7.2 | met on the schematic |
-| sf_cold | 63/11 | -0.03283 to 0.04204 | 0.076 | 0.007 | 5.35 / 21.83 | 0.002 | 5.7 | met on the schematic |
+| tt | 228/14 | -0.00921 to 0.03693 | 0.036 | 0.018 | 4.86 / 17.88 | 0.002 | 6.0 | met on the schematic |
+| ss_cold | 315/15 | -0.00332 to 0.04217 | 0.033 | 0.027 | 4.76 / 16.83 | 0.002 | 6.8 | met on the schematic |
+| ff_hot | 140/13 | -0.01531 to 0.03156 | 0.041 | 0.005 | 4.98 / 19.10 | 0.002 | 5.9 | met on the schematic |
+| fs_cold | 390/16 | -0.00366 to 0.02777 | 0.018 | 0.019 | 4.46 / 15.15 | 0.002 | 7.1 | met on the schematic |
+| sf_cold | 63/11 | -0.0325 to 0.04232 | 0.076 | 0.007 | 5.35 / 21.83 | 0.002 | 5.6 | met on the schematic |
 
 ## Trimmed parts
 
@@ -20,8 +20,8 @@ Each corner's model bench fits model/romtherm_trim.va from its block runs, trims
 
 | Corner | Trimmed error (°C) | Sigma of each part's worst (°C) | Outside ±1.5 °C (%) | Outside ±1.0 °C (%) | Trim failures |
 |---|---|---|---|---|---|
-| tt | -0.5305 to 0.5262 | 0.036 | 0.00 | 0.00 | 0 |
-| ss_cold | -0.4651 to 0.5414 | 0.045 | 0.00 | 0.00 | 0 |
-| ff_hot | -0.6483 to 0.5537 | 0.047 | 0.00 | 0.00 | 0 |
-| fs_cold | -0.5914 to 0.6076 | 0.035 | 0.00 | 0.00 | 0 |
-| sf_cold | -0.8526 to 0.8466 | 0.048 | 0.00 | 0.00 | 0 |
+| tt | -0.5216 to 0.5252 | 0.037 | 0.00 | 0.00 | 0 |
+| ss_cold | -0.465 to 0.5415 | 0.044 | 0.00 | 0.00 | 0 |
+| ff_hot | -0.6484 to 0.5549 | 0.047 | 0.00 | 0.00 | 0 |
+| fs_cold | -0.5916 to 0.6082 | 0.035 | 0.00 | 0.00 | 0 |
+| sf_cold | -0.8525 to 0.8466 | 0.048 | 0.00 | 0.00 | 0 |
