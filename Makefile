@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # one ngspice run of the whole macro holds about 2.2 GB and up to 3 GB, so the job count follows memory as well as cores
 JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(len(os.sched_getaffinity(0)), os.sysconf('SC_PHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') // 3500000000)))")
 
-.PHONY: all generate typ trim test check corners mismatch layout model datasheet
+.PHONY: all generate typ trim test check corners mismatch startup-fault layout model datasheet
 
 all: check
 
@@ -39,6 +39,10 @@ corners: gds
 
 mismatch: gds
 	$(PYTHON) bench/mismatch.py -j $(RECORD_JOBS) --samples $(SAMPLES) --trimmed $(TRIMMED) --share $(SHARE)
+
+# the start-up testbench on copies of the tracked files with the start-up faults of tests/faults
+startup-fault:
+	$(PYTHON) bench/startup_fault.py -j $(RECORD_JOBS)
 
 .PHONY: gds pictures
 gds:

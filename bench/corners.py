@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from romtherm import records, transfer  # noqa: E402
 
-BENCHES = ["trim", "pm", "gain", "offset", "supply", "startup", "core_loop"]
+BENCHES = ["trim", "pm", "gain", "offset", "offset_drift", "supply", "startup", "core_loop", "core_op"]
+# device probes name nothing in an extracted netlist
+SCHEMATIC = {"core_op"}
 WORK = Path("build/records/corners")
 
 
@@ -39,6 +41,8 @@ class Job:
             self.message = f"there is no bench {bench} in {records.CONFIG}"
             return
         self.command = ["signoff", "sim", str(config), bench, "--corner", corner["name"], "-j", "1", "--out", str(self.folder)]
+        if bench in SCHEMATIC:
+            self.command.append("--schematic")
         # a row at the corner's own supply would run the bench twice under two names
         vdd = float(corner["vdd"])
         if any(_bench_of(row) == bench and vdd in _listed(row.at.get("vdd")) for row in rows):
@@ -193,7 +197,11 @@ def write_record(jobs, corners, all_limits, out, command, failures, partial):
         "A value outside a limit of the locked specification is in bold with the row that it misses, "
         "and a run that failed or ran out of time is marked in place of its figures. "
         "A row's limit applies to every condition of its testbench at a corner unless the row names its own conditions. "
-        "The trimmed output and error over temperature at each corner are in `sweeps/CORNER.csv`.",
+        "The trimmed output and error over temperature at each corner are in `sweeps/CORNER.csv`. "
+        "core_op runs on the schematic, because its saturation margins come from device probes, and its cascode "
+        "figure is the least margin of the core's cascodes from -20 to 100 °C at the corner's supply. "
+        "offset_drift gives the offset string's ratio at codes 0 and 511 from -20 to 100 °C, and what a trim "
+        "through 25 and 85 °C leaves of its drift, in output temperature.",
         "",
         "## Corners",
         "",

@@ -56,14 +56,16 @@ rreference vref_src vref 100
 xtrim vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 vofs rt_offset_trim
 cgate vofs 0 50f
 {OPTIONS}
+* the first point of the temperature sweep fails gmin stepping at the default gmin
+.option gmin=1e-15
 .control
 {WRITE}
 FIRST
-op
+dc temp {CORE_TEMPS[0]} {CORE_TEMPS[-1] + 1} {CORE_TEMPS[1] - CORE_TEMPS[0]}
 wrdata offset_ends.dat v(vref) v(vofs) i(vreference)
 destroy all
 LAST
-op
+dc temp {CORE_TEMPS[0]} {CORE_TEMPS[-1] + 1} {CORE_TEMPS[1] - CORE_TEMPS[0]}
 wrdata offset_ends.dat v(vref) v(vofs) i(vreference)
 .endc
 """
@@ -87,8 +89,9 @@ def offset_run(corner, workdir):
     body = OFFSET.replace("FIRST", "\n".join(macro.select(0, macro.RESET_GAIN)[:9]))
     body = body.replace("LAST", "\n".join(macro.select(model.OFS_LAST, macro.RESET_GAIN)[:9]))
     sim.run(corner, body, "offset", workdir)
-    (vref, vofs_first, current), (_, vofs_last, _) = sim.columns(workdir / "offset_ends.dat", 2, 3)
-    return model.OffsetRun(vref, vofs_first, vofs_last, -current)
+    first, last = sim.columns(workdir / "offset_ends.dat", 2 * len(CORE_TEMPS), 3).reshape(2, len(CORE_TEMPS), 3)
+    current = float(np.interp(25.0, CORE_TEMPS, -first[:, 2]))
+    return model.OffsetRun(CORE_TEMPS, first[:, 0], first[:, 1], last[:, 1], current)
 
 
 def gain_run(corner, workdir):
@@ -203,7 +206,7 @@ def main():
                                              "model_sweep", workdir)
     vout_equations = params.vout(SWEEP_TEMPS, result.ofs_code, result.gain_code, corner.vdd, vref_model)
     vsense_model = params.vsense_pin(SWEEP_TEMPS, vout_model, corner.vdd)
-    vofs_model = params.vofs(result.ofs_code, vref_model)
+    vofs_model = params.vofs(result.ofs_code, vref_model, SWEEP_TEMPS)
     error = model.error_c(vout_model, vout)
 
     print(f"ofs_code = {result.ofs_code}")

@@ -24,13 +24,16 @@ OFFSET_STEP = 0.331e-3
 OFFSET_HEADROOM = 0.030
 STRING_UNIT_RES = 331.0
 STRING_WIDTH = 2.85
+WINDOW_UNITS = 512
+SECTION_WIDTH = 0.35
+SECTION_LENGTH_MAX = 100.0
 
 # gain chain
 GAIN_BITS = 5
 GAIN_CENTRE = 2.70
 GAIN_RATIO = 1.00995
 CHAIN_TOTAL_RES = 4.0e6
-CHAIN_WIDTH = 0.69
+CHAIN_WIDTH = 0.35
 CF = 200e-15
 CS = 140e-15
 
@@ -90,6 +93,17 @@ def device_res(width, length, temp=TABLE_TEMP):
 def length_for(width, res, temp=TABLE_TEMP):
     per_um = body_res(width, 1.0, temp) / (1.0 + 0.247)
     return snap((res - head_res(width)) / per_um - 0.247)
+
+
+def section(width, res):
+    """count and length of the equal long devices that make up res"""
+    count = math.ceil(res / device_res(width, SECTION_LENGTH_MAX))
+    return count, length_for(width, res / count)
+
+
+def section_lines(prefix, width, count, length, bottom, top):
+    nodes = [bottom] + [f"{prefix}{i}" for i in range(1, count)] + [top]
+    return [f"xr{prefix}{i} {nodes[i]} {nodes[i + 1]} VSS {RES} w={width:g} l={length:g}" for i in range(count)]
 
 
 def mos(name, drain, gate, source, bulk, model, width, length):
@@ -159,14 +173,8 @@ def gain_design():
     below = [CHAIN_TOTAL_RES / (1 + g) for g in gains]
 
     taps = [length_for(CHAIN_WIDTH, below[k] - below[k + 1]) for k in range(codes - 1)]
-    mean_tap = sum(device_res(CHAIN_WIDTH, l) for l in taps) / len(taps)
-
-    def end_section(res):
-        count = max(1, round(res / mean_tap))
-        return count, length_for(CHAIN_WIDTH, res / count)
-
-    lower = end_section(below[-1])
-    upper = end_section(CHAIN_TOTAL_RES - below[0])
+    lower = section(CHAIN_WIDTH, below[-1])
+    upper = section(CHAIN_WIDTH, CHAIN_TOTAL_RES - below[0])
 
     lower_res = lower[0] * device_res(CHAIN_WIDTH, lower[1])
     upper_res = upper[0] * device_res(CHAIN_WIDTH, upper[1])
@@ -180,7 +188,7 @@ def gain_design():
 
 
 def offset_design(gain_reset):
-    """string node of code 0, string length and unit segment length"""
+    """unit length, the two untapped sections and the ratio of every code at the table temperature"""
     units = round(VREF / OFFSET_STEP)
     codes = 2 ** OFFSET_BITS
     centre = (TARGET_VOUT + gain_reset * VSENSE_TT25) / (1 + gain_reset)
@@ -191,40 +199,53 @@ def offset_design(gain_reset):
         print(f"gen_trim: window lowered by {top_node - highest} codes to keep "
               f"{OFFSET_HEADROOM * 1e3:.0f} mV below VREF", file=sys.stderr)
         reset_node -= top_node - highest
+    first_node = reset_node - OFFSET_RESET
+
     length = length_for(STRING_WIDTH, STRING_UNIT_RES)
-    return reset_node - OFFSET_RESET, units, length
+    unit = device_res(STRING_WIDTH, length)
+    lower = section(SECTION_WIDTH, first_node * unit)
+    upper = section(SECTION_WIDTH, (units - first_node - WINDOW_UNITS) * unit)
+
+    lower_res = lower[0] * device_res(SECTION_WIDTH, lower[1])
+    upper_res = upper[0] * device_res(SECTION_WIDTH, upper[1])
+    total = lower_res + WINDOW_UNITS * unit + upper_res
+    ratios = [(lower_res + c * unit) / total for c in range(codes)]
+    return length, lower, upper, ratios
 
 
 def mim_side(cap):
     return round(math.sqrt(cap / MIM_AREA_CAP) - MIM_DW, 2)
 
 
-def offset_netlist(first_node, units, length):
+def offset_netlist(length, lower, upper):
     pins = [f"OFS{k}" for k in range(OFFSET_BITS)]
     lines = [f"* {HEADER}",
              f".subckt rt_offset_trim VDD VSS VREF {' '.join(pins)} VOFS",
              "",
-             f"* string of {units} identical units, one device each",
-             "* identical units keep one head fraction, so the ratios hold at every res corner"]
-    for n in range(units):
-        lower = "VSS" if n == 0 else f"s{n}"
-        upper = "VREF" if n == units - 1 else f"s{n + 1}"
-        lines.append(f"xr{n} {lower} {upper} VSS {RES} w={STRING_WIDTH:g} l={length:g}")
-
-    lines += ["",
-              "* select inverters",
-              *selects(pins, OFFSET_BITS),
-              "",
-              "* tap tree",
-              "* minimum tgs: no dc flows and settling into the ota gate needs little drive,",
-              "* so size is set by leakage and node capacitance. pmos bulks go to VDD.",
-              f"* taps s{first_node} to s{first_node + 2 ** OFFSET_BITS - 1} form the window.",
-              *tree("n", pins, [f"s{first_node + c}" for c in range(2 ** OFFSET_BITS)],
-                    "VOFS", TG_WIDTH, TG_WIDTH, False),
-              "",
-              "* wire loads, estimated",
-              *tree_loads("n", OFFSET_BITS, "VOFS"),
-              ".ends rt_offset_trim"]
+             "* lower section, untapped",
+             f"* {lower[0]} long devices at {SECTION_WIDTH:g} um. only their ratio to the whole string counts, so they",
+             "* are narrow for area. their heads are about 1 % of the section against 35 % in a unit, which",
+             "* gives VOFS a small temperature slope that the gain trim takes out.",
+             *section_lines("lower", SECTION_WIDTH, *lower, "VSS", "s0"),
+             "",
+             f"* tapped window, {WINDOW_UNITS} identical units",
+             f"* wide units keep each step's mismatch small, so the {2 ** OFFSET_BITS} codes stay monotonic",
+             *[f"xrw{n} s{n} s{n + 1} VSS {RES} w={STRING_WIDTH:g} l={length:g}" for n in range(WINDOW_UNITS)],
+             "",
+             "* upper section, untapped",
+             *section_lines("upper", SECTION_WIDTH, *upper, f"s{WINDOW_UNITS}", "VREF"),
+             "",
+             "* select inverters",
+             *selects(pins, OFFSET_BITS),
+             "",
+             "* tap tree",
+             "* minimum tgs: no dc flows and settling into the ota gate needs little drive,",
+             "* so size is set by leakage and node capacitance. pmos bulks go to VDD.",
+             *tree("n", pins, [f"s{c}" for c in range(2 ** OFFSET_BITS)], "VOFS", TG_WIDTH, TG_WIDTH, False),
+             "",
+             "* wire loads, estimated",
+             *tree_loads("n", OFFSET_BITS, "VOFS"),
+             ".ends rt_offset_trim"]
     return "\n".join(lines) + "\n"
 
 
@@ -235,24 +256,22 @@ def gain_netlist(taps, lower, upper):
              f".subckt rt_gain_trim VDD VSS VSENSE VOUT {' '.join(pins)} VFB",
              "",
              "* feedback chain",
-             "* every device has the same width and about the same length as a tap segment,",
-             "* and the end sections are series repeats of one such device. heads then stay",
-             "* the same fraction everywhere, so the gain ratios track the res corners and",
-             "* temperature."]
-    count, length = lower
-    chain = ["VSENSE"] + [f"lower{i}" for i in range(1, count)] + [f"tap{codes - 1}"]
-    for i in range(count):
-        lines.append(f"xrl{i} {chain[i]} {chain[i + 1]} VSS {RES} w={CHAIN_WIDTH:g} l={length:g}")
-    for k in reversed(range(codes - 1)):
-        lines.append(f"xrt{k} tap{k + 1} tap{k} VSS {RES} w={CHAIN_WIDTH:g} l={taps[k]:g}")
-    count, length = upper
-    chain = ["tap0"] + [f"upper{i}" for i in range(1, count)] + ["VOUT"]
-    for i in range(count):
-        lines.append(f"xru{i} {chain[i]} {chain[i + 1]} VSS {RES} w={CHAIN_WIDTH:g} l={length:g}")
+             f"* every device is {CHAIN_WIDTH:g} um wide, taps and end sections alike. the poly width bias of the",
+             "* process corners moves a narrow device several times more than a wide one, and a tap",
+             "* section wider than its ends would then step by more than 1 % at ss.",
+             "",
+             f"* lower end, {lower[0]} long devices",
+             *section_lines("lower", CHAIN_WIDTH, *lower, "VSENSE", f"tap{codes - 1}"),
+             "",
+             f"* {codes - 1} tap segments in geometric steps",
+             *[f"xrt{k} tap{k + 1} tap{k} VSS {RES} w={CHAIN_WIDTH:g} l={taps[k]:g}" for k in reversed(range(codes - 1))],
+             "",
+             f"* upper end, {upper[0]} long devices",
+             *section_lines("upper", CHAIN_WIDTH, *upper, "tap0", "VOUT"),
+             ""]
 
     side_f, side_s = mim_side(CF), mim_side(CS)
-    lines += ["",
-              "* select inverters",
+    lines += ["* select inverters",
               *selects(pins, GAIN_BITS),
               "",
               "* tap tree",
@@ -285,10 +304,9 @@ def main():
     rows = [f"# {HEADER}", "code,gain"] + [f"{k},{g:.6f}" for k, g in enumerate(gains)]
     write(os.path.join(here, "gain_codes.csv"), "\n".join(rows) + "\n")
 
-    first_node, units, length = offset_design(gains[2 ** (GAIN_BITS - 1)])
-    write(os.path.join(here, "rt_offset_trim.spice"), offset_netlist(first_node, units, length))
-    rows = [f"# {HEADER}", "code,ratio"]
-    rows += [f"{c},{(first_node + c) / units:.8f}" for c in range(2 ** OFFSET_BITS)]
+    length, lower, upper, ratios = offset_design(gains[2 ** (GAIN_BITS - 1)])
+    write(os.path.join(here, "rt_offset_trim.spice"), offset_netlist(length, lower, upper))
+    rows = [f"# {HEADER}", "code,ratio"] + [f"{c},{r:.8f}" for c, r in enumerate(ratios)]
     write(os.path.join(here, "offset_codes.csv"), "\n".join(rows) + "\n")
 
 

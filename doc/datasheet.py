@@ -36,6 +36,11 @@ BENCHES = {
 }
 BENCH_MINUTES = 15
 
+# what the reading tolerates, and the die temperature that the trim assumes of the tester
+READING_STEP_C = 0.1
+INSERTIONS_C = (25.0, 85.0)
+TESTER_ACCURACY_C = 0.12
+
 # area estimate: footprint of each device (um), then one placement factor
 MOS_EXTRA_L = 1.4     # two 0.29 um contacted diffusions and 0.8 um to the next strip
 MOS_EXTRA_W = 0.65    # gate contact above the diffusion and implant enclosure below
@@ -362,6 +367,43 @@ def estimate(circuits):
     return blocks
 
 
+# the run and the command, as they read outside this machine
+
+def run_title(commit, code=True):
+    """The macro's run by its configuration and commit."""
+    command = f"signoff run {CONFIG}"
+    return f"{f'`{command}`' if code else command} of {commit}"
+
+
+def commit_name(name):
+    return f"commit {name}" if re.fullmatch(r"[0-9a-f]{7,40}", name) else name
+
+
+def portable(path):
+    """A path as it reads inside the checkout that holds it, or its last part outside any checkout."""
+    path = Path(path).resolve()
+    folder = path
+    while not folder.is_dir():
+        folder = folder.parent
+    top = _git(folder, "rev-parse", "--show-toplevel")
+    if top and path.is_relative_to(Path(top).resolve()):
+        return path.relative_to(Path(top).resolve()).as_posix()
+    return path.name
+
+
+def recorded_command(args):
+    words = ["python3", "doc/datasheet.py", "--run", portable(args.run)]
+    if args.name:
+        words += ["--name", args.name]
+    if args.cells:
+        words += ["--cells", portable(args.cells)]
+    if args.out:
+        words += ["--out", portable(args.out)]
+    if args.reuse:
+        words.append("--reuse")
+    return shlex.join(words)
+
+
 # the datasheet's own testbenches
 
 def tree_name(root):
@@ -420,6 +462,22 @@ def bench_results(run_them):
         made["codes"] = deck_codes(ROOT / WORK / name / "spec" / name / "tt" / "run.sp")
         results[name] = made
     return results
+
+
+def tolerated_ripple_mv(psrr_db, ripple_c):
+    """Ripple on VDD that moves the reading by 0.1 C, from the rejection, checked against the reading per 100 mV."""
+    tolerated = 1e3 * READING_STEP_C * transfer.SLOPE_V_PER_C * 10 ** (psrr_db / 20)
+    if not math.isclose(tolerated * ripple_c, 100 * READING_STEP_C, rel_tol=0.01):
+        raise DatasheetError(f"bench/psrr.sp: {psrr_db} dB of rejection gives {READING_STEP_C * 100 / tolerated:.4g} °C "
+                             f"per 100 mV, where it printed {ripple_c}")
+    return tolerated
+
+
+def tester_cost_c(temp_c, accuracy_c=TESTER_ACCURACY_C):
+    """Largest reading error at temp_c after trim from a die temperature known within accuracy_c at each insertion."""
+    low, high = INSERTIONS_C
+    share = (temp_c - low) / (high - low)
+    return accuracy_c * (abs(1 - share) + abs(share))
 
 
 def deck_codes(path):
@@ -500,7 +558,7 @@ def plot_error(path, trims, crossings, run_name):
     axes.set_ylim(-1.7, 1.7)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=3, loc="lower center")
-    axes.set_title(f"trimmed error, corners of {run_name}", fontsize=9)
+    axes.set_title(f"trimmed error at the corners of\n{run_name}", fontsize=9)
     _save(figure, path)
 
 
@@ -518,7 +576,7 @@ def plot_vout(path, trims, run_name):
     axes.set_ylim(0.2, 1.4)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    axes.set_title(f"trimmed VOUT at each corner's supply, {run_name}", fontsize=9)
+    axes.set_title(f"trimmed VOUT at each corner's supply\n{run_name}", fontsize=9)
     _save(figure, path)
 
 
@@ -573,14 +631,14 @@ def write(args):
     checkout = _git(run, "rev-parse", "--show-toplevel")
     source_root = Path(checkout) if checkout else ROOT
     if args.name:
-        run_name = args.name
+        commit = commit_name(args.name)
     else:
         head = _git(run, "rev-parse", "--short", "HEAD") if checkout else None
         if not head:
-            raise DatasheetError(f"{run} is not in a git checkout, so --name must name the run")
-        run_name = f"commit {head}"
+            raise DatasheetError(f"{run} is not in a git checkout, so --name must give the run's commit")
+        commit = f"commit {head}"
     cells_folder = Path(args.cells).resolve() if args.cells else run.parent
-    out = Path(args.out).resolve()
+    out = Path(args.out or ROOT / "doc" / "datasheet.md").resolve()
     doc = out.parent
 
     # the macro's run
@@ -640,19 +698,20 @@ def write(args):
         raise DatasheetError(f"bench/psrr.sp: VOUT reads {reading:.2f} °C at {typical['temp']} °C, so its codes do not trim tt")
     blocks = estimate(source_root / "circuit")
 
-    facts = SimpleNamespace(run_name=run_name, report=report, rows=rows, cell_rows=cell_rows, values=values,
+    facts = SimpleNamespace(run_name=run_title(commit), report=report, rows=rows, cell_rows=cell_rows, values=values,
                             pending=pending, corners=corners, cell_verdicts=cell_verdicts, trims=trims, offsets=offsets,
                             gains=gains, loops=loops, currents=currents, benches=benches, blocks=blocks, areas=areas, bends=bends,
-                            typical=typical, circuits=f"`circuit/` of {run_name if checkout else 'this checkout'}",
-                            command=shlex.join(["python3", "doc/datasheet.py", *args.argv]))
+                            typical=typical, circuits=f"`circuit/` of {commit if checkout else 'this checkout'}",
+                            command=recorded_command(args))
     text = compose(facts)
 
-    plot_error(doc / "datasheet_error.png", trims, crossings, run_name)
-    plot_vout(doc / "datasheet_vout.png", trims, run_name)
+    title = run_title(commit, code=False)
+    plot_error(doc / "datasheet_error.png", trims, crossings, title)
+    plot_vout(doc / "datasheet_vout.png", trims, title)
     plot_steps(doc / "datasheet_offset_steps.png", {corner: steps for corner, (steps, _) in offsets.items()}, 0.25,
-               "offset step (°C)", f"offset trim, step of each code at the trimmed gain, {run_name}")
+               "offset step (°C)", f"offset trim, step of each code at the trimmed gain\n{title}")
     plot_steps(doc / "datasheet_gain_steps.png", gains, 1.0, "gain step (%)",
-               f"gain trim, slope step of each code at 25 °C, {run_name}")
+               f"gain trim, slope step of each code at 25 °C\n{title}")
 
     out.write_text(text)
     print(f"wrote {out} and four plots beside it")
@@ -662,7 +721,7 @@ def compose(d):
     run_name, rows, values, corners = d.run_name, d.rows, d.values, d.corners
     trims, offsets, gains, loops, benches, blocks, areas = d.trims, d.offsets, d.gains, d.loops, d.benches, d.blocks, d.areas
     report, command = d.report, d.command
-    lines = [f"Generated by doc/datasheet.py (make datasheet) with `{command}`. Do not edit.", ""]
+    lines = [f"Generated by doc/datasheet.py (make datasheet) from {run_name} with `{command}`. Do not edit.", ""]
 
     # what it is
     lines += [
@@ -675,8 +734,8 @@ def compose(d):
         "a tap of a resistor string fed from VREF, and scales the difference by its feedback chain. After a two-point "
         "trim at 25 and 85 °C every part follows one transfer function, so the ADC needs no table of its own.",
         "",
-        f"Every figure below names its source. The specification's rows come from `signoff run {CONFIG}` of "
-        f"{run_name} (verdict SIGNOFF {report['verdict']}). Its testbenches simulate the extracted rt_core and "
+        f"Every figure below names its source. The specification's rows come from {run_name} "
+        f"(verdict SIGNOFF {report['verdict']}). Its testbenches simulate the extracted rt_core and "
         "rt_startup and the offset trim, gain trim, OTA and sampler from their netlists with estimated wire loads, "
         "which signoff prints as \"met on the schematic\".",
         "",
@@ -759,6 +818,14 @@ def compose(d):
         *table(["Corner", "Offset code", "Gain code", "Error after trim (°C)", "VOUT at 1.62 V (V)", "Function (°C)"],
                trim_rows),
         "",
+        "The trim script takes each reading's temperature from the measurement file, so an insertion need not sit at "
+        "exactly 25 or 85 °C, but the die temperature that the tester logs must be right. The two readings fix a line "
+        "that is extrapolated over the range, so an error of the logged die temperature costs more at the ends of the "
+        f"range than at the insertions. The trim assumes a die temperature known within ±{TESTER_ACCURACY_C:g} °C at each "
+        f"insertion, which costs up to {tester_cost_c(transfer.LOW_C):.2f} °C at {transfer.LOW_C:g} °C and "
+        f"{tester_cost_c(transfer.HIGH_C):.2f} °C at {transfer.HIGH_C:g} °C after trim. These figures are not in the "
+        "errors above, whose testbench reads its temperatures exactly.",
+        "",
     ]
 
     # reference, supply and start-up
@@ -821,6 +888,11 @@ def compose(d):
         raise DatasheetError(f"bench/psrr.sp holds codes {psrr['codes']} and bench/noise.sp {noise['codes']}")
     codes_note = (f"the codes to which {run_name} trimmed tt" if psrr["codes"] == tt_codes else
                   f"while {run_name} trimmed tt to {tt_codes[0]} and {tt_codes[1]}")
+    ripple_rows, ripple_mv = [], {}
+    for label, key in (("1 kHz", "1khz"), ("1 MHz", "1mhz")):
+        ripple_mv[label] = tolerated_ripple_mv(figures_psrr[f"psrr_{key}_db"], figures_psrr[f"ripple_{key}_c"])
+        ripple_rows.append([label, fmt(figures_psrr[f"psrr_{key}_db"]), fmt(figures_psrr[f"ripple_{key}_c"]),
+                            fmt(ripple_mv[label])])
     if not math.isclose(figures_noise["density_hz"], 1e3, rel_tol=1e-6):
         raise DatasheetError(f"noise testbench: its spot density is at {figures_noise['density_hz']} Hz, not 1 kHz")
     lines += [
@@ -833,10 +905,12 @@ def compose(d):
         f"specification judges them. At these codes VOUT reads {transfer.reading(figures_psrr['vout_v']):.2f} °C at "
         f"{d.typical['temp']} °C.",
         "",
-        *table(["Ripple on VDD", "Rejection at VOUT (dB)", "Reading per 100 mV of ripple (°C)"], [
-            ["1 kHz", fmt(figures_psrr["psrr_1khz_db"]), fmt(figures_psrr["ripple_1khz_c"])],
-            ["1 MHz", fmt(figures_psrr["psrr_1mhz_db"]), fmt(figures_psrr["ripple_1mhz_c"])],
-        ]),
+        *table(["Ripple on VDD", "Rejection at VOUT (dB)", "Reading per 100 mV of ripple (°C)",
+                f"Ripple for {READING_STEP_C:g} °C (mV)"], ripple_rows),
+        "",
+        f"The last column is the amplitude of ripple on VDD that moves the reading by {READING_STEP_C:g} °C. To keep "
+        f"the reading within {READING_STEP_C:g} °C, ripple must stay below {fmt(ripple_mv['1 kHz'], 2)} mV at 1 kHz and "
+        f"{fmt(ripple_mv['1 MHz'], 2)} mV at 1 MHz.",
         "",
         f"The output noise from 1 Hz to 10 MHz, past the loop's crossover of {loops['tt'][0] / 1e6:.1f} to "
         f"{loops['tt'][1] / 1e6:.1f} MHz at tt, is "
@@ -941,13 +1015,11 @@ def by_name_cell(rows, name):
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=DEFAULT_RUN, help="signoff's run folder of the macro")
-    parser.add_argument("--name", help="the run's name (default: the commit of the checkout that holds the run)")
+    parser.add_argument("--name", help="the run's commit (default: HEAD of the checkout that holds the run)")
     parser.add_argument("--cells", help="folder of the drawn cells' run folders (default: beside the run)")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"), help="datasheet file; plots go beside it")
+    parser.add_argument("--out", help="datasheet file, doc/datasheet.md unless given; plots go beside it")
     parser.add_argument("--reuse", action="store_true", help="take the PSRR and noise runs of an earlier make datasheet")
-    args = parser.parse_args(argv)
-    args.argv = argv
-    return args
+    return parser.parse_args(argv)
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11.
+The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,63 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - minor
      - The CPU time is measured; the layout and circuit faults are judged on DRC/LVS, on the phase-margin row and on gain_step; ``make corners`` keeps the trimmed sweeps at every corner; the gain and phase-margin testbenches feed VOFS through the offset tree's measured impedance.
      - The README's CPU table, ``records/corners.md`` and ``records/sweeps/``; the model's fault (``tests/faults/gain_tap_slip.patch``) is judged on gain_step, about one CPU-minute a corner, and moves the model testbench's gain fit residual from 0.002 to 0.96 %.
+   * - RV-12
+     - Every run of the whole macro spent most of its time expanding the trims' 4,138 res_high_po instances (35.1 CPU-s for an operating point and two temperature points at tt), so the clean-clone CI took 319 to 343 CPU-minutes on the slower machine.
+     - serious
+     - The untapped sections of both trims are few long devices 0.35 um wide (``circuit/gen_trim.py``): 523 devices in the offset trim, 69 in the gain trim.
+     - The README's CPU table (every testbench at every corner) and the clean-clone CI time against commit 733d79a on the same machine.
+   * - RV-13
+     - output_low and output_high were judged at 1.62 V at every corner, so the trim testbench ran twice at the three cold corners.
+     - minor
+     - The limits judge these rows at 1.62 V at tt and ff_hot only, and as output_low_cold and output_high_cold at the cold corners' own supply.
+     - The macro's configuration with the current limits.
+   * - RV-14
+     - The start-up figure compared VOUT at 30 us with its own later average, so a loop that stays at zero current read near 0 C.
+     - serious
+     - The start-up testbench compares VOUT at 30 us with an operating point of the running macro at the final supply, solved from the typical running state.
+     - The startup row, and ``make startup-fault`` (``records/startup_fault.md``). Without the injector the loop still starts at every corner, because the follower sink pulls PBIAS down during the ramp, so the row passes that copy (at most 0.006 C). With the cascode-bias sink also gated from SU, the loop is still off at 30 us in 9 of 10 runs and the row fails in 9 of 10 (11 to 140 C). At tt and 100 C a stopped part's VOUT happens to sit within 0.06 C of the running value, so the row cannot see it there.
+   * - RV-15
+     - A two-point trim extrapolates the tester's temperature error at each insertion, up to 2.5 times at -20 C, and the error budget had no line for it.
+     - serious
+     - The error budget assumes the die temperature is known within +/-0.12 C at each insertion, and the datasheet's trim section states it. The review's +/-0.16 C held with 1.09 C in the budget; the rebuilt trims leave 1.17 C, so the tester must be closer. The trim script takes the measured temperatures.
+     - The trim-script test with readings at 25.4 and 84.7 C, and the error budget in the README.
+   * - RV-16
+     - The datasheet named the folder of its run, gave no tolerated supply ripple, and two rows (phase margin 59.6 degrees at one crossing, core loop damping 0.58 at ss_cold_rlow) had little room.
+     - minor
+     - The datasheet names its run by commit and configuration and gives the ripple that moves the reading by 0.1 C at 1 kHz and 1 MHz.
+     - The datasheet test, and ``records/corners.md`` for the phase margin and damping at every crossing.
+   * - RV-17
+     - Merging the untapped units removes heads, not body, so the offset trim would still take about 125,000 um2 at 2.85 um.
+     - serious
+     - The merged sections are 0.35 um wide, which brings the offset trim to about 42,000 um2 and the gain trim to about 14,800 um2 by the datasheet's area rule. Their head fraction and temperature coefficient differ from the units', and the offset drift testbench shows the effect at the end codes over temperature and the resistor corners.
+     - The datasheet's area table, ``bench/offset_drift.sp`` and trim_error at every corner and crossing.
+   * - RV-18
+     - One gain code of monitor error breaks a single-insertion trim at sf (+1.55 C at 100 C).
+     - serious
+     - Not built yet. The single-insertion trim will be judged at the code that the monitor's table returns, with the measured VREF.
+     - The single-insertion trim, when it is built.
+   * - RV-19
+     - In power-down as planned the OTA's stage1 floats and its output device sources hundreds of uA, and the start-up's pull-up stack stays on.
+     - serious
+     - Not built yet. Power-down will clamp stage1, pull nbias and casa to VSS and cut the pull-up stack.
+     - The power-down rows, when power-down is built.
+   * - RV-20
+     - Power-down during the ADC's hold forward-biases the sampler's well and empties the held sample.
+     - serious
+     - Not built yet. The pin table will let PD rise only after the conversion ends.
+     - The power-down testbench that asserts PD at that moment, when power-down is built.
+   * - RV-21
+     - A string switch near VREF is not on at sf_cold.
+     - minor
+     - Not built yet. The power-down switch will be an NMOS at the VSS end of the lower untapped section.
+     - trim_error at every corner with the switch in place, when power-down is built.
+   * - RV-22
+     - The plan's cost figures added overlapping ngspice timers.
+     - minor
+     - Costs are quoted as whole-process CPU time.
+     - The README's CPU table.
+   * - RV-23
+     - At sf, 1.98 V and 100 C the mirror master's cascode (mc0a, mc0b) sat 11 mV above saturation.
+     - serious
+     - The follower that sets nb is a 32/1 low-Vt NMOS instead of an 8/1 nfet_01v8, which lowers nb and gives the cascodes room when hot at sf, while m2c keeps its room at -20 C.
+     - The core operating-point testbench over -20 to 100 C at the corners and crossings (``make corners``, cascode_margin_min_mv in ``records/corners.md``), and trim_error at sf_cold.

@@ -48,6 +48,12 @@ Untrimmed spread from the core's thresholds
 Mirror margin with the larger m2
    The larger m2 lowered the output mirror's smallest saturation margin at fs_cold from 39 to 29 mV on the schematic. Its sigma under mismatch is about 0.4 mV, so the margin stays positive at 3 sigma at fs_cold and at the slow, cold, low-resistance crossing.
 
+Mirror master's cascode when hot
+   With an 8/1 nfet_01v8 follower, nb sat so high that the master's cascodes (mc0a, mc0b) kept only 11 mV above saturation at sf, 1.98 V and 100 C, and fell 64 mV into triode at fs, 1.98 V and 100 C (core operating-point testbench on the schematic). No locked corner is hot at sf or fs, and core_headroom judges each corner at its own temperature, so neither row saw it. The follower is now a 32/1 low-Vt NMOS, which lowers nb by 0.18 V at both skews at 1.98 V and 100 C. Over -20 to 100 C the least cascode margin (``make corners``, schematic) is now 190.9 mV at sf and 77.8 mV at fs at 1.98 V (mc0a), and 89.8 mV (m2c at -20 C) at sf and 51.3 mV (mc1 at -20 C) at fs at 1.62 V. The follower cannot go lower still, because m2c, whose gate is the same node, then loses its room at sf and -20 C.
+
+Trimmed error above 85 C at sf
+   The trimmed error at sf rises steeply above 85 C (+0.81 C at 100 C at sf_cold before the trims were rebuilt, +0.83 C now, ``make corners``). The cause is the core's own bend. The core alone on the schematic, with the chain's 4 MOhm to 0.7 V as its load, bends by +1.17 C at 100 C about its line through 25 and 85 C at sf, against +0.81 C at tt. Of that, m3's diode carries +0.75 C and m1's drain node nx +0.42 C (+0.58 and +0.23 C at tt), so both gate-source terms of VSENSE bend up hot. The bend is the same within 0.01 C at 1.62, 1.8 and 1.98 V, with every junction area set to zero, with the load removed, and with the old 8/1 follower, so neither leakage, the chain's loading nor the cascode's headroom sets it. The two-point trim corrects offset and gain, and the curvature table then centres the part's bend between its extremes, but it cannot remove it: about the best line, the bend at sf is 0.65 C against 0.40 C at tt (``make typ``). The residual is in the error budget as the trimmed transfer.
+
 Offset and gain trims
 ---------------------
 
@@ -68,6 +74,15 @@ Slope that depends on the output level
 
 Window against the reference
    With the first core (VSENSE about 1.18 V, G = 3.33) a centred reset code put the top code 55.9 mV below VREF. Once the core's real slope moved G to 2.70 the window is centred and its top code sits 36 mV below VREF. The needed VOFS at fs_cold with 3 sigma mismatch stays below VREF - 60 mV.
+
+Head fraction of the merged sections
+   The untapped sections of the offset string are ten long devices 0.35 um wide below the window and one above it, where the window holds 512 units of 2.85 x 1.65 um. The heads of a res_high_po device have their own temperature coefficients, and they make up a far larger part of a short unit than of a long section, so the string's ratio at a tap drifts with temperature by code. From -20 to 100 C, VOFS at code 0 drifts by 2.2 to 3.1 mV over the corners and crossings, and at code 511 by less than 0.1 mV (offset_drift testbench in ``make corners``). The linear part makes the output's slope depend on the code. With the curvature table of the old string, the trim at sf_cold picked its slope at the reset code, moved to code 62, and left +1.21 C at 100 C. ``make typ`` now finds 4.0 % per volt of VOUT at sf against 1.5 % before, and the trim script corrects it with the chain's loading. The curved part that a trim through 25 and 85 C leaves at code 0 is 0.13 to 0.43 C in output temperature over the corners and crossings (0.21 C at tt, 0.36 C at sf_cold, 0.43 C at ff_hot_rhigh). It falls with the count of window units above the tap, so it is largest at sf, where the code is lowest.
+
+Gain chain ends at 0.69 um
+   At 0.69 um the chain's untapped ends alone hold 3.76 MOhm, about 32,200 um2 by the datasheet's area rule, twice the block's budget of 16,000 um2. With narrow ends and wider taps, the poly width bias of the process corners would move the ends several times more than the taps, and the steps would then exceed 1 % at ss. Every device of the chain is now 0.35 um wide, the tap sections included. The narrow taps are small, and their mismatch moves a gain step by about 0.016 % (one sigma) against a nominal step of 0.995 % and a limit of 1.0 %, so the largest step of a part can exceed the limit. The gain range (15.2 %) leaves no room to make the nominal step smaller.
+
+Offset string mismatch at 0.35 um
+   The narrow sections match worse than the 2.85 um units that they replace. The offset trim's share of the untrimmed spread at tt rose from 0.055 to 0.197 C (30 seeds on the schematic, each block in turn without mismatch), against 1.02 C for the whole part, so the range row still holds its margin.
 
 Output amplifier
 ----------------
@@ -105,6 +120,9 @@ Testbenches
 Slow DC readings of the whole macro
    Every DC point of the whole macro, temperature points of a sweep included, starts from zero and needed about 800 iterations of gmin stepping, about 15 s. The KLU solver cut the analysis time by about three, the DC steps of a testbench share one ngspice process with codes moved by alter, and a nodeset of the typical operating point (bench/nodeset.spice) brings a point to about 50 iterations.
 
+Start-up judged against its own tail
+   The start-up figure compared VOUT at 30 us with its own average from 40 to 45 us, so a loop that stayed at zero current read near 0 C and passed. The testbench now compares VOUT at 30 us with an operating point of the running macro at the final supply, solved from the nodeset. A copy without the injector still started at every corner, since the follower sink pulls PBIAS down during the ramp. A copy whose cascode-bias sink is also gated from SU stays off at 30 us in 9 of 10 runs, and the row then fails (``records/startup_fault.md``).
+
 Shunt resistors moved the output
    A global ``rshunt`` of 1 TOhm was tried to help convergence of the tree's high-impedance nodes. It did not remove the gmin stepping and moved VOUT by 1.8 mV, so it was dropped.
 
@@ -131,3 +149,6 @@ Drift of VFB against the tap ratio
 
 Chain resistance where VOUT crosses VSENSE
    The chain's resistance was first taken as (far end - VSENSE) / current on the trimmed line. Near 85 C the trimmed output crosses VSENSE, the chain carries almost no current, and the estimate read 4.92 MOhm between neighbours of 4.10 and 4.15 MOhm at tt, which bent the quadratic fit. It is now taken from the 0.1 V step of the far end, like the output resistance.
+
+Offset string ratio without temperature
+   The model took the offset string's ratio from codes 0 and 511 at one temperature. Once the untapped sections became long narrow devices, the ratio at code 225 drifted by about 1.1 mV of VOFS over -20 to 100 C, and the model read 0.67 C low at 100 C against the macro at tt, past the model's row. Both ends of the tap window are now fitted as quadratics in temperature from a sweep of the offset block.

@@ -32,9 +32,13 @@ module romtherm_trim(VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, O
     parameter real gain_centre = 2.7 from (0:inf);
     parameter real gain_ratio = 1.00995 from (0:inf);
 
-    // offset string from VREF
+    // offset string from VREF, each end of the tap window quadratic in t
     parameter real ofs_ratio_0 = 0.83;
+    parameter real ofs_ratio_0_tc1 = 0.0;
+    parameter real ofs_ratio_0_tc2 = 0.0;
     parameter real ofs_ratio_step = 2.76e-4;
+    parameter real ofs_ratio_step_tc1 = 0.0;
+    parameter real ofs_ratio_step_tc2 = 0.0;
     parameter real string_res = 1.2e6 from (0:inf);
 
     // output amplifier; its offset, cubic in t, also carries the drift of the chain's ratio
@@ -73,7 +77,8 @@ module romtherm_trim(VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, O
         tap = 1.0 / (1.0 + gain);
 
         // offset string
-        vofs = V(VREF, VSS) * (ofs_ratio_0 + ofs_ratio_step * ofs_code);
+        vofs = V(VREF, VSS) * (ofs_ratio_0 + t * (ofs_ratio_0_tc1 + t * ofs_ratio_0_tc2)
+                              + (ofs_ratio_step + t * (ofs_ratio_step_tc1 + t * ofs_ratio_step_tc2)) * ofs_code);
         I(VREF, VSS) <+ V(VREF, VSS) / string_res;
 
         // difference amplifier: VOUT = A (VOFS + Vos - VFB), VFB = VSENSE + tap (VOUT - VSENSE)

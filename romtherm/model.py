@@ -39,7 +39,11 @@ class Params:
     gain_centre: float
     gain_ratio: float
     ofs_ratio_0: float
+    ofs_ratio_0_tc1: float
+    ofs_ratio_0_tc2: float
     ofs_ratio_step: float
+    ofs_ratio_step_tc1: float
+    ofs_ratio_step_tc2: float
     string_res: float
     ota_gain: float
     ota_offset: float
@@ -79,8 +83,11 @@ class Params:
     def gain(self, gain_code):
         return self.gain_centre * self.gain_ratio ** (np.asarray(gain_code, float) - GAIN_MIDDLE)
 
-    def vofs(self, ofs_code, vref):
-        return vref * (self.ofs_ratio_0 + self.ofs_ratio_step * np.asarray(ofs_code, float))
+    def vofs(self, ofs_code, vref, temp_c):
+        t = np.asarray(temp_c, float) - REFERENCE_C
+        first = self.ofs_ratio_0 + t * (self.ofs_ratio_0_tc1 + t * self.ofs_ratio_0_tc2)
+        step = self.ofs_ratio_step + t * (self.ofs_ratio_step_tc1 + t * self.ofs_ratio_step_tc2)
+        return vref * (first + step * np.asarray(ofs_code, float))
 
     def ota_offset_at(self, temp_c):
         t = np.asarray(temp_c, float) - REFERENCE_C
@@ -94,7 +101,7 @@ class Params:
     def vout(self, temp_c, ofs_code, gain_code, vdd, vref):
         """VOUT solved with the loading of VSENSE; vref is the VREF pin's voltage."""
         tap = 1 / (1 + self.gain(gain_code))
-        drive = self.vofs(ofs_code, vref) + self.ota_offset_at(temp_c)
+        drive = self.vofs(ofs_code, vref, temp_c) + self.ota_offset_at(temp_c)
         rout, rchain = self.rout(temp_c), self.chain_res(temp_c)
         share = rout / (rchain + rout)
         open_part = self.vsense_open(temp_c, vdd) * rchain / (rchain + rout)
@@ -130,10 +137,14 @@ class GainRun:
 
 @dataclass
 class OffsetRun:
-    """VOFS at codes 0 and 511 on the offset block, with the VREF pin's voltage and current."""
-    vref: float
-    vofs_first: float
-    vofs_last: float
+    """VOFS at codes 0 and 511 on the offset block over temperature, with the VREF pin's voltage and its current at 25 C.
+
+    The merged sections of the string have other heads than its units, so the ratio at a tap drifts with temperature.
+    """
+    temp_c: np.ndarray
+    vref: np.ndarray
+    vofs_first: np.ndarray
+    vofs_last: np.ndarray
     iref: float
 
 
@@ -174,14 +185,27 @@ def fit_core(line, shifted, other_supply):
 
 
 def fit_offset(run):
-    for name in ("vref", "vofs_first", "vofs_last", "iref"):
-        _finite(getattr(run, name), name)
-    if run.vref <= 0 or run.iref <= 0:
-        raise FitError(f"VREF {run.vref} V and its current {run.iref} A must be positive")
-    if run.vofs_last <= run.vofs_first:
+    temps = _array(run.temp_c, "temp_c")
+    for name in ("vref", "vofs_first", "vofs_last"):
+        values = _array(getattr(run, name), name)
+        if values.shape != temps.shape or not np.all(np.isfinite(values)):
+            raise FitError(f"offset run {name} must hold one finite value at each of {temps.size} temperatures")
+    if temps.size < 3:
+        raise FitError("the offset string's drift needs three temperatures or more")
+    iref = _finite(run.iref, "iref")
+    vref = np.asarray(run.vref, float)
+    if np.any(vref <= 0) or iref <= 0:
+        raise FitError(f"VREF {vref} V and its current {iref} A must be positive")
+    first = np.asarray(run.vofs_first, float) / vref
+    step = (np.asarray(run.vofs_last, float) - np.asarray(run.vofs_first, float)) / (OFS_LAST * vref)
+    if np.any(step <= 0):
         raise FitError("VOFS does not rise from code 0 to code 511")
-    return dict(ofs_ratio_0=run.vofs_first / run.vref, ofs_ratio_step=(run.vofs_last - run.vofs_first) / (OFS_LAST * run.vref),
-                string_res=run.vref / run.iref)
+    t = temps - REFERENCE_C
+    first_fit = np.polyfit(t, first, 2)[::-1]
+    step_fit = np.polyfit(t, step, 2)[::-1]
+    return dict(ofs_ratio_0=first_fit[0], ofs_ratio_0_tc1=first_fit[1], ofs_ratio_0_tc2=first_fit[2],
+                ofs_ratio_step=step_fit[0], ofs_ratio_step_tc1=step_fit[1], ofs_ratio_step_tc2=step_fit[2],
+                string_res=float(np.interp(25.0, temps, vref)) / iref)
 
 
 def fit_gain(run):
@@ -275,3 +299,10 @@ def _finite(value, name):
     if not math.isfinite(value):
         raise FitError(f"{name} is not finite")
     return value
+
+
+def _array(values, name):
+    try:
+        return np.asarray(values, float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name}: {values!r} is not a list of numbers") from None

@@ -10,7 +10,8 @@ from romtherm import model, transfer
 KNOWN = model.Params(
     vdd_fit=1.8, vsense_27=1.18, vsense_tc1=-2.2e-3, vsense_tc2=-1.5e-6, vsense_tc3=2e-9, vsense_psr=3e-4,
     vsense_psr_tc1=-2e-6, rout_27=7.5e3, rout_tc1=1.1e-2, rout_tc2=-2e-5, chain_res_27=4.0e6, chain_tc1=-1.2e-3,
-    chain_tc2=3e-6, gain_centre=2.70, gain_ratio=1.00995, ofs_ratio_0=0.8292, ofs_ratio_step=2.76e-4,
+    chain_tc2=3e-6, gain_centre=2.70, gain_ratio=1.00995, ofs_ratio_0=0.8292, ofs_ratio_0_tc1=1.4e-5, ofs_ratio_0_tc2=2e-9,
+    ofs_ratio_step=2.76e-4, ofs_ratio_step_tc1=-2.7e-8, ofs_ratio_step_tc2=-4e-12,
     string_res=1.2e6, ota_gain=9.0e3, ota_offset=-1.5e-4, ota_offset_tc1=2e-7, ota_offset_tc2=-1e-9, ota_offset_tc3=3e-11,
     supply_current=45.7e-6)
 TEMPS = np.arange(-20.0, 100.5, 15.0)
@@ -23,7 +24,8 @@ def core_run(params, vdd, shift=0.0):
 
 
 def offset_run(params, vref=1.1999):
-    return model.OffsetRun(vref, float(params.vofs(0, vref)), float(params.vofs(model.OFS_LAST, vref)),
+    vrefs = np.full(TEMPS.shape, vref)
+    return model.OffsetRun(TEMPS, vrefs, params.vofs(0, vref, TEMPS), params.vofs(model.OFS_LAST, vref, TEMPS),
                            vref / params.string_res)
 
 
@@ -54,7 +56,7 @@ def test_synthetic_sensor_gives_its_parameters_back():
 
 
 @pytest.mark.parametrize("name, factor", [("rout_27", 2.0), ("vsense_tc1", -1.0), ("gain_ratio", 1 / 1.00995),
-                                          ("ota_offset", -1.0), ("chain_res_27", 0.5)])
+                                          ("ota_offset", -1.0), ("chain_res_27", 0.5), ("ofs_ratio_0_tc1", -1.0)])
 def test_a_changed_sensor_is_told_apart(name, factor):
     changed = dataclasses.replace(KNOWN, **{name: getattr(KNOWN, name) * factor})
     found = fit(changed)
@@ -75,7 +77,7 @@ def test_vout_solves_the_loop():
     vout = KNOWN.vout(temps, 228, 14, 1.8, 1.1999)
     vsense = KNOWN.vsense_pin(temps, vout, 1.8)
     vfb = vsense + (vout - vsense) / (1 + KNOWN.gain(14))
-    drive = KNOWN.vofs(228, 1.1999) + KNOWN.ota_offset_at(temps)
+    drive = KNOWN.vofs(228, 1.1999, temps) + KNOWN.ota_offset_at(temps)
     assert np.allclose(vout, KNOWN.ota_gain * (drive - vfb), atol=1e-12)
 
 

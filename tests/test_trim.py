@@ -69,6 +69,26 @@ def test_other_trim_temperatures():
     assert (result.ofs_code, result.gain_code) == (300, 20)
 
 
+def test_insertions_off_their_nominal_temperatures():
+    """Readings logged at 25.4 and 84.7 C trim as the same sensor read at 25 and 85 C, in any row order."""
+    for name in ("sensor_off_nominal.csv", "sensor_off_nominal_swapped.csv"):
+        result = trim.compute(trim.read_measurements(CASES / name), tables())
+        assert (result.ofs_code, result.gain_code) == (300, 20) and abs(result.residual_c) < 0.05
+
+    # the same voltages taken as 25 and 85 C trim elsewhere, so the logged temperatures carry weight
+    logged = trim.read_measurements(CASES / "sensor_off_nominal.csv")
+    nominal = [trim.Reading(25.0 if r.temp_c < 50 else 85.0, r.vout_v, r.ofs_code, r.gain_code) for r in logged]
+    result = trim.compute(nominal, tables())
+    assert (result.ofs_code, result.gain_code) != (300, 20)
+
+
+def test_bowed_sensor_off_its_nominal_temperatures():
+    exact = trim.compute(trim.read_measurements(CASES / "sensor_bow.csv"), tables("curvature_bow.csv"))
+    off = trim.compute(trim.read_measurements(CASES / "sensor_bow_off_nominal.csv"), tables("curvature_bow.csv"))
+    assert (off.ofs_code, off.gain_code) == (exact.ofs_code, exact.gain_code)
+    assert off.residual_c == pytest.approx(exact.residual_c, abs=0.01)
+
+
 def test_residual_of_exact_sensor():
     result = trim.compute(trim.read_measurements(CASES / "sensor_known.csv"), tables())
     assert abs(result.residual_c) < 0.05

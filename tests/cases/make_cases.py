@@ -37,8 +37,8 @@ def write(name, rows, header="temp_c,vout_v,ofs_code,gain_code"):
     (HERE / name).write_text("\n".join([header, *rows]) + "\n")
 
 
-def readings(**options):
-    points = [(25, 256, 16), (85, 256, 16), (25, 320, 16)]
+def readings(low=25, high=85, **options):
+    points = [(low, 256, 16), (high, 256, 16), (low, 320, 16)]
     return [f"{t},{sensor(o, g, t, **options):.7f},{o},{g}" for t, o, g in points]
 
 
@@ -53,6 +53,12 @@ def main():
     write("sensor_swapped.csv", [known[2], known[1], known[0]])
     write("sensor_low_gain.csv", readings(gamma=0.93))
     write("sensor_bow.csv", readings(curvature=True))
+
+    # insertions off their nominal temperatures, with the die temperature that the tester logged
+    off_nominal = readings(25.4, 84.7)
+    write("sensor_off_nominal.csv", off_nominal)
+    write("sensor_off_nominal_swapped.csv", [off_nominal[1], off_nominal[2], off_nominal[0]])
+    write("sensor_bow_off_nominal.csv", readings(25.4, 84.7, curvature=True))
 
     write("missing_column.csv", [",".join(row.split(",")[:3]) for row in known], "temp_c,vout_v,ofs_code")
     write("missing_row.csv", known[:2])
