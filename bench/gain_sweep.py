@@ -15,13 +15,10 @@ TEMP_C = 25.0
 VOFS_SWEEP = "0.90 1.25 0.05"
 
 
-def deck(control):
+def deck(control, nodeset):
     """The block netlist with the OTA in place, VOFS from its source through the tree's impedance."""
-    return f"""
-.include block.spice
-.param ofs_code={macro.RESET_OFS} gain_code={macro.RESET_GAIN}
-xota vdd 0 vofs vfb vout pbias pcas rt_ota
-""" + macro.vout_control(control, reltol="1e-7", abstol="1e-15", vntol="1e-10")
+    control = macro.vout_control(control, reltol="1e-7", abstol="1e-15", vntol="1e-10")
+    return macro.BLOCK_DECK + f".include {nodeset}\n" + control
 
 
 def slopes(corner, workdir):
@@ -32,7 +29,7 @@ def slopes(corner, workdir):
         control += [*macro.select(macro.RESET_OFS, code)[9:], f"dc temp {TEMP_C - 5} {TEMP_C + 5.5} 10",
                     "wrdata gain_codes.dat v(vout)", "destroy all"]
     (workdir / "gain_codes.dat").unlink(missing_ok=True)
-    values = sim.run(corner, deck(control), "gain_codes", workdir)
+    values = sim.run(corner, deck(control, macro.block_point(corner, workdir)), "gain_codes", workdir)
     points = sim.table(workdir / "gain_codes.dat", 2 * CODES).reshape(CODES, 2)
     return sim.one(values, "vofs_v"), points, (points[:, 1] - points[:, 0]) / 10
 

@@ -106,10 +106,8 @@ def gain_run(corner, workdir):
                 "wrdata gain_ota.dat v(vofs) v(vsense) v(vfb) v(vout)"]
     for name in ("gain_taps", "gain_ota"):
         (workdir / f"{name}.dat").unlink(missing_ok=True)
-    body = f"""
-.include block.spice
-.param ofs_code={macro.RESET_OFS} gain_code={macro.RESET_GAIN}
-xota vdd 0 vofs vfb vout pbias pcas rt_ota
+    body = macro.BLOCK_DECK + f"""
+.include {macro.block_point(corner, workdir)}
 {OPTIONS}
 .control
 {WRITE}
@@ -123,19 +121,15 @@ xota vdd 0 vofs vfb vout pbias pcas rt_ota
 def macro_sweep(corner, ofs_code, gain_code, workdir):
     """The whole macro at the trimmed codes: VOUT, VSENSE, VOFS, VREF and the supply current."""
     (workdir / "macro_sweep.dat").unlink(missing_ok=True)
-    step = SWEEP_TEMPS[1] - SWEEP_TEMPS[0]
-    body = macro.fixture(ofs_code, gain_code) + f"""
+    lines, order = macro.sweep_lines(SWEEP_TEMPS, "wrdata macro_sweep.dat v(vout) v(xdut.vsense) v(xdut.vofs) v(vref) i(vsupply)")
+    body = macro.fixture(ofs_code, gain_code, macro.operating_point(corner, workdir)) + f"""
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 .save v(vout) v(xdut.vsense) v(xdut.vofs) v(vref) i(vsupply)
 .control
 {WRITE}
-option noopiter
-dc temp {SWEEP_TEMPS[0]} {SWEEP_TEMPS[-1] + step / 2} {step}
-wrdata macro_sweep.dat v(vout) v(xdut.vsense) v(xdut.vofs) v(vref) i(vsupply)
-.endc
-"""
+""" + "\n".join(lines) + "\n.endc\n"
     sim.run(corner, body, "macro_sweep", workdir)
-    return sim.columns(workdir / "macro_sweep.dat", len(SWEEP_TEMPS), 5).T
+    return macro.in_order(sim.columns(workdir / "macro_sweep.dat", len(SWEEP_TEMPS), 5), order).T
 
 
 def model_points(corner, params, library, steps, name, workdir):

@@ -19,7 +19,7 @@ def main():
         "dc temp 25 25.5 1", "wrdata vref_shift.dat v(vout)",
         f"alter vreference dc = {corner.vref + SHIFT_V}", "dc temp 25 25.5 1", "wrdata vref_shift.dat v(vout)",
         f"alter vreference dc = {corner.vref}", f"alter rreference = {100 + EXTRA_OHM}", "dc temp 25 25.5 1",
-        "wrdata vref_shift.dat v(vout)"])
+        "wrdata vref_shift.dat v(vout)"], nodeset=macro.operating_point(corner, workdir))
     (workdir / "vref_shift.dat").unlink(missing_ok=True)
     sim.run(corner, body, "vref_shift", workdir)
     base, shifted, loaded = sim.table(workdir / "vref_shift.dat", 3)

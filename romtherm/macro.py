@@ -1,5 +1,7 @@
 """The whole macro on the tester: DC readings, trim, and sweeps over temperature."""
 
+import re
+
 import numpy as np
 
 from romtherm import sim, transfer, trim
@@ -9,6 +11,13 @@ RESET_GAIN = 16
 SECOND_OFS = 320
 TRIM_LOW_C = 25.0
 TRIM_HIGH_C = 85.0
+# the temperature of the operating point that seeds every DC run of a run folder
+NODESET_C = TRIM_LOW_C
+# the nodes of a nodeset: the core, the amplifier and the start-up, whose loops decide where
+# Newton lands, and the nets between them (under the macro's instance, but for VOUT and SAMPLE)
+NODESET_BLOCKS = ("xcore.", "xota.", "xstartup.")
+NODESET_NETS = ("pbias", "pcas", "su", "vfb", "vofs", "vsense")
+NODESET_OUTPUTS = ("vout", "sample")
 SAMPLER_TRACKING = """
 vadc vdd_adc 0 {vdd}
 vclock clock_src 0 {vdd}
@@ -25,11 +34,14 @@ def select(ofs_code, gain_code):
     return lines + [f"alter vgain_sel{k} dc = {(gain_code >> k) & 1}" for k in range(5)]
 
 
-def fixture(ofs_code, gain_code, nodeset=True):
-    """The macro at fixed codes on a DC supply, its output held by the tracking sampler."""
+def fixture(ofs_code, gain_code, nodeset="nodeset.spice"):
+    """The macro at fixed codes on a DC supply, its output held by the tracking sampler.
+
+    nodeset is a file of .nodeset lines (bench/nodeset.spice unless a run folder has its own), or None.
+    """
     return "\n".join([
         ".include macro.spice",
-        ".include nodeset.spice" if nodeset else "",
+        f".include {nodeset}" if nodeset else "",
         f".param ofs_code={ofs_code} gain_code={gain_code}",
         "vsupply vdd_src 0 {vdd}",
         "vreference vref_src 0 {vref}",
@@ -50,42 +62,136 @@ option numdgt=12
 """ + "\n".join(control) + "\n.endc\n"
 
 
-def vout_deck(ofs_code, gain_code, control, reltol="1e-6", abstol="1e-14", vntol="1e-9"):
+def vout_deck(ofs_code, gain_code, control, reltol="1e-6", abstol="1e-14", vntol="1e-9", nodeset="nodeset.spice"):
     """A deck of the whole macro that runs the control lines (see vout_control)."""
-    return fixture(ofs_code, gain_code) + vout_control(control, reltol, abstol, vntol)
+    return fixture(ofs_code, gain_code, nodeset) + vout_control(control, reltol, abstol, vntol)
 
 
-def dc_points(corner, steps, name, workdir=None, reltol="1e-6", gmin_first=False):
+def operating_point(corner, workdir):
+    """The macro's operating point at this corner and 25 C, as a nodeset for the DC runs of workdir.
+
+    A DC sweep whose first point needs gmin stepping falls back to it at every later point too:
+    at sf_cold from bench/nodeset.spice (tt, 1.8 V) the trimmed sweep took 206 CPU-s, and from
+    this corner's own point plain Newton carried it from -5 to 100 C. The first DC run of a folder
+    (dc_points) solves the point as well and keeps it there; else it takes a run of its own.
+    """
+    path = _operating_path(corner, workdir, "operating")
+    if not path.exists():
+        body = fixture(RESET_OFS, RESET_GAIN) + "\n.control\n" + "\n".join(_operating_lines(path)) + "\n.endc\n"
+        sim.run(corner, body, path.stem, workdir)
+        _keep_operating(corner, path, "xdut.")
+    return path
+
+
+# the block decks of bench/block.spice with the amplifier in place (the gain and model benches)
+BLOCK_DECK = f"""
+.include block.spice
+.param ofs_code={RESET_OFS} gain_code={RESET_GAIN}
+xota vdd 0 vofs vfb vout pbias pcas rt_ota
+"""
+
+
+def block_point(corner, workdir):
+    """The operating point of BLOCK_DECK at this corner and 25 C, as a nodeset for its DC runs (see operating_point)."""
+    path = _operating_path(corner, workdir, "block")
+    if not path.exists():
+        first = workdir / f"{path.stem}_first.spice"
+        first.write_text((sim.ROOT / "bench" / "nodeset.spice").read_text().replace("v(xdut.", "v("))
+        body = BLOCK_DECK + f".include {first}\n.control\n" + "\n".join(_operating_lines(path)) + "\n.endc\n"
+        sim.run(corner, body, path.stem, workdir)
+        _keep_operating(corner, path, "")
+    return path
+
+
+def _operating_path(corner, workdir, name):
+    return workdir / f"{name}_{corner.process}_{corner.vdd:g}_{corner.vref:g}.spice"
+
+
+def _operating_lines(path):
+    """Control lines that solve the deck at NODESET_C and its codes and print every node to a file.
+
+    The temperature option holds for later analyses too, so only DC sweeps of temperature may follow.
+    """
+    return [f"option temp={NODESET_C}", "save all", "op", f"print line all > {path.stem}.txt", "destroy all"]
+
+
+def _keep_operating(corner, path, prefix):
+    """Writes the nodes printed by _operating_lines under prefix as the .nodeset lines of path."""
+    printed = path.with_suffix(".txt")
+    try:
+        text = printed.read_text()
+    except OSError as error:
+        raise sim.SimulationError(f"{printed}: {error}") from None
+    blocks = tuple(prefix + block for block in NODESET_BLOCKS)
+    nets = {prefix + net for net in NODESET_NETS} | set(NODESET_OUTPUTS)
+    found = [(node, float(value)) for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", text)
+             if "#" not in node and (node.startswith(blocks) or node in nets)]
+    if not {node for node, _ in found} >= nets or not any(node.startswith(blocks) for node, _ in found):
+        raise sim.SimulationError(f"{printed}: the operating point lacks the macro's nets")
+    lines = [f"* operating point at {corner.name} and {NODESET_C} C; written by romtherm/macro.py for the DC runs of this folder"]
+    path.write_text("\n".join(lines + [f".nodeset v({node})={value:.6f}" for node, value in found]) + "\n")
+
+
+def sweep_lines(temps, write):
+    """Control lines that sweep temperature outward from the point nearest the nodeset's 25 C.
+
+    The first point of a sweep starts from the nodeset and each later one from the point before;
+    once a point has needed gmin stepping, every later point of that sweep needed it too. From
+    the folder's own operating point (operating_point) plain Newton carries both sweeps down to
+    -5 C at every corner; from -10 C down each point still falls back to gmin stepping, which the
+    start-up's sense node causes (doc/failures.rst). Returns the lines and, for each row written,
+    its index in temps.
+    """
+    temps = [float(t) for t in temps]
+    step = temps[1] - temps[0] if len(temps) > 1 else 1.0
+    if len(temps) > 1 and not np.allclose(np.diff(temps), step):
+        raise ValueError("temperatures must be evenly spaced")
+    first = min(range(len(temps)), key=lambda k: abs(temps[k] - NODESET_C))
+    lines = [f"dc temp {temps[first]} {temps[-1] + step / 2} {step}", write, "destroy all"]
+    order = list(range(first, len(temps)))
+    if first > 0:
+        lines += [f"dc temp {temps[first - 1]} {temps[0] - step / 2} {-step}", write, "destroy all"]
+        order += list(range(first - 1, -1, -1))
+    return lines, order
+
+
+def in_order(rows, order):
+    """Rows written in the order of sweep_lines, put back in the order of the temperatures."""
+    result = np.empty_like(rows)
+    result[np.array(order)] = rows
+    return result
+
+
+def dc_points(corner, steps, name, workdir=None, reltol="1e-6"):
     """VOUT for each (offset code, gain code, temperatures) step, all in one ngspice run.
 
     The temperatures of a step must be evenly spaced. The codes move by alter on the select
-    sources, which keeps the setup of the 2,300-device netlist to once a run. gmin_first skips
-    the plain Newton attempt of each point (ngspice's noopiter): it cut the trimmed sweep at
-    sf_cold from about 210 to 160 CPU-s, but doubled the offset bench's code sweep.
+    sources, which keeps the setup of the 2,300-device netlist to once a run.
     """
     workdir = workdir or sim.folder("sim")
-    lines = ["option noopiter"] if gmin_first else []
+    operating = _operating_path(corner, workdir, "operating")
+    known = operating.exists()
+    lines, orders = [] if known else _operating_lines(operating), []
     for ofs_code, gain_code, temps in steps:
-        temps = [float(t) for t in temps]
-        step = temps[1] - temps[0] if len(temps) > 1 else 1.0
-        if len(temps) > 1 and not np.allclose(np.diff(temps), step):
-            raise ValueError("temperatures must be evenly spaced")
-        lines += select(ofs_code, gain_code)
-        lines += [f"dc temp {temps[0]} {temps[-1] + step / 2} {step}", f"wrdata {name}.dat v(vout)", "destroy all"]
+        sweep, order = sweep_lines(temps, f"wrdata {name}.dat v(vout)")
+        lines += select(ofs_code, gain_code) + sweep
+        orders.append(order)
     (workdir / f"{name}.dat").unlink(missing_ok=True)
-    body = vout_deck(steps[0][0], steps[0][1], lines, reltol)
+    body = vout_deck(steps[0][0], steps[0][1], lines, reltol, nodeset=operating if known else "nodeset.spice")
     sim.run(corner, body, name, workdir)
+    if not known:
+        _keep_operating(corner, operating, "xdut.")
     found = sim.table(workdir / f"{name}.dat", sum(len(temps) for _, _, temps in steps))
     result, start = [], 0
-    for _, _, temps in steps:
-        result.append(found[start:start + len(temps)])
+    for (_, _, temps), order in zip(steps, orders):
+        result.append(in_order(found[start:start + len(temps)], order))
         start += len(temps)
     return result
 
 
-def dc_vout(corner, ofs_code, gain_code, temps, name, workdir=None, reltol="1e-6", gmin_first=False):
-    """VOUT at each temperature, from one DC sweep of temperature."""
-    return dc_points(corner, [(ofs_code, gain_code, temps)], name, workdir, reltol, gmin_first)[0]
+def dc_vout(corner, ofs_code, gain_code, temps, name, workdir=None, reltol="1e-6"):
+    """VOUT at each temperature, from DC sweeps of temperature."""
+    return dc_points(corner, [(ofs_code, gain_code, temps)], name, workdir, reltol)[0]
 
 
 def readings(corner, workdir=None):
@@ -104,4 +210,4 @@ def trimmed(corner, workdir=None, tables=None):
 
 def sweep(corner, ofs_code, gain_code, name="sweep", workdir=None, step=5.0):
     temps = np.arange(transfer.LOW_C, transfer.HIGH_C + step / 2, step)
-    return temps, dc_vout(corner, ofs_code, gain_code, temps, name, workdir, gmin_first=True)
+    return temps, dc_vout(corner, ofs_code, gain_code, temps, name, workdir)
