@@ -615,6 +615,10 @@ def table(header, rows):
     return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
 
 
+def values_at(values, name, corner):
+    return [value.value for value in values.get(name, []) if value.corner == corner]
+
+
 def per_corner(values, name, corner, condition=None):
     found = [value.value for value in values.get(name, []) if value.corner == corner
              and (condition is None or value.conditions.get(condition[0]) == condition[1])]
@@ -797,8 +801,10 @@ def compose(d):
     trim_rows = []
     for corner in corners:
         trim = trims[corner]
-        low = per_corner(values, "output_low", corner)
-        high = per_corner(values, "output_high", corner)
+        # the cold corners run at 1.62 V already and judge the output as the _cold rows
+        cold = not values_at(values, "output_low", corner)
+        low = per_corner(values, "output_low_cold" if cold else "output_low", corner)
+        high = per_corner(values, "output_high_cold" if cold else "output_high", corner)
         trim_rows.append([corner, trim.ofs_code, trim.gain_code, f"{trim.error.min():+.2f} to {trim.error.max():+.2f}",
                           f"{min(low):.3f} to {max(high):.3f}", f"{per_corner(values, 'function', corner)[0]:+.2f}"])
     lines += [

@@ -340,7 +340,11 @@ def worst(values):
 
 
 def sweep_table(path):
-    """(temperature, vout) rows of a wrdata file of one temperature sweep."""
+    """(temperature, vout) rows of a wrdata file of one temperature sweep, in order of temperature.
+
+    The trim testbench sweeps up and then down from 25 C into one file (romtherm/macro.py), so
+    the rows are sorted, and a temperature written twice is an error.
+    """
     rows = []
     try:
         lines = Path(path).read_text().splitlines()
@@ -359,7 +363,9 @@ def sweep_table(path):
         rows.append((numbers[0], numbers[-1]))
     if len(rows) < 2:
         raise RecordError(f"{path}: {len(rows)} rows, a sweep needs more")
-    return rows
+    if len({temp for temp, _ in rows}) != len(rows):
+        raise RecordError(f"{path}: a temperature is written twice")
+    return sorted(rows)
 
 
 def table(header, rows):

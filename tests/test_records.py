@@ -171,6 +171,16 @@ def test_sweep_table_known_and_broken(tmp_path):
         records.sweep_table(tmp_path / "absent.dat")
 
 
+def test_sweep_table_of_two_sweeps_out_from_25(tmp_path):
+    split = tmp_path / "split.dat"
+    split.write_text(" temp-sweep v(vout)\n 25 0.71\n 30 0.74\n temp-sweep v(vout)\n 20 0.68\n 15 0.65\n")
+    assert records.sweep_table(split) == [(15.0, 0.65), (20.0, 0.68), (25.0, 0.71), (30.0, 0.74)]
+    twice = tmp_path / "twice.dat"
+    twice.write_text(" temp-sweep v(vout)\n 25 0.71\n 30 0.74\n temp-sweep v(vout)\n 25 0.71\n")
+    with pytest.raises(records.RecordError):
+        records.sweep_table(twice)
+
+
 # configurations and runs
 
 def test_dump_round_trips():
