@@ -34,7 +34,7 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 
 ## Results
 
-The figures below are those of the tree of commit 7f68291: the rows that `make corners` also runs (trim, output, offset, gain, supply, start-up, phase margin, core loop) from `records/corners.md`, model_error from `records/model.md`, the drawn cells' rows from their signoff runs, and the rest from `.ci/run` on a clean clone of that commit with an empty HOME, read from signoff's `spec/table.md`. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. CI_VERDICT A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
+The figures below are those of the circuits of commit 7f68291, which later commits have not changed: the rows that `make corners` also runs (trim, output, offset, gain, supply, start-up, phase margin, core loop) from `records/corners.md`, model_error from `records/model.md`, the drawn cells' rows from their signoff runs, and the rest from `.ci/run` on a clean clone of commit 474c11c with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`. That run gave every figure of the records below within their rounding. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,8 @@ The figures below are those of the tree of commit 7f68291: the rows that `make c
 | trim_error_stretch (°C) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
 | output_low, output_low_cold (V, at 1.62 V) | at least 0.3 | 0.440 | 0.439 | 0.438 | 0.438 | 0.438 |
 | output_high, output_high_cold (V, at 1.62 V) | at most 1.3 | 1.163 | 1.160 | 1.163 | 1.160 | 1.165 |
-| untrimmed_spread (sigma, °C) | at most 2.67 | CI_UNTRIMMED (30 samples) | | | | |
-| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, CI_UNTRIMMED | | | | |
+| untrimmed_spread (sigma, °C) | at most 2.67 | 1.28 (30 samples) | | | | |
+| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, 1.28 | | | | |
 | offset_step (°C) | at most 0.25 | 0.203 | 0.209 | 0.197 | 0.206 | 0.199 |
 | offset_monotonic (smallest step, °C) | at least 0 | 0.202 | 0.208 | 0.197 | 0.205 | 0.198 |
 | offset_range (%) | at least 10 | 470 | 409 | 220 | 211 | 49.0 |
@@ -52,11 +52,11 @@ The figures below are those of the tree of commit 7f68291: the rows that `make c
 | supply_shift (°C, -20 and 100 °C) | at most 2 | 0.14 to 0.23 | 0.15 to 0.25 | 0.14 to 0.22 | 0.14 to 0.22 | 0.15 to 0.24 |
 | startup (°C, -20 and 100 °C) | at most 0.5 | 2e-4 | 3e-4 | 6e-5 | 9e-5 | 0.006 |
 | phase_margin (degrees, gain codes 0 and 31, VOFS source 0.15 to 3.3 MΩ) | at least 55 | 112 to 116 | 86.7 to 87.4 | 71.5 to 77.5 | 95.9 to 96.8 | 108 to 110 |
-| supply_current (µA) | at most 60 | CI_CURRENT | | | | |
+| supply_current (µA) | at most 60 | 45.7 | | | | |
 | model_error (°C) | at most 0.3 | 0.066 | 0.084 | 0.047 | 0.064 | 0.103 |
-| function_tt (°C) | -1.5 to 1.5 | CI_FUNCTION_TT | | | | |
-| function (°C) | -1.5 to 1.5 | CI_FUNCTION |
-| vref_sensitivity (°C/mV, own row) | at most 0.75 | CI_VREF |
+| function_tt (°C) | -1.5 to 1.5 | 0.14 | | | | |
+| function (°C) | -1.5 to 1.5 | 0.14 | -0.10 | 0.54 | -0.40 | -0.41 |
+| vref_sensitivity (°C/mV, own row) | at most 0.75 | 0.54 | 0.56 | 0.52 | 0.58 | 0.50 |
 | core_loop_damping (own row) | at least 0.5 | 0.92 | 0.71 | 0.92 | 0.67 | 0.77 |
 | core_headroom (mV below 1.62 V, rt_core's row) | at least 50 | 335 | 210 | 515 | 65 | 185 |
 | startup_leak (nA, rt_startup's row) | at most 1 | 2e-6 | 1e-6 | 0.002 | 1e-6 | 1e-6 |
@@ -85,6 +85,29 @@ The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p
 `make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.12 °C, 3 sigma 3.37 °C (stretch 4 °C met); on the schematic the core carries 84 % of the variance (0.93 °C), the OTA 32 % (0.58 °C), the offset trim 4 % (0.20 °C) and the gain trim under 1 % (the shares add to 120 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.54 °C and 30 at sf_cold within +1.05 °C: two samples at sf_cold (+1.035 and +1.050 °C) miss the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. The core's smallest saturation margin is 27.1 mV with sigma 0.39 mV at fs_cold and 28.6 mV with sigma 0.39 mV at ss_cold_rlow, positive at 3 sigma.
 
 The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) reads device probes, so it runs on the schematic only, and no row uses it, so `signoff run` does not run it. `make corners` runs it at every corner and crossing with `--schematic`, at the corner's own temperature and then at -20, 27, 85 and 100 °C at the corner's supply for the cascodes, and `make mismatch` runs it with 30 samples at fs_cold and ss_cold_rlow. The offset drift testbench (`bench/offset_drift.sp`) has no row either and runs in `make corners` only.
+
+### CPU time
+
+`.ci/run` ran on clean clones of commit 474c11c and of commit 733d79a (the trims' 4,138 resistor instances), one after the other on this 8-core machine with nothing else running, each with an empty HOME and the limits that its own commit locks. 474c11c took 3,246 CPU-seconds (3,042 user and 205 system) and 517 s of wall time; 733d79a took 8,079 CPU-seconds (7,838 user and 242 system) and 1,252 s. The new CPU time is 0.40 of the old. The commits after 474c11c change the datasheet, its two testbenches (`bench/psrr.sp`, `bench/noise.sp`), the sweep reader of the records and the datasheet, and the tests, none of which `signoff run` simulates. In an earlier pair of clean-clone runs, the tree before the DC runs started from their own corner's operating point (7f68291) took 5,188 CPU-seconds against 9,409 for 733d79a, 0.55.
+
+Seconds of each testbench at each corner in the run of 474c11c. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of 733d79a. The testbench seconds add up to 3,028 against 7,662; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 217 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner.
+
+| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | 733d79a, all corners |
+|---|---|---|---|---|---|---|---|---|
+| offset | CPU | 106 | 217 | 121 | 131 | 150 | 726 | 1546 |
+| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 129 | 102 | 143 | 73 | 76 | 521 | 2215 |
+| function | CPU | 71 | 83 | 75 | 86 | 79 | 393 | 745 |
+| startup (-20 and 100 °C) | wall | 66 | 79 | 69 | 73 | 83 | 371 | 646 |
+| model | CPU | 58 | 83 | 54 | 59 | 66 | 320 | 773 |
+| untrimmed (30 samples at tt) | wall | 231 |  |  |  |  | 231 | 531 |
+| vref | CPU | 26 | 37 | 26 | 38 | 33 | 160 | 448 |
+| supply (-20 and 100 °C) | wall | 25 | 31 | 27 | 31 | 23 | 137 | 295 |
+| pm | wall | 18 | 13 | 18 | 15 | 16 | 80 | 97 |
+| core_loop | wall | 9 | 9 | 9 | 8 | 9 | 44 | 61 |
+| gain | CPU | 5 | 5 | 4 | 5 | 5 | 24 | 266 |
+| current | wall | 21 |  |  |  |  | 21 | 40 |
+
+Most of the saving is in the whole macro's DC runs: each command testbench's first DC run of a run folder now also solves its own corner's operating point, and its later runs start from that instead of from the typical nodeset, so a temperature sweep no longer falls back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The gain testbench's block runs start from the block's own operating point (266 to 24 s), and the rebuilt trims cut the setup of every run of the whole macro.
 
 ## Use
 
