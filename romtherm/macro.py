@@ -75,12 +75,7 @@ def operating_point(corner, workdir):
     this corner's own point plain Newton carried it from -5 to 100 C. The first DC run of a folder
     (dc_points) solves the point as well and keeps it there; else it takes a run of its own.
     """
-    path = _operating_path(corner, workdir, "operating")
-    if not path.exists():
-        body = fixture(RESET_OFS, RESET_GAIN) + "\n.control\n" + "\n".join(_operating_lines(path)) + "\n.endc\n"
-        sim.run(corner, body, path.stem, workdir)
-        _keep_operating(corner, path, "xdut.")
-    return path
+    return _solved(corner, workdir, "operating", fixture(RESET_OFS, RESET_GAIN), "xdut.")
 
 
 # the block decks of bench/block.spice with the amplifier in place (the gain and model benches)
@@ -93,13 +88,32 @@ xota vdd 0 vofs vfb vout pbias pcas rt_ota
 
 def block_point(corner, workdir):
     """The operating point of BLOCK_DECK at this corner and 25 C, as a nodeset for its DC runs (see operating_point)."""
-    path = _operating_path(corner, workdir, "block")
-    if not path.exists():
-        first = workdir / f"{path.stem}_first.spice"
+    first = workdir / "block_first.spice"
+    if not first.exists():
         first.write_text((sim.ROOT / "bench" / "nodeset.spice").read_text().replace("v(xdut.", "v("))
-        body = BLOCK_DECK + f".include {first}\n.control\n" + "\n".join(_operating_lines(path)) + "\n.endc\n"
-        sim.run(corner, body, path.stem, workdir)
-        _keep_operating(corner, path, "")
+    return _solved(corner, workdir, "block", BLOCK_DECK + f".include {first}\n", "")
+
+
+def nodeset_lines(text, prefix):
+    """.nodeset lines, sorted by node, of the core, amplifier and start-up nodes in ngspice's 'name = value' lines.
+
+    prefix is the macro's instance ("xdut.") or "" for the block decks.
+    """
+    blocks = tuple(prefix + block for block in NODESET_BLOCKS)
+    nets = {prefix + net for net in NODESET_NETS} | set(NODESET_OUTPUTS)
+    found = sorted((node, float(value)) for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", text)
+                   if "#" not in node and (node.startswith(blocks) or node in nets))
+    if not {node for node, _ in found} >= nets or not any(node.startswith(blocks) for node, _ in found):
+        raise sim.SimulationError("the operating point lacks the macro's nets")
+    return [f".nodeset v({node})={value:.6f}" for node, value in found]
+
+
+def _solved(corner, workdir, name, deck, prefix):
+    """Solves deck once a folder and corner (see operating_point) and returns its nodeset file."""
+    path = _operating_path(corner, workdir, name)
+    if not path.exists():
+        sim.run(corner, deck + "\n.control\n" + "\n".join(_operating_lines(path)) + "\n.endc\n", path.stem, workdir)
+        _keep_operating(corner, path, prefix)
     return path
 
 
@@ -119,17 +133,13 @@ def _keep_operating(corner, path, prefix):
     """Writes the nodes printed by _operating_lines under prefix as the .nodeset lines of path."""
     printed = path.with_suffix(".txt")
     try:
-        text = printed.read_text()
+        lines = nodeset_lines(printed.read_text(), prefix)
     except OSError as error:
         raise sim.SimulationError(f"{printed}: {error}") from None
-    blocks = tuple(prefix + block for block in NODESET_BLOCKS)
-    nets = {prefix + net for net in NODESET_NETS} | set(NODESET_OUTPUTS)
-    found = [(node, float(value)) for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", text)
-             if "#" not in node and (node.startswith(blocks) or node in nets)]
-    if not {node for node, _ in found} >= nets or not any(node.startswith(blocks) for node, _ in found):
-        raise sim.SimulationError(f"{printed}: the operating point lacks the macro's nets")
-    lines = [f"* operating point at {corner.name} and {NODESET_C} C; written by romtherm/macro.py for the DC runs of this folder"]
-    path.write_text("\n".join(lines + [f".nodeset v({node})={value:.6f}" for node, value in found]) + "\n")
+    except sim.SimulationError as error:
+        raise sim.SimulationError(f"{printed}: {error}") from None
+    header = f"* operating point at {corner.name} and {NODESET_C} C; written by romtherm/macro.py for the DC runs of this folder"
+    path.write_text("\n".join([header] + lines) + "\n")
 
 
 def sweep_lines(temps, write):
