@@ -88,7 +88,7 @@ The core's operating-point table (`bench/core_op.sp`, every device's margin abov
 
 ### CPU time
 
-`.ci/run` ran on clean clones of commit 474c11c and of commit 733d79a (the trims' 4,138 resistor instances), one after the other on this 8-core machine with nothing else running, each with an empty HOME and the limits that its own commit locks. 474c11c took 3,246 CPU-seconds (3,042 user and 205 system) and 517 s of wall time; 733d79a took 8,079 CPU-seconds (7,838 user and 242 system) and 1,252 s. The new CPU time is 0.40 of the old. The commits after 474c11c change the datasheet, its two testbenches (`bench/psrr.sp`, `bench/noise.sp`), the sweep reader of the records and the datasheet, and the tests, none of which `signoff run` simulates. In an earlier pair of clean-clone runs, the tree before the DC runs started from their own corner's operating point (7f68291) took 5,188 CPU-seconds against 9,409 for 733d79a, 0.55.
+`.ci/run` ran on clean clones of commit 474c11c and of commit 733d79a (the trims' 4,138 resistor instances), one after the other on this 8-core machine with nothing else running, each with an empty HOME and the limits that its own commit locks. 474c11c took 3,246 CPU-seconds (3,042 user and 205 system) and 517 s of wall time; 733d79a took 8,079 CPU-seconds (7,838 user and 242 system) and 1,252 s. The new CPU time is 0.40 of the old. The commits after 474c11c change the datasheet, its two testbenches (`bench/psrr.sp`, `bench/noise.sp`), the sweep reader of the records and the datasheet, the tests, and the nodeset helpers of `romtherm/macro.py`, which write the same decks as before; a clean-clone `.ci/run` of commit 839da45, not paired with a run of 733d79a, took 3,307 CPU-seconds and 528 s and ended SIGNOFF PASS for all three configurations. In an earlier pair of clean-clone runs, the tree before the DC runs started from their own corner's operating point (7f68291) took 5,188 CPU-seconds against 9,409 for 733d79a, 0.55.
 
 Seconds of each testbench at each corner in the run of 474c11c. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of 733d79a. The testbench seconds add up to 3,028 against 7,662; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 217 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner.
 
