@@ -13,7 +13,7 @@ generate:
 	$(PYTHON) circuit/gen_trim.py
 
 typ:
-	$(PYTHON) bench/typ.py
+	$(PYTHON) records/typ.py
 
 trim:
 	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=meas.csv" >&2; exit 2; }
@@ -35,14 +35,14 @@ TRIMMED ?= 30
 SHARE ?= 30
 
 corners: gds
-	$(PYTHON) bench/corners.py -j $(RECORD_JOBS)
+	$(PYTHON) records/corners.py -j $(RECORD_JOBS)
 
 mismatch: gds
-	$(PYTHON) bench/mismatch.py -j $(RECORD_JOBS) --samples $(SAMPLES) --trimmed $(TRIMMED) --share $(SHARE)
+	$(PYTHON) records/mismatch.py -j $(RECORD_JOBS) --samples $(SAMPLES) --trimmed $(TRIMMED) --share $(SHARE)
 
 # the start-up testbench on copies of the tracked files with the start-up faults of tests/faults
 startup-fault:
-	$(PYTHON) bench/startup_fault.py -j $(RECORD_JOBS)
+	$(PYTHON) records/startup_fault.py -j $(RECORD_JOBS)
 
 .PHONY: gds pictures
 gds:

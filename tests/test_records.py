@@ -7,7 +7,7 @@ import pytest
 
 from romtherm import records
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "records"))
 
 import corners  # noqa: E402
 import mismatch  # noqa: E402

@@ -189,13 +189,13 @@ The trim script then gives the codes from the model's own three readings, the wh
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file, the hand-written top `romtherm_trim.spice`, and `gen_trim.py`, which types out the two trim netlists and their code tables |
-| bench/ | ngspice testbenches, the command testbenches that trim and sweep the whole macro, the block netlist of the gain and phase-margin testbenches, the crossings, and the record scripts of `make corners` and `make mismatch` |
+| bench/ | the testbenches that signoff runs: ngspice decks, the command testbenches that trim and sweep the whole macro, the block netlist of the gain and phase-margin testbenches, and the typical nodeset |
 | layout/ | `core.py`, the klayout.db script that draws rt_core and rt_startup, and `picture.py`, which draws their PNGs |
 | romtherm/ | trim script, transfer function, model parameters and their fit, simulation, measurement and record helpers, curvature table |
-| records/ | generated records of `make corners`, `make mismatch`, `make startup-fault` and `make model`, and the trimmed sweeps at each corner |
+| records/ | the record scripts of `make typ`, `make corners`, `make mismatch` and `make startup-fault`, the nodeset generator and the crossings, with the records that they write (`make model` writes `model.md` here too) and the trimmed sweeps at each corner |
 | signoff/ | configurations, the locked limits and the list of open items |
 | tests/ | pytest tests; `tests/cases/` holds their inputs and the script that writes them, `tests/faults/` the planted faults |
 | model/ | the Verilog-A model, `corners.py` (`make model`) and the fitted parameters of every corner |
 | doc/ | datasheet and its generator, design review, design failures and plots |
 
-Generators write files that are committed beside them, each naming its generator. `circuit/gen_trim.py` writes the trim netlists and code tables, and CI regenerates them and fails if they differ from what is committed. `bench/typ.py` (`make typ`) writes `romtherm/curvature.csv` and `doc/typ_transfer.png`, `bench/make_nodeset.py` writes `bench/nodeset.spice`, the typical operating point that the DC testbenches use as a first guess (the command testbenches then solve their own corner's point once a run folder and start their later DC runs from it), `layout/picture.py` writes `doc/rt_core.png` and `doc/rt_startup.png`, and `bench/corners.py`, `bench/mismatch.py` and `bench/startup_fault.py` write `records/`. These need simulations of the whole macro, so CI does not regenerate them; they must be rerun after a change to the core, the start-up or the OTA.
+Generators write files that are committed beside them, each naming its generator. `circuit/gen_trim.py` writes the trim netlists and code tables, and CI regenerates them and fails if they differ from what is committed. `records/typ.py` (`make typ`) writes `romtherm/curvature.csv` and `doc/typ_transfer.png`, `records/make_nodeset.py` writes `bench/nodeset.spice`, the typical operating point that the DC testbenches use as a first guess (the command testbenches then solve their own corner's point once a run folder and start their later DC runs from it), `layout/picture.py` writes `doc/rt_core.png` and `doc/rt_startup.png`, and `records/corners.py`, `records/mismatch.py` and `records/startup_fault.py` write the rest of `records/`. These need simulations of the whole macro, so CI does not regenerate them; they must be rerun after a change to the core, the start-up or the OTA.
