@@ -20,7 +20,7 @@ cpcas pcas vddc 1p
 op
 let vsense = v(vsense)
 let i_u = @m.x1.xmp0a.msky130_fd_pr__pfet_01v8[id]
-let i_follower = @m.x1.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_follower = @m.x1.xmf.msky130_fd_pr__nfet_01v8[id]
 let idd_core = -i(vcore)
 let idd_startup = -i(vstart)
 let i_su_leak = i(vsu)
@@ -73,7 +73,7 @@ foreach tc 999 -20 27 85 100
       set worst_device = $device
     end
   end
-  let margin = abs(@m.x1.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin = abs(@m.x1.xmf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmf.msky130_fd_pr__nfet_01v8[vdsat])
   if $tc = 999
     echo "* mf margin $&margin"
   end

@@ -22,9 +22,10 @@ xm6b n6 SU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4
 * level-shifted diode
 * Vtn + |Vtp| exceeds VDD at cold, so a plain diode-connected master would hold nb below
 * the attenuator output. The follower lifts nb one gate-source voltage above the mirror gate.
-* A wide low-Vt follower holds nb low enough for mc0a and mc0b at fs, 100 C and 1.98 V, and
-* still high enough for m2c at sf and -20 C. An 8/1 nfet_01v8 put mc0a/b 64 mV into triode there.
-xmf VDD nb PBIAS PBIAS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* The follower runs in weak inversion at its 2 uA, so its width sets the shift: 256/1 holds nb
+* low enough for mc0a and mc0b at fs, 100 C and 1.98 V, and still high enough for m2c at sf and
+* -20 C. An 8/1 device put mc0a/b 64 mV into triode there.
+xmf VDD nb PBIAS PBIAS sky130_fd_pr__nfet_01v8 w=256 l=1 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ drawn as 16 fingers of 16 um
 xcnb nb VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ dominant pole of the follower loop
 * follower sink, gated by VDD so that it is alive at zero loop current
 * about 2 uA keeps the follower's pole at PBIAS (2.5 pF of mirror gates) above the loop's

@@ -14,7 +14,7 @@ import klayout.db as db
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
@@ -27,6 +27,9 @@ RAIL = -1.41         # bottom of the tap rail under each row
 CUT = 0.36           # licon and mcon pitch
 PITCH = 0.6          # met2 tracks
 TRUNK_PITCH = 1.0    # met3 trunks
+
+# follower fingers: a shorter row would make the isolated row longer than the mirror rows
+MF_FINGERS = 16
 
 CORE_PORTS = ["VDD", "VSS", "VSENSE", "PBIAS", "PCAS", "SU"]
 STARTUP_PORTS = ["VDD", "VSS", "SU"]
@@ -69,9 +72,6 @@ def strip(canvas, x, kind, w, l, terms):
     width = gates * l + (gates + 1) * SD
     canvas.box("diff", x, 0, x + width, w)
     canvas.box("psdm" if kind == "p" else "nsdm", x - 0.125, -0.125, x + width + 0.125, w + 0.125)
-    if kind == "nlvt":
-        # lvtn encloses every gate by 0.18
-        canvas.box("lvtn", x - 0.18, -0.18, x + width + 0.18, w + 0.18)
     canvas.box("npc", x, w + 0.135, x + width, w + 0.505)
     cursor = x
     for index, net in enumerate(terms):
@@ -333,11 +333,6 @@ def size(devices, name):
     return parameters["w"], parameters["l"]
 
 
-def flavour(devices, name):
-    model = devices[name][1]
-    return ("n" if "nfet" in model else "p") + ("lvt" if model.endswith("_lvt") else "")
-
-
 def chain(devices, names, kind, per_strip):
     # series devices in netlist order, folded into strips
     w, l = size(devices, names[0])
@@ -407,7 +402,7 @@ def core():
         ("natt", ("strip", "n", m2_w / 4, m2_l, fingers("natt", "SU", "nd", 4))),
         ("nd", ("strip", "n", m2c_w / 20, m2c_l, fingers("nd", "SU", "nb", 20))),
         ("nx", ("strip", "n", *size(devices, "xm3a"), fingers("nx", "VSENSE", "VSENSE", 4))),
-        ("PBIAS", ("strip", flavour(devices, "xmf"), mf_w / 4, mf_l, fingers("PBIAS", "nb", "VDD", 4))),
+        ("PBIAS", ("strip", "n", mf_w / MF_FINGERS, mf_l, fingers("PBIAS", "nb", "VDD", MF_FINGERS))),
     ]
     rows.append([("iso", [[("tap", "p", bulk), item, ("tap", "p", bulk)] for bulk, item in holes])])
 
