@@ -1,6 +1,7 @@
 """The whole macro on the tester: DC readings, trim, and sweeps over temperature."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -72,10 +73,10 @@ def operating_point(corner, workdir):
 
     A DC sweep whose first point needs gmin stepping falls back to it at every later point too:
     at sf_cold from bench/nodeset.spice (tt, 1.8 V) the trimmed sweep took 206 CPU-s, and from
-    this corner's own point plain Newton carried it from -5 to 100 C. The first DC run of a folder
-    (dc_points) solves the point as well and keeps it there; else it takes a run of its own.
+    this corner's own point plain Newton carried it from -5 to 100 C. The point is solved once a
+    process, folder and corner: by the first DC run (dc_points), or else by a run of its own.
     """
-    return _solved(corner, workdir, "operating", fixture(RESET_OFS, RESET_GAIN), "xdut.")
+    return _solved(corner, workdir, "operating", lambda: fixture(RESET_OFS, RESET_GAIN), "xdut.")
 
 
 # the block decks of bench/block.spice with the amplifier in place (the gain and model benches)
@@ -88,10 +89,12 @@ xota vdd 0 vofs vfb vout pbias pcas rt_ota
 
 def block_point(corner, workdir):
     """The operating point of BLOCK_DECK at this corner and 25 C, as a nodeset for its DC runs (see operating_point)."""
-    first = workdir / "block_first.spice"
-    if not first.exists():
+    def deck():
+        first = Path(workdir) / "block_first.spice"
         first.write_text((sim.ROOT / "bench" / "nodeset.spice").read_text().replace("v(xdut.", "v("))
-    return _solved(corner, workdir, "block", BLOCK_DECK + f".include {first}\n", "")
+        return BLOCK_DECK + f".include {first}\n"
+
+    return _solved(corner, workdir, "block", deck, "")
 
 
 def nodeset_lines(text, prefix):
@@ -108,17 +111,43 @@ def nodeset_lines(text, prefix):
     return [f".nodeset v({node})={value:.6f}" for node, value in found]
 
 
+# the nodeset files that this process solved and wrote: {path: (corner key, text)}
+_written = {}
+
+
 def _solved(corner, workdir, name, deck, prefix):
-    """Solves deck once a folder and corner (see operating_point) and returns its nodeset file."""
+    """Solves deck() unless this process has already written its point for this folder and corner."""
     path = _operating_path(corner, workdir, name)
-    if not path.exists():
-        sim.run(corner, deck + "\n.control\n" + "\n".join(_operating_lines(path)) + "\n.endc\n", path.stem, workdir)
+    if not _ours(corner, path):
+        path.with_suffix(".txt").unlink(missing_ok=True)
+        sim.run(corner, deck() + "\n.control\n" + "\n".join(_operating_lines(path)) + "\n.endc\n", path.stem, workdir)
         _keep_operating(corner, path, prefix)
     return path
 
 
+def _corner_key(corner):
+    return corner.name, corner.process, corner.vdd, corner.temp, corner.vref, corner.header()
+
+
+def _ours(corner, path):
+    """Whether path holds the point that this process wrote for this corner.
+
+    A point left in the folder by an earlier process may come from another circuit, temperature,
+    or resistor or capacitor corner, and Newton can follow it to the core's second solution
+    (VSENSE near 0.573 V), so it is solved again and overwritten. The text is compared as well,
+    in case another process has written the same file since.
+    """
+    kept = _written.get(path.resolve())
+    if kept is None or kept[0] != _corner_key(corner):
+        return False
+    try:
+        return path.read_text() == kept[1]
+    except OSError:
+        return False
+
+
 def _operating_path(corner, workdir, name):
-    return workdir / f"{name}_{corner.process}_{corner.vdd:g}_{corner.vref:g}.spice"
+    return Path(workdir) / f"{name}_{corner.name}_{corner.process}_{corner.vdd:g}_{corner.temp:g}_{corner.vref:g}.spice"
 
 
 def _operating_lines(path):
@@ -138,8 +167,10 @@ def _keep_operating(corner, path, prefix):
         raise sim.SimulationError(f"{printed}: {error}") from None
     except sim.SimulationError as error:
         raise sim.SimulationError(f"{printed}: {error}") from None
-    header = f"* operating point at {corner.name} and {NODESET_C} C; written by romtherm/macro.py for the DC runs of this folder"
-    path.write_text("\n".join([header] + lines) + "\n")
+    header = f"* operating point at {corner.name} and {NODESET_C} C; written by romtherm/macro.py and read only by the process that wrote it"
+    text = "\n".join([header] + lines) + "\n"
+    path.write_text(text)
+    _written[path.resolve()] = (_corner_key(corner), text)
 
 
 def sweep_lines(temps, write):
@@ -147,7 +178,7 @@ def sweep_lines(temps, write):
 
     The first point of a sweep starts from the nodeset and each later one from the point before;
     once a point has needed gmin stepping, every later point of that sweep needed it too. From
-    the folder's own operating point (operating_point) plain Newton carries both sweeps down to
+    the corner's own operating point (operating_point) plain Newton carries both sweeps down to
     -5 C at every corner; from -10 C down each point still falls back to gmin stepping, which the
     start-up's sense node causes (doc/failures.rst). Returns the lines and, for each row written,
     its index in temps.
@@ -176,11 +207,15 @@ def dc_points(corner, steps, name, workdir=None, reltol="1e-6"):
     """VOUT for each (offset code, gain code, temperatures) step, all in one ngspice run.
 
     The temperatures of a step must be evenly spaced. The codes move by alter on the select
-    sources, which keeps the setup of the 2,300-device netlist to once a run.
+    sources, which keeps the setup of the 2,300-device netlist to once a run. The first DC run of
+    a process in a folder starts from bench/nodeset.spice and solves the operating point as well,
+    and the later ones start from that point.
     """
     workdir = workdir or sim.folder("sim")
     operating = _operating_path(corner, workdir, "operating")
-    known = operating.exists()
+    known = _ours(corner, operating)
+    if not known:
+        operating.with_suffix(".txt").unlink(missing_ok=True)
     lines, orders = [] if known else _operating_lines(operating), []
     for ofs_code, gain_code, temps in steps:
         sweep, order = sweep_lines(temps, f"wrdata {name}.dat v(vout)")
