@@ -139,12 +139,12 @@ Plain Newton before gmin stepping
    With the first cut's nodeset, every DC point of the whole macro failed its plain Newton attempt and went on to gmin stepping, so ngspice's ``noopiter`` option, which starts with gmin stepping, was set for every testbench. Once the nodeset was written again from the resized core, plain Newton converged from it, and ``noopiter`` doubled the offset testbench's code sweep (476 against 217 CPU-s at tt) while it still cut the trimmed temperature sweep (about 135 against 208 CPU-s at sf_cold). The option was then set only for that sweep, and is no longer set at all (next entry).
 
 Gmin stepping carried through a sweep
-   A DC sweep of temperature starts each point from the point before, but once a point had needed gmin stepping, every later point of the same sweep needed it too, about 600 iterations each: at sf_cold 19 of the 25 points of the trimmed sweep did, 206 CPU-s. bench/nodeset.spice holds the operating point at tt, 1.8 V and 27 C, and at the cold corners plain Newton did not converge from it, so the first point of each sweep fell back and took the rest with it. The first DC run of each run folder now also solves the operating point at its own corner and 25 C, and the later DC runs of the folder start from that (``operating_point`` in romtherm/macro.py); the gain and model testbenches do the same for the block deck. The trimmed sweep at sf_cold fell to 58 CPU-s with the same codes and readings, and the model testbench's block run there from 43 to 7 CPU-s.
+   A DC sweep of temperature starts each point from the point before, but once a point had needed gmin stepping, every later point of the same sweep needed it too, about 600 iterations each: at sf_cold 19 of the 25 points of the trimmed sweep did, 206 CPU-s. bench/nodeset.spice holds the operating point at tt, 1.8 V and 27 C, and at the cold corners plain Newton did not converge from it, so the first point of each sweep fell back and took the rest with it. The first DC run of each process in a run folder now also solves the operating point at its own corner and 25 C, and the later DC runs of that process in the folder start from that (``operating_point`` in romtherm/macro.py); the gain and model testbenches do the same for the block deck. A point that an earlier process left in the folder is solved again and overwritten, never read, because it may belong to another circuit, temperature or resistor corner (next entry). The trimmed sweep at sf_cold fell to 58 CPU-s with the same codes and readings, and the model testbench's block run there from 43 to 7 CPU-s.
 
    Points at -10 C and below still fall back at every corner, even in 1 C steps from 0 C. The core and start-up alone show it: the core alone converges down to -20 C, with the start-up Newton fails from -10 C down, and without the start-up's injector from -12 C down. The start-up's sense node sits 20 to 60 mV above ground in the running macro, where the sense device works at almost zero drain voltage; the cause inside the models was not traced. It costs about 12 CPU-s a sweep and is left as it is.
 
 A second DC solution of the core
-   Plain Newton without gmin or source stepping found a second solution of the core alone at tt and 1.62 V: VSENSE at 0.573 V instead of 1.194 V, with the follower's node nb at 1.93 V, above the supply. A transient started from it stays near it until about 10 us and reaches 1.194 V by 50 us, so it is not a stable state of the circuit, but a DC analysis can land on it. Every DC run of the whole macro starts from an operating point of the running macro at its own corner, and a reading on that solution would be off by tens of degrees and fail the trim rows.
+   Plain Newton without gmin or source stepping found a second solution of the core alone at tt and 1.62 V: VSENSE at 0.573 V instead of 1.194 V, with the follower's node nb at 1.93 V, above the supply. A transient started from it stays near it until about 10 us and reaches 1.194 V by 50 us, so it is not a stable state of the circuit, but a DC analysis can land on it. Every DC run of the whole macro starts from an operating point of the running macro at its own corner, solved by the same process, and a reading on that solution would be off by tens of degrees and fail the trim rows.
 
 Model
 -----

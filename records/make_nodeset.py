@@ -1,11 +1,12 @@
 """Writes bench/nodeset.spice: the typical operating point of the macro's analog nodes.
 
 Every DC point of the whole macro otherwise starts from zero and needs about 800 iterations of
-gmin stepping. The deck testbenches start from it, and the command testbenches start their first
-DC run of a folder from it and the later ones from their own corner's point (romtherm/macro.py).
-It is written from the schematic leaves: the extracted core names the 20 middle nodes of its m1
-pairs and the start-up resistor's body after their places, so ngspice ignores those 21 lines
-there with a warning. Run it again after a change to the core, the start-up or the OTA.
+gmin stepping. The deck testbenches start from it, and the command testbenches start the first DC
+run of each process in a folder from it and the later ones from their own corner's point
+(romtherm/macro.py). It is written from the schematic leaves: the extracted core names the 20
+middle nodes of its m1 pairs and the start-up resistor's body after their places, so ngspice
+ignores those 21 lines there with a warning. Run it again after a change to the core, the start-up
+or the OTA.
 """
 
 import sys
