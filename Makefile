@@ -33,12 +33,13 @@ RECORD_JOBS ?= 2
 SAMPLES ?= 300
 TRIMMED ?= 30
 SHARE ?= 30
+GAIN ?= $(TRIMMED)
 
 corners: gds
 	$(PYTHON) records/corners.py -j $(RECORD_JOBS)
 
 mismatch: gds
-	$(PYTHON) records/mismatch.py -j $(RECORD_JOBS) --samples $(SAMPLES) --trimmed $(TRIMMED) --share $(SHARE)
+	$(PYTHON) records/mismatch.py -j $(RECORD_JOBS) --samples $(SAMPLES) --trimmed $(TRIMMED) --share $(SHARE) --gain $(GAIN) $(if $(ONLY),--only $(ONLY))
 
 # the start-up testbench on copies of the tracked files with the start-up faults of tests/faults
 startup-fault:

@@ -1,4 +1,4 @@
-"""Mismatch records: untrimmed spread at typical, each block's share of it, and the trimmed error of samples."""
+"""Mismatch records: untrimmed spread at typical, each block's share of it, the trimmed error and the gain steps of samples."""
 
 import argparse
 import math
@@ -20,6 +20,11 @@ TRIM_CORNERS = ["tt", "sf_cold"]
 # since it reads device probes)
 MARGIN_CORNERS = ["fs_cold", "ss_cold_rlow"]
 WORK = Path("build/records/mismatch")
+PARTS = ["untrimmed", "share", "margin", "trim", "gain"]
+GAIN_TITLE = "Gain steps"
+GAIN_SUMMARY = ["Corner", "Samples", "Largest step (%)", "Sigma of the largest (%)", "Smallest step (%)",
+                "Sigma of the smallest (%)", "Largest step over gain_step"]
+GAIN_SAMPLES = ["Corner", "Sample", "Largest step (%)", "Smallest step (%)"]
 KIT_FILES = ["models_fet.spice", "models_resistors.spice", "models_capacitors.spice"]
 QUIET = "quiet_"
 
@@ -31,12 +36,20 @@ def arguments(argv):
     parser.add_argument("--trimmed", type=int, default=30, help="trimmed samples at each corner")
     parser.add_argument("--corners", default=",".join(TRIM_CORNERS), help="corners of the trimmed samples")
     parser.add_argument("--margin", type=int, default=30, help="samples of the core's operating point at each margin corner")
+    parser.add_argument("--gain", type=int, help="samples of the gain testbench at each trimmed corner "
+                        "(default: as many as --trimmed, so the same seeds)")
+    parser.add_argument("--only", default=",".join(PARTS), help=f"parts to run, some of {','.join(PARTS)}")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="samples simulated at once, one core each")
     parser.add_argument("--minutes", type=float, default=30, help="time allowed for one sample")
     parser.add_argument("--out", default="records", help="folder of mismatch.md")
     args = parser.parse_args(argv)
-    if min(args.samples, args.share, args.trimmed, args.margin) < 2 or args.jobs < 1 or args.minutes <= 0:
+    if args.gain is None:
+        args.gain = args.trimmed
+    if min(args.samples, args.share, args.trimmed, args.margin, args.gain) < 2 or args.jobs < 1 or args.minutes <= 0:
         parser.error("sample counts need 2 or more, and -j and --minutes must be positive")
+    args.only = [part for part in args.only.split(",") if part]
+    if not args.only or not set(args.only) <= set(PARTS):
+        parser.error(f"--only takes some of {','.join(PARTS)}, not {','.join(args.only) or 'nothing'}")
     return args
 
 
@@ -244,6 +257,33 @@ def trimmed_section(results, all_limits, failures):
     return lines
 
 
+def gain_section(results, all_limits, failures):
+    lines = [f"## {GAIN_TITLE}", "",
+             "The gain testbench with samples, at 25 °C and the corner's own supply, on the same seeds as the trimmed "
+             "error above: the largest and smallest step of the output slope from one gain code to the next. The "
+             "gain_step row is judged on the largest step at the corners without mismatch.", ""]
+    bounds = [limit for limit in all_limits if limit.figure == "gain.step_max_pct" and limit.max is not None and not limit.stretch]
+    summary, detail = [], []
+    for corner, (values, count) in results.items():
+        largest = figure(values, "step_max_pct", f"gain at {corner}", failures)
+        smallest = figure(values, "step_min_pct", f"gain at {corner}", failures)
+        for sample in sorted(values):
+            detail.append([corner, sample] + [f"{found[sample]:.3f}" if sample in found else "**no value**"
+                                              for found in (largest, smallest)])
+        both = sorted(set(largest) & set(smallest))
+        if len(both) < 2:
+            failures.append(f"gain at {corner}: only {len(both)} of {count} samples gave both steps")
+            summary.append([corner, f"{len(both)} of {count}", "", "", "", "", "**not measured**"])
+            continue
+        high, low = [largest[k] for k in both], [smallest[k] for k in both]
+        over = ", ".join(f"{sum(step > limit.max for step in high)} of {len(high)} above {limit.max:g} %"
+                         for limit in bounds) or "no row"
+        summary.append([corner, f"{len(both)} of {count}", f"{min(high):.3f} to {max(high):.3f}",
+                        f"{records.sigma(high):.4f}", f"{min(low):.3f} to {max(low):.3f}", f"{records.sigma(low):.4f}", over])
+    return lines + [records.table(GAIN_SUMMARY, summary), "", "Every sample:", "",
+                    records.table(GAIN_SAMPLES, detail), ""]
+
+
 def main(argv=None):
     args = arguments(argv)
     command = "python3 records/mismatch.py " + " ".join(shlex.quote(word) for word in (argv if argv is not None else sys.argv[1:]))
@@ -257,62 +297,88 @@ def main(argv=None):
         raise records.RecordError(f"there is no corner {', '.join(unknown)}")
     failures, cpu = [], {}
 
+    full, rows, reference, shares, margins, trimmed, gains = {}, {}, {}, {}, {}, {}, {}
     full_count = max(args.samples, args.share)
-    printed, rows, lost, cpu["untrimmed"] = simulate(config, "untrimmed", "tt", full_count, args, WORK / "untrimmed")
-    failures += lost
-    full = figure(printed, "reading_c", "untrimmed at tt", failures)
-    print(f"untrimmed: {len(full)} of {full_count} samples, {cpu['untrimmed'] / 60:.1f} CPU-min")
+    if "untrimmed" in args.only:
+        printed, rows, lost, cpu["untrimmed"] = simulate(config, "untrimmed", "tt", full_count, args, WORK / "untrimmed")
+        failures += lost
+        full = figure(printed, "reading_c", "untrimmed at tt", failures)
+        print(f"untrimmed: {len(full)} of {full_count} samples, {cpu['untrimmed'] / 60:.1f} CPU-min")
 
     # shares: the extracted core renumbers its devices, so the paired runs are all on the schematic
     schematic = ["--schematic"]
-    printed, _, lost, cpu["untrimmed, schematic"] = simulate(config, "untrimmed", "tt", args.share, args,
-                                                             WORK / "schematic", schematic)
-    failures += lost
-    reference = figure(printed, "reading_c", "untrimmed at tt on the schematic", failures)
-    print(f"untrimmed on the schematic: {len(reference)} of {args.share} samples, {cpu['untrimmed, schematic'] / 60:.1f} CPU-min")
-    models = WORK / "quiet_models.spice"
-    devices = set()
-    for cell in cells:
-        devices |= set(re.findall(r"\bsky130_fd_pr__\w+", (records.ROOT / "circuit" / f"{cell}.spice").read_text()))
-    quiet_models(devices, records.ROOT / models)
-    shares = {}
-    for block in BLOCKS:
-        if block not in cells:
-            shares[block] = ({}, f"{block} is not a cell of {config}")
-            continue
-        block_config, _ = share_config(block, cells, models)
-        printed, _, lost, cpu[block] = simulate(block_config, "untrimmed", "tt", args.share, args,
-                                                WORK / f"share_{block}" / "run", schematic)
+    if "share" in args.only:
+        printed, _, lost, cpu["untrimmed, schematic"] = simulate(config, "untrimmed", "tt", args.share, args,
+                                                                 WORK / "schematic", schematic)
         failures += lost
-        quiet = figure(printed, "reading_c", f"untrimmed at tt without {block} mismatch", failures)
-        shares[block] = (quiet, "" if quiet else "no sample gave a reading")
-        print(f"share of {block}: {len(quiet)} of {args.share} samples, {cpu[block] / 60:.1f} CPU-min")
+        reference = figure(printed, "reading_c", "untrimmed at tt on the schematic", failures)
+        print(f"untrimmed on the schematic: {len(reference)} of {args.share} samples, "
+              f"{cpu['untrimmed, schematic'] / 60:.1f} CPU-min")
+        models = WORK / "quiet_models.spice"
+        devices = set()
+        for cell in cells:
+            devices |= set(re.findall(r"\bsky130_fd_pr__\w+", (records.ROOT / "circuit" / f"{cell}.spice").read_text()))
+        quiet_models(devices, records.ROOT / models)
+        for block in BLOCKS:
+            if block not in cells:
+                shares[block] = ({}, f"{block} is not a cell of {config}")
+                continue
+            block_config, _ = share_config(block, cells, models)
+            printed, _, lost, cpu[block] = simulate(block_config, "untrimmed", "tt", args.share, args,
+                                                    WORK / f"share_{block}" / "run", schematic)
+            failures += lost
+            quiet = figure(printed, "reading_c", f"untrimmed at tt without {block} mismatch", failures)
+            shares[block] = (quiet, "" if quiet else "no sample gave a reading")
+            print(f"share of {block}: {len(quiet)} of {args.share} samples, {cpu[block] / 60:.1f} CPU-min")
 
-    margins = {}
-    crossings = records.crossing_config(WORK / "crossings.toml")
-    for corner in MARGIN_CORNERS:
-        printed, _, lost, cpu[f"core_op {corner}"] = simulate(crossings, "core_op", corner, args.margin, args,
-                                                              WORK / f"margin_{corner}", schematic)
-        failures += lost
-        margins[corner] = figure(printed, "margin_min_mv", f"core_op at {corner}", failures)
-        print(f"core margin at {corner}: {len(margins[corner])} of {args.margin} samples")
+    if "margin" in args.only:
+        crossings = records.crossing_config(WORK / "crossings.toml")
+        for corner in MARGIN_CORNERS:
+            printed, _, lost, cpu[f"core_op {corner}"] = simulate(crossings, "core_op", corner, args.margin, args,
+                                                                  WORK / f"margin_{corner}", schematic)
+            failures += lost
+            margins[corner] = figure(printed, "margin_min_mv", f"core_op at {corner}", failures)
+            print(f"core margin at {corner}: {len(margins[corner])} of {args.margin} samples")
 
-    trimmed = {}
-    for corner in trim_corners:
-        at = ["--at", f"vdd={float(corners[corner]['vdd']):g}"]
-        printed, _, lost, cpu[f"trim {corner}"] = simulate(config, "trim", corner, args.trimmed, args, WORK / f"trim_{corner}", at)
-        failures += lost
-        trimmed[corner] = (printed, args.trimmed)
-        print(f"trimmed at {corner}: {len(printed)} of {args.trimmed} samples, {cpu[f'trim {corner}'] / 60:.1f} CPU-min")
+    if "trim" in args.only:
+        for corner in trim_corners:
+            at = ["--at", f"vdd={float(corners[corner]['vdd']):g}"]
+            printed, _, lost, cpu[f"trim {corner}"] = simulate(config, "trim", corner, args.trimmed, args,
+                                                               WORK / f"trim_{corner}", at)
+            failures += lost
+            trimmed[corner] = (printed, args.trimmed)
+            print(f"trimmed at {corner}: {len(printed)} of {args.trimmed} samples, {cpu[f'trim {corner}'] / 60:.1f} CPU-min")
 
-    short = min(args.samples, args.share, args.trimmed, args.margin) < 30 or args.samples < 300 or trim_corners != TRIM_CORNERS
-    text = [f"Generated by records/mismatch.py (make mismatch) with `{command.strip()}`"
-            + (", a short test run with fewer samples or corners than the record needs" if short else "") + ". Do not edit.", "",
+    # no --seed, as in the trimmed runs, so the gain samples are the trimmed ones
+    if "gain" in args.only:
+        for corner in trim_corners:
+            printed, _, lost, cpu[f"gain {corner}"] = simulate(config, "gain", corner, args.gain, args, WORK / f"gain_{corner}")
+            failures += lost
+            gains[corner] = (printed, args.gain)
+            print(f"gain at {corner}: {len(printed)} of {args.gain} samples, {cpu[f'gain {corner}'] / 60:.1f} CPU-min")
+
+    short = (min(args.samples, args.share, args.trimmed, args.margin, args.gain) < 30 or args.samples < 300
+             or trim_corners != TRIM_CORNERS)
+    partial = [part for part in PARTS if part not in args.only]
+    note = ""
+    if short:
+        note += ", a short test run with fewer samples or corners than the record needs"
+    if partial:
+        note += f", a partial run without {', '.join(partial)}"
+    text = [f"Generated by records/mismatch.py (make mismatch) with `{command.strip()}`{note}. Do not edit.", "",
             "# Mismatch records", ""]
-    text += untrimmed_section(full, rows, args.samples, full_count, all_limits, failures)
-    text += share_section(reference, shares, args.share, failures)
-    text += margin_section(margins, args.margin, failures)
-    text += trimmed_section(trimmed, all_limits, failures)
+    sections = {
+        "untrimmed": ("Untrimmed reading", lambda: untrimmed_section(full, rows, args.samples, full_count, all_limits, failures)),
+        "share": ("Share of each block", lambda: share_section(reference, shares, args.share, failures)),
+        "margin": ("Saturation margin of the core", lambda: margin_section(margins, args.margin, failures)),
+        "trim": ("Trimmed error", lambda: trimmed_section(trimmed, all_limits, failures)),
+        "gain": (GAIN_TITLE, lambda: gain_section(gains, all_limits, failures)),
+    }
+    for part, (title, section) in sections.items():
+        if part in args.only:
+            text += section()
+        else:
+            text += [f"## {title}", "", f"Not run by this invocation (`--only {','.join(args.only)}`).", ""]
     text += ["## Runs", "", records.table(["Run", "CPU time (min)"], [[name, f"{seconds / 60:.1f}"] for name, seconds in cpu.items()]),
              "", "## Failures", "", "\n".join(f"- {line}" for line in failures) if failures else "None.", ""]
     out = records.ROOT / args.out

@@ -233,3 +233,34 @@ def test_trimmed_section_marks_misses_and_missing_values():
     assert "stretch trim_error_stretch missed" in text
     assert "| tt | 3 |  |  | **no value** |" in text
     assert failures == ["trim at tt, sample 3: no error_c"]
+
+
+def test_gain_section_ranges_sigma_and_a_missing_step():
+    rows = [limit("gain_step", "gain.step_max_pct", None, 1.0)]
+    printed = {1: {"step_max_pct": [1.047], "step_min_pct": [0.955]},
+               2: {"step_max_pct": [0.998], "step_min_pct": [0.979]},
+               3: {"step_max_pct": [1.02]}}
+    failures = []
+    text = "\n".join(mismatch.gain_section({"tt": (printed, 3)}, rows, failures))
+    assert "| tt | 2 of 3 | 0.998 to 1.047 | 0.0346 | 0.955 to 0.979 | 0.0170 | 1 of 2 above 1 % |" in text
+    assert "| tt | 3 | 1.020 | **no value** |" in text
+    assert failures == ["gain at tt, sample 3: step_min_pct printed 0 times"]
+    swapped = {1: printed[2], 2: printed[1]}
+    text = "\n".join(mismatch.gain_section({"tt": (swapped, 2)}, rows, []))
+    assert "| tt | 2 of 2 | 0.998 to 1.047 |" in text
+
+
+def test_gain_section_without_samples_fails():
+    failures = []
+    text = "\n".join(mismatch.gain_section({"sf_cold": ({1: {}}, 30)}, [], failures))
+    assert "| sf_cold | 0 of 30 |" in text and "**not measured**" in text
+    assert failures[-1] == "gain at sf_cold: only 0 of 30 samples gave both steps"
+
+
+def test_only_takes_known_parts_and_gain_follows_trimmed():
+    args = mismatch.arguments(["--only", "gain", "--trimmed", "12"])
+    assert args.only == ["gain"] and args.gain == 12
+    assert mismatch.arguments([]).only == mismatch.PARTS
+    for wrong in (["--only", "gain,nokit"], ["--only", ","], ["--gain", "1"]):
+        with pytest.raises(SystemExit):
+            mismatch.arguments(wrong)
