@@ -49,6 +49,13 @@ RES_EXTRA_W = 0.92    # rpm and p+ implant on both sides
 MIM_EXTRA = 0.4       # met3 margin, both sides
 PLACEMENT = 2.5
 
+# the gain section of make mismatch's record
+MISMATCH = "records/mismatch.md"
+MISMATCH_CORNERS = ("tt", "sf_cold")
+GAIN_SUMMARY = ["Corner", "Samples", "Largest step (%)", "Sigma of the largest (%)", "Smallest step (%)",
+                "Sigma of the smallest (%)", "Largest step over gain_step"]
+GAIN_SAMPLES = ["Corner", "Sample", "Largest step (%)", "Smallest step (%)"]
+
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "fs_cold": "tab:green", "sf_cold": "tab:orange"}
 
 
@@ -518,6 +525,86 @@ def read_curvature(path):
     return [(float(point), float(np.abs(curve).max())) for point, curve in zip(vsense, bends)]
 
 
+def read_gain_mismatch(path):
+    """{corner: {sample: (largest step, smallest step)}} of the mismatch record's gain section.
+
+    The summary table must follow from the table of samples, and every sample of a corner must have been measured.
+    """
+    text = _text(path)
+    found = re.search(r"^## Gain steps\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not found:
+        raise DatasheetError(f"{path}: no section Gain steps; make mismatch writes it")
+    tables, current = [], None
+    for line in found[1].splitlines():
+        if line.startswith("|"):
+            if current is None:
+                current = []
+                tables.append(current)
+            current.append(line.strip())
+        else:
+            current = None
+    if len(tables) != 2:
+        raise DatasheetError(f"{path}: the gain section holds {len(tables)} tables, not its summary and its samples")
+    summary = _record_rows(tables[0], GAIN_SUMMARY, path)
+    samples = {}
+    for cells in _record_rows(tables[1], GAIN_SAMPLES, path):
+        try:
+            sample, largest, smallest = int(cells[1]), float(cells[2]), float(cells[3])
+        except ValueError:
+            raise DatasheetError(f"{path}: unreadable sample row {' | '.join(cells)}") from None
+        if not (math.isfinite(largest) and math.isfinite(smallest)) or sample in samples.get(cells[0], {}):
+            raise DatasheetError(f"{path}: sample {sample} at {cells[0]} is not finite or given twice")
+        samples.setdefault(cells[0], {})[sample] = (largest, smallest)
+    for cells in summary:
+        corner = cells[0]
+        counted = re.fullmatch(r"(\d+) of (\d+)", cells[1])
+        ranges = [re.fullmatch(rf"({records.NUMBER}) to ({records.NUMBER})", cell) for cell in (cells[2], cells[4])]
+        if not counted or not all(ranges):
+            raise DatasheetError(f"{path}: unreadable summary row {' | '.join(cells)}")
+        measured = samples.get(corner, {})
+        if int(counted[1]) != int(counted[2]) or len(measured) != int(counted[2]):
+            raise DatasheetError(f"{path}: {cells[1]} samples at {corner} and {len(measured)} sample rows; "
+                                 "every sample must give both steps")
+        for column, bounds in enumerate(ranges):
+            steps = [pair[column] for pair in measured.values()]
+            if not (math.isclose(float(bounds[1]), min(steps), abs_tol=1e-9)
+                    and math.isclose(float(bounds[2]), max(steps), abs_tol=1e-9)):
+                raise DatasheetError(f"{path}: the summary at {corner} does not follow from its samples")
+    summarised = [cells[0] for cells in summary]
+    if set(summarised) != set(samples) or len(summarised) != len(samples):
+        raise DatasheetError(f"{path}: the summary's corners {', '.join(summarised)} are not those of the samples")
+    if missing := [corner for corner in MISMATCH_CORNERS if corner not in samples]:
+        raise DatasheetError(f"{path}: no gain steps at {', '.join(missing)}")
+    return samples
+
+
+def _record_rows(lines, header, path):
+    if len(lines) < 2 or _cells(lines[0]) != header or not re.fullmatch(r"\|(-+\|)+", lines[1]):
+        raise DatasheetError(f"{path}: expected a table with the header {' | '.join(header)}")
+    rows = []
+    for line in lines[2:]:
+        cells = _cells(line)
+        if cells is None or len(cells) != len(header):
+            raise DatasheetError(f"{path}: {line!r} is not a row of {len(header)} cells")
+        rows.append(cells)
+    if not rows:
+        raise DatasheetError(f"{path}: a table with no rows under {' | '.join(header)}")
+    return rows
+
+
+def gain_slope_cost(step_pct, limit_pct):
+    """Half the step, its excess over half the limit (both in % of slope), and that excess in C at the ends of the range."""
+    error = step_pct / 2
+    extra = error - limit_pct / 2
+    return error, extra, extra / 100 * (transfer.HIGH_C - transfer.LOW_C) / 2
+
+
+def worst_gain_step(spread):
+    """(corner, sample, step) of the largest step of any sample at any corner."""
+    return max(((corner, sample, pair[0]) for corner, samples in spread.items() for sample, pair in samples.items()),
+               key=lambda found: found[2])
+
+
 def last_commit(path):
     found = _git(ROOT, "log", "-1", "--format=%h", "--", str(path))
     return f"commit {found}" if found else "files not in git"
@@ -692,6 +779,10 @@ def write(args):
     bends = read_curvature(ROOT / "romtherm" / "curvature.csv")
     if len(bends) != 3:
         raise DatasheetError(f"romtherm/curvature.csv: {len(bends)} processes where make typ writes 3")
+    gain_spread = read_gain_mismatch(ROOT / MISMATCH)
+    gain_limit = next((spec.get("max") for spec in config["spec"] if spec["name"] == "gain_step"), None)
+    if gain_limit is None:
+        raise DatasheetError(f"{CONFIG}: no row gain_step with a max")
     benches = bench_results(not args.reuse)
     typical = next((corner for corner in config["corner"] if corner["name"] == "tt"), None)
     if typical is None:
@@ -704,7 +795,8 @@ def write(args):
 
     facts = SimpleNamespace(run_name=run_title(commit), report=report, rows=rows, cell_rows=cell_rows, values=values,
                             pending=pending, corners=corners, cell_verdicts=cell_verdicts, trims=trims, offsets=offsets,
-                            gains=gains, loops=loops, currents=currents, benches=benches, blocks=blocks, areas=areas, bends=bends,
+                            gains=gains, gain_spread=gain_spread, gain_limit=gain_limit, loops=loops, currents=currents,
+                            benches=benches, blocks=blocks, areas=areas, bends=bends,
                             typical=typical, circuits=f"`circuit/` of {commit if checkout else 'this checkout'}",
                             command=recorded_command(args))
     text = compose(facts)
@@ -714,7 +806,7 @@ def write(args):
     plot_vout(doc / "datasheet_vout.png", trims, title)
     plot_steps(doc / "datasheet_offset_steps.png", {corner: steps for corner, (steps, _) in offsets.items()}, 0.25,
                "offset step (°C)", f"offset trim, step of each code at the trimmed gain\n{title}")
-    plot_steps(doc / "datasheet_gain_steps.png", gains, 1.0, "gain step (%)",
+    plot_steps(doc / "datasheet_gain_steps.png", gains, gain_limit, "gain step (%)",
                f"gain trim, slope step of each code at 25 °C\n{title}")
 
     out.write_text(text)
@@ -949,6 +1041,7 @@ def compose(d):
         "![gain steps](datasheet_gain_steps.png)",
         "",
     ]
+    lines += gain_mismatch_lines(d.gain_spread, d.gain_limit)
 
     # make typ
     bend_rows = [[f"{vsense:.3f}", f"{bend:.2f}"] for vsense, bend in d.bends]
@@ -1009,6 +1102,37 @@ def compose(d):
         "",
     ]
     return "\n".join(lines)
+
+
+def gain_mismatch_lines(spread, limit):
+    rows = []
+    for corner, samples in spread.items():
+        largest, smallest = [pair[0] for pair in samples.values()], [pair[1] for pair in samples.values()]
+        rows.append([corner, len(samples), f"{min(largest):.3f} to {max(largest):.3f}",
+                     f"{min(smallest):.3f} to {max(smallest):.3f}", sum(step > limit for step in largest)])
+    corner, sample, step = worst_gain_step(spread)
+    error, extra, cost = gain_slope_cost(step, limit)
+    span = (transfer.HIGH_C - transfer.LOW_C) / 2
+    lines = [
+        "### Gain trim under mismatch",
+        "",
+        f"The specification limits the gain step to {limit:.1f} %, and the gain_step row judges it at the corners "
+        "without mismatch. Under mismatch the steps spread about their nominal value. `make mismatch` runs the gain "
+        "testbench on the same mismatch samples as its trimmed error, at tt and at sf_cold (`records/mismatch.md`, "
+        f"last changed in {last_commit(MISMATCH)}).",
+        "",
+        *table(["Corner", "Samples", "Largest step (%)", "Smallest step (%)",
+                f"Samples whose largest step exceeds {limit:.1f} %"], rows),
+        "",
+        "The trim script's gain code leaves at most half a step of slope error, so the largest step of any sample, "
+        f"{step:.3f} % (sample {sample} at {corner}), leaves at most {error:.2f} % against {limit / 2:.2f} % for a "
+        f"step of {limit:.1f} %.",
+    ]
+    if extra > 0:
+        lines[-1] += (f" The trimmed line pivots near the middle of the range, so the extra {extra:.4f} % of slope "
+                      f"moves the reading by at most {cost:.3f} °C at {transfer.LOW_C:g} and {transfer.HIGH_C:g} °C, "
+                      f"{span:g} °C away.")
+    return lines + [""]
 
 
 def by_name_cell(rows, name):

@@ -256,7 +256,8 @@ def composed(argv):
         run_name=datasheet.run_title("commit abc1234"), report={"verdict": "PASS"}, rows=named_rows(), cell_rows=[leak],
         values=values, pending={}, corners=["tt"], cell_verdicts={"rt_core": "PASS", "rt_startup": "PASS"},
         trims={"tt": datasheet.Trim(228, 14, temps, 0.71 + 6e-3 * (temps - 25), np.zeros(3))},
-        offsets={"tt": (np.full(511, 0.204), 1.0)}, gains={"tt": np.full(31, 0.993)}, loops={"tt": (0.9e6, 1.1e6)},
+        offsets={"tt": (np.full(511, 0.204), 1.0)}, gains={"tt": np.full(31, 0.993)},
+        gain_spread=datasheet.read_gain_mismatch(CASES / "mismatch.md"), gain_limit=1.0, loops={"tt": (0.9e6, 1.1e6)},
         currents={"tt": 45.7}, benches={"psrr": bench | {"figures": PSRR}, "noise": bench | {"figures": {
             "noise_uv_rms": 480, "noise_c_rms": 0.08, "density_hz": 1e3, "density_nv_per_rthz": 942}}},
         blocks={name: block for name in datasheet.DRAWN + datasheet.UNDRAWN},
@@ -301,3 +302,78 @@ def test_tester_accuracy_and_its_cost_after_trim():
     assert [round(datasheet.tester_cost_c(temp), 3) for temp in (-20, 25, 55, 85, 100)] == [0.3, 0.12, 0.12, 0.12, 0.18]
     text = composed(["--run", "build/signoff/romtherm_trim"])
     assert "within ±0.12 °C at each insertion, which costs up to 0.30 °C at -20 °C and 0.18 °C at 100 °C" in text
+
+
+# gain steps under mismatch
+
+def test_gain_mismatch_record_gives_both_steps_of_every_sample():
+    spread = datasheet.read_gain_mismatch(CASES / "mismatch.md")
+    assert sorted(spread) == ["sf_cold", "tt"]
+    assert spread["tt"] == {1: (1.014, 0.955), 2: (1.047, 0.979), 3: (1.02, 0.96)}
+    assert spread["sf_cold"][1] == (0.998, 0.970)
+
+
+def test_gain_mismatch_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="absent.md"):
+        datasheet.read_gain_mismatch(tmp_path / "absent.md")
+    with pytest.raises(DatasheetError, match=re.escape("unreadable sample row tt | 2 | 1.0x47")):
+        datasheet.read_gain_mismatch(CASES / "mismatch_garbled.md")
+    good = (CASES / "mismatch.md").read_text()
+    path = tmp_path / "mismatch.md"
+    for old, new, message in [
+        ("## Gain steps", "## Gain", "no section Gain steps"),
+        ("| sf_cold | 3 | 1.045 | 0.958 |\n", "", "3 of 3 samples at sf_cold and 2 sample rows"),
+        ("| tt | 3 of 3 | 1.014 to 1.047", "| tt | 3 of 3 | 1.014 to 1.050", "does not follow from its samples"),
+        ("| tt | 3 of 3 |", "| tt | 2 of 3 |", "every sample must give both steps"),
+        ("| Largest step (%) | Sigma", "| Largest (%) | Sigma", "expected a table with the header"),
+        ("| sf_cold | 3 of 3 | 0.998 to 1.045 | 0.0240 |", "| sf_cold | 3 of 3 | 0.998 to 1.045 |", "not a row of 7"),
+    ]:
+        assert old in good
+        path.write_text(good.replace(old, new))
+        with pytest.raises(DatasheetError, match=message):
+            datasheet.read_gain_mismatch(path)
+    path.write_text(good.replace("| sf_cold |", "| ss_cold |"))
+    with pytest.raises(DatasheetError, match="no gain steps at sf_cold"):
+        datasheet.read_gain_mismatch(path)
+    path.write_text(good.replace("| sf_cold | 3 | 1.045 | 0.958 |\n", "| sf_cold | 3 | 1.045 | 0.958 |\n| ff_hot | 1 | 1.0 | 0.9 |\n"))
+    with pytest.raises(DatasheetError, match="are not those of the samples"):
+        datasheet.read_gain_mismatch(path)
+
+
+def test_gain_mismatch_round_trip_through_the_record_script(tmp_path):
+    sys.path.insert(0, str(datasheet.ROOT / "records"))
+    import mismatch
+
+    printed = {corner: ({1: {"step_max_pct": [1.0312], "step_min_pct": [0.9621]},
+                         2: {"step_max_pct": [1.0158], "step_min_pct": [0.9704]}}, 2) for corner in ("tt", "sf_cold")}
+    failures = []
+    path = tmp_path / "mismatch.md"
+    path.write_text("\n".join(["# Mismatch records", "", *mismatch.gain_section(printed, [], failures), "## Runs", ""]))
+    assert not failures
+    assert datasheet.read_gain_mismatch(path)["sf_cold"] == {1: (1.031, 0.962), 2: (1.016, 0.970)}
+
+
+def test_slope_cost_of_a_gain_step():
+    error, extra, cost = datasheet.gain_slope_cost(1.05, 1.0)
+    assert error == pytest.approx(0.525) and extra == pytest.approx(0.025)
+    # 0.025 % of slope, 60 C from the middle of -20 to 100 C
+    assert cost == pytest.approx(0.015)
+    assert datasheet.gain_slope_cost(0.98, 1.0)[2] == pytest.approx(-0.006)
+
+
+def test_worst_gain_step_in_both_orders():
+    first = {"tt": {1: (1.047, 0.955)}, "sf_cold": {1: (1.045, 0.958), 2: (1.013, 0.96)}}
+    second = {"tt": {1: (1.045, 0.955)}, "sf_cold": {1: (1.013, 0.958), 2: (1.047, 0.96)}}
+    assert datasheet.worst_gain_step(first) == ("tt", 1, 1.047)
+    assert datasheet.worst_gain_step(second) == ("sf_cold", 2, 1.047)
+    assert datasheet.worst_gain_step(dict(reversed(list(first.items())))) == ("tt", 1, 1.047)
+
+
+def test_datasheet_states_the_gain_steps_under_mismatch():
+    text = "\n".join(datasheet.gain_mismatch_lines(datasheet.read_gain_mismatch(CASES / "mismatch.md"), 1.0))
+    assert "| tt | 3 | 1.014 to 1.047 | 0.955 to 0.979 | 3 |" in text
+    assert "| sf_cold | 3 | 0.998 to 1.045 | 0.958 to 0.970 | 2 |" in text
+    assert "1.047 % (sample 2 at tt), leaves at most 0.52 % against 0.50 %" in text
+    assert "the extra 0.0235 % of slope moves the reading by at most 0.014 °C at -20 and 100 °C, 60 °C away" in text
+    within = {"tt": {1: (0.99, 0.98)}, "sf_cold": {1: (0.995, 0.97)}}
+    assert "extra" not in "\n".join(datasheet.gain_mismatch_lines(within, 1.0))
