@@ -37,6 +37,7 @@ let idd_early_ua = -tran1.idd_early * 1e6
 let idd_running_ua = -i(vsupply) * 1e6
 let vout_running = v(vout)
 let error_c = abs(tran1.vout_early - vout_running) / 6e-3
-print vsense_running idd_early_ua idd_running_ua vout_running error_c
+let idd_error_pct = 100 * (idd_early_ua - idd_running_ua) / idd_running_ua
+print vsense_running idd_early_ua idd_running_ua vout_running error_c idd_error_pct
 .endc
 .end

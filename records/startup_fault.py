@@ -1,8 +1,9 @@
-"""Runs the start-up testbench on patched copies of the project whose start-up is broken, and records what it reads."""
+"""Runs the start-up testbench on the macro and on patched copies whose start-up is broken, and records what it reads."""
 
 import argparse
 import concurrent.futures
 import hashlib
+import math
 import os
 import shutil
 import signal
@@ -18,6 +19,7 @@ from romtherm import records  # noqa: E402
 ROOT = records.ROOT
 WORK = ROOT / "build/work/startup_fault"
 SOURCE = WORK / "source"
+UNPATCHED = "unpatched"
 PATCHES = {
     "tests/faults/startup_no_injector.patch":
         "The start-up injector is taken out of the netlist and the drawn cell of rt_startup.",
@@ -25,17 +27,29 @@ PATCHES = {
         "The injector is taken out as above, and the sink of the cascode bias in rt_core is gated from SU "
         "instead of VDD.",
 }
+CASES = {UNPATCHED: "The tracked files as they are, with the start-up injector and the cascode-bias sink gated from VDD.",
+         **PATCHES}
 RECORD = "records/startup_fault.md"
 BENCH = "startup"
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_cold"]
 TEMPERATURES = [-20.0, 100.0]
-FIGURES = ["vout_early", "vout_running", "idd_early_ua", "idd_running_ua", "error_c"]
+ERROR = f"{BENCH}.error_c"
+CURRENT = f"{BENCH}.idd_error_pct"
+FIGURES = ["vout_early", "vout_running", "idd_early_ua", "idd_running_ua", "error_c", "idd_error_pct"]
 # below this share of the running current the loop is taken as not started
 OFF_SHARE = 0.1
 
 
 class FaultError(Exception):
     pass
+
+
+def row(config, figure, bounds):
+    """The one row of the configuration on this figure, which must carry every bound named."""
+    found = [entry for entry in config["spec"] if entry.get("figure") == figure]
+    if len(found) != 1 or any(not isinstance(found[0].get(bound), (int, float)) for bound in bounds):
+        raise FaultError(f"{records.CONFIG} must hold exactly one row with {' and '.join(bounds)} on {figure}")
+    return found[0]
 
 
 def arguments(argv):
@@ -79,8 +93,8 @@ def run(command, cwd, log, minutes):
 
 # trees
 
-def folder(patch):
-    return WORK / Path(patch).stem
+def folder(case):
+    return WORK / Path(case).stem
 
 
 def copy_source():
@@ -108,21 +122,23 @@ def copy_source():
     return state
 
 
-def prepare(patch, minutes):
-    """A patched and drawn copy of the source, and the offsets that patch reported."""
-    tree = folder(patch) / "tree"
+def prepare(case, minutes):
+    """A drawn copy of the source, patched unless it is the unpatched case, and the offsets that patch reported."""
+    tree = folder(case) / "tree"
     if tree.exists():
         shutil.rmtree(tree)
     shutil.copytree(SOURCE, tree, symlinks=True)
 
-    code, text, _, _ = run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / patch)], tree,
-                           folder(patch) / "patch.log", minutes)
-    if code != 0:
-        raise FaultError(f"{patch} does not apply: {text.strip()}")
-    offsets = [line.strip() for line in text.splitlines() if line.startswith("Hunk")]
+    offsets = []
+    if case != UNPATCHED:
+        code, text, _, _ = run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / case)], tree,
+                               folder(case) / "patch.log", minutes)
+        if code != 0:
+            raise FaultError(f"{case} does not apply: {text.strip()}")
+        offsets = [line.strip() for line in text.splitlines() if line.startswith("Hunk")]
 
     python = os.environ.get("PYTHON_EXE") or "python3"
-    code, text, _, timed_out = run([python, "layout/core.py"], tree, folder(patch) / "layout.log", minutes)
+    code, text, _, timed_out = run([python, "layout/core.py"], tree, folder(case) / "layout.log", minutes)
     if code != 0 or timed_out:
         raise FaultError(f"layout/core.py failed in {tree}: {text.strip()[-500:]}")
     return offsets
@@ -131,17 +147,17 @@ def prepare(patch, minutes):
 # runs
 
 class Run:
-    def __init__(self, patch, corner, temperature):
-        self.patch, self.corner, self.temperature = patch, corner, temperature
-        self.tree = folder(patch) / "tree"
-        self.folder = folder(patch) / "runs" / corner
+    def __init__(self, case, corner, temperature):
+        self.case, self.corner, self.temperature = case, corner, temperature
+        self.tree = folder(case) / "tree"
+        self.folder = folder(case) / "runs" / corner
         self.command = ["signoff", "sim", records.CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(self.folder)]
         self.cpu_seconds = 0.0
         self.figures = {}
-        self.row = ""
+        self.verdicts = {}
         self.error = ""
 
-    def start(self, minutes):
+    def start(self, minutes, names):
         code, text, self.cpu_seconds, timed_out = run(self.command, self.tree, self.folder.with_name(self.corner + ".log"),
                                                       minutes)
         groups, rows = records.parse_sim(text)
@@ -149,7 +165,7 @@ class Run:
             self.error = f"stopped after {minutes:g} minutes"
         elif faults := [group.fault for group in groups if group.fault]:
             self.error = "; ".join(faults)
-        self.row = rows.get(BENCH, ("", ""))[0]
+        self.verdicts = {name: rows.get(name, ("", ""))[0] for name in names}
         for group in groups:
             if group.bench == BENCH and not group.mismatch:
                 self.figures[group.changes.get("temp", self.temperature)] = group.figures
@@ -157,16 +173,49 @@ class Run:
                    if (self.figures.get(temperature) or {}).get(name) is None]
         if not self.error and missing:
             self.error = f"no value for {', '.join(missing)} (exit code {code})"
-        # signoff sim also exits with 1 when the row is missed, which is what a dead copy should do
-        if not self.error and code != 0 and not (code == 1 and self.row.startswith("missed")):
+        # signoff sim also exits with 1 when a row is missed, which is what a dead copy should do
+        missed = any(verdict.startswith("missed") for verdict in self.verdicts.values())
+        if not self.error and code != 0 and not (code == 1 and missed):
             self.error = f"signoff sim exited with {code}"
         return self
 
 
-def readings(item, temperature):
-    figures = {name: value[0] for name, value in item.figures[temperature].items() if value is not None}
-    return figures, figures["idd_early_ua"] < OFF_SHARE * figures["idd_running_ua"]
+# judging
 
+def judge(figures, error_row, current_row):
+    """Whether the loop was off, the start-up row failed and the current row failed, from one run's figures."""
+    values = {}
+    for name in FIGURES:
+        value = figures.get(name)
+        value = value[0] if isinstance(value, tuple) else value
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FaultError(f"{name} is {value!r}, not a number")
+        values[name] = value
+    running = values["idd_running_ua"]
+    if running <= 0:
+        raise FaultError(f"the running current is {running:g} uA")
+
+    # the printed figures carry five digits, so the percentage is only checked to 0.05 points
+    expected = 100 * (values["idd_early_ua"] - running) / running
+    if not math.isclose(values["idd_error_pct"], expected, rel_tol=1e-3, abs_tol=0.05):
+        raise FaultError(f"idd_error_pct is {values['idd_error_pct']:g}, and the currents give {expected:.4g}")
+
+    current = values["idd_error_pct"]
+    return (values["idd_early_ua"] < OFF_SHARE * running, values["error_c"] > error_row["max"],
+            current < current_row["min"] or current > current_row["max"])
+
+
+def agrees(verdict, failed):
+    """Whether signoff's verdict on a row says what this script judged from the figures."""
+    return verdict.startswith("missed") if failed else verdict.startswith("met")
+
+
+def bounds(current_row):
+    low, high = current_row["min"], current_row["max"]
+    return f"±{high:g} %" if low == -high else f"{low:g} to {high:g} %"
+
+
+# record
 
 def places(pairs):
     names = [f"{corner} at {temperature:g} °C" for corner, temperature in pairs]
@@ -184,82 +233,111 @@ def runs_of(pairs, every):
     return f"{count} ({places(pairs)})"
 
 
-def section(patch, runs, offsets, limit):
-    lines = [f"## {patch}", "", PATCHES[patch], ""]
+def section(case, runs, offsets, error_row, current_row):
+    title = "Unpatched macro" if case == UNPATCHED else case
+    lines = [f"## {title}", "", CASES[case], ""]
     if offsets:
         lines += [f"The patch applied with offsets ({'; '.join(offsets)}).", ""]
-    rows, every, off, fails = [], [], [], []
+    rows, every, off, fails, current_fails = [], [], [], [], []
     for item in runs:
         for temperature in TEMPERATURES:
-            every.append((item.corner, temperature))
-            figures, stayed_off = readings(item, temperature)
-            failed = figures["error_c"] > limit
-            if stayed_off:
-                off.append((item.corner, temperature))
-            if failed:
-                fails.append((item.corner, temperature))
+            place = (item.corner, temperature)
+            every.append(place)
+            figures = {name: value[0] for name, value in item.figures[temperature].items() if value is not None}
+            stayed_off, failed, current_failed = judge(figures, error_row, current_row)
+            for found, pairs in ((stayed_off, off), (failed, fails), (current_failed, current_fails)):
+                if found:
+                    pairs.append(place)
             rows.append([item.corner, f"{temperature:g}", f"{figures['vout_early']:.5g}", f"{figures['vout_running']:.5g}",
                          f"{figures['idd_early_ua']:.3f}", f"{figures['idd_running_ua']:.3f}", f"{figures['error_c']:.3g}",
-                         "yes" if stayed_off else "no", "fails" if failed else "passes"])
+                         f"{figures['idd_error_pct']:+.3g}", "yes" if stayed_off else "no",
+                         "fails" if failed else "passes", "fails" if current_failed else "passes"])
     lines.append(records.table(["Corner", "Temperature (°C)", "VOUT at 30 us (V)", "Running VOUT (V)", "IDD at 30 us (uA)",
-                                "Running IDD (uA)", "Error (°C)", "Loop off", f"Limit {limit:g} °C"], rows))
+                                "Running IDD (uA)", "Error (°C)", "Current error (%)", "Loop off",
+                                f"{error_row['name']}, at most {error_row['max']:g} °C",
+                                f"{current_row['name']}, {bounds(current_row)}"], rows))
     lines.append("")
     if off:
         lines.append(f"The loop stayed off in {runs_of(off, every)}.")
     else:
         lines.append(f"The loop started in every one of the {len(every)} runs.")
-    if fails:
-        lines.append(f"The error exceeded the limit in {runs_of(fails, every)}, so the start-up row fails.")
-    else:
-        lines.append("The error stayed within the limit in every run, so the start-up row passes.")
+    for name, failed in ((error_row["name"], fails), (current_row["name"], current_fails)):
+        if failed:
+            lines.append(f"The {name} row failed in {runs_of(failed, every)}.")
+        else:
+            lines.append(f"The {name} row was met in every run.")
     if missed := [pair for pair in off if pair not in fails]:
-        lines.append(f"At {places(missed)} the loop was off, but the error stayed within the limit.")
-    if late := [pair for pair in fails if pair not in off]:
-        lines.append(f"At {places(late)} the loop had started by 30 us, and the error still exceeded the limit.")
+        lines.append(f"At {places(missed)} the loop was off, but the error stayed within the {error_row['name']} row.")
+    for name, failed in ((error_row["name"], fails), (current_row["name"], current_fails)):
+        if late := [pair for pair in failed if pair not in off]:
+            lines.append(f"At {places(late)} the loop had started by 30 us, and the {name} row still failed.")
     return lines + [""]
 
 
-def record(runs, state, offsets, limit, minutes):
+def record(runs, state, offsets, error_row, current_row, minutes):
     lines = [
         f"Generated by records/startup_fault.py (make startup-fault) from {state}. Do not edit.",
         "",
         "# Start-up faults",
         "",
-        "Each patch below was applied with `patch -p1` to a copy of the tracked files, the layout was drawn again, "
-        "and the start-up testbench was run at every corner with "
+        "The start-up testbench was run on a copy of the tracked files and on further copies with each patch below "
+        "applied with `patch -p1`. The layout was drawn again in every copy, and the testbench was run at every corner with "
         f"`signoff sim {records.CONFIG} {BENCH} --corner CORNER -j 1`, two runs at once. "
         f"The loop is taken as off when its supply current 30 us after the start of the ramp is under {OFF_SHARE:.0%} "
-        f"of the running current. The limit of the start-up row is {limit:g} °C.",
+        f"of the running current. The {error_row['name']} row holds the output within {error_row['max']:g} °C of the "
+        f"running macro's, and the {current_row['name']} row holds the supply current within {bounds(current_row)} "
+        "of the running macro's, both at -20 and 100 °C.",
         "",
     ]
-    for patch in PATCHES:
-        lines += section(patch, [item for item in runs if item.patch == patch], offsets[patch], limit)
+    for case in CASES:
+        lines += section(case, [item for item in runs if item.case == case], offsets[case], error_row, current_row)
     lines += ["## Runs", "", f"Each corner was allowed {minutes:g} minutes.", ""]
-    lines.append(records.table(["Patch", "Corner", "CPU time (s)", "signoff sim row verdict"],
-                               [[Path(item.patch).stem, item.corner, f"{item.cpu_seconds:.0f}", item.row] for item in runs]))
+    lines.append(records.table(["Case", "Corner", "CPU time (s)", f"{error_row['name']} row verdict",
+                                f"{current_row['name']} row verdict"],
+                               [[Path(item.case).stem, item.corner, f"{item.cpu_seconds:.0f}",
+                                 item.verdicts[error_row["name"]], item.verdicts[current_row["name"]]] for item in runs]))
     lines += ["", f"The runs took {sum(item.cpu_seconds for item in runs):.0f} CPU seconds in all."]
     return "\n".join(lines) + "\n"
+
+
+def disagreements(item, error_row, current_row):
+    """signoff's row verdicts of one run that differ from what its figures give."""
+    judged = [judge({name: value[0] for name, value in item.figures[temperature].items() if value is not None},
+                    error_row, current_row) for temperature in TEMPERATURES]
+    found = []
+    for position, entry in ((1, error_row), (2, current_row)):
+        verdict = item.verdicts[entry["name"]]
+        if not agrees(verdict, any(result[position] for result in judged)):
+            found.append(f"signoff sim says {entry['name']} {verdict or 'nothing'}, and the figures say otherwise")
+    return found
 
 
 def main(argv=None):
     args = arguments(argv)
     config = records.settings(records.CONFIG)
-    limits = [row for row in config["spec"] if row.get("figure") == f"{BENCH}.error_c"]
-    if len(limits) != 1 or "max" not in limits[0]:
-        raise FaultError(f"{records.CONFIG} must hold exactly one row with a max on {BENCH}.error_c")
+    error_row = row(config, ERROR, ["max"])
+    current_row = row(config, CURRENT, ["min", "max"])
+    names = [error_row["name"], current_row["name"]]
 
     state = copy_source()
-    offsets = {patch: prepare(patch, args.minutes) for patch in PATCHES}
+    offsets = {case: prepare(case, args.minutes) for case in CASES}
     temperatures = {corner["name"]: float(corner["temp"]) for corner in config["corner"]}
-    runs = [Run(patch, corner, temperatures.get(corner)) for patch in PATCHES for corner in CORNERS]
+    runs = [Run(case, corner, temperatures.get(corner)) for case in CASES for corner in CORNERS]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for item in pool.map(lambda item: item.start(args.minutes), runs):
-            print(f"{Path(item.patch).stem} {item.corner}: {item.error or 'ok'} ({item.cpu_seconds:.0f} CPU s)", flush=True)
+        for item in pool.map(lambda item: item.start(args.minutes, names), runs):
+            print(f"{Path(item.case).stem} {item.corner}: {item.error or 'ok'} ({item.cpu_seconds:.0f} CPU s)", flush=True)
 
-    failed = [f"{Path(item.patch).stem} {item.corner}: {item.error}" for item in runs if item.error]
+    failed = [f"{Path(item.case).stem} {item.corner}: {item.error}" for item in runs if item.error]
+    for item in runs:
+        if not item.error:
+            try:
+                failed += [f"{Path(item.case).stem} {item.corner}: {text}"
+                           for text in disagreements(item, error_row, current_row)]
+            except FaultError as error:
+                failed.append(f"{Path(item.case).stem} {item.corner}: {error}")
     if failed:
         raise FaultError("runs failed, so the record is left as it was:\n  " + "\n  ".join(failed))
-    (ROOT / RECORD).write_text(record(runs, state, offsets, limits[0]["max"], args.minutes))
+    (ROOT / RECORD).write_text(record(runs, state, offsets, error_row, current_row, args.minutes))
     print(f"wrote {RECORD}")
     return 0
 
