@@ -225,9 +225,9 @@ def places(pairs):
 
 
 def runs_of(pairs, every):
-    count = f"{len(pairs)} of {len(every)} runs"
     if len(pairs) == len(every):
-        return count
+        return f"all {len(every)} runs"
+    count = f"{len(pairs)} of {len(every)} runs"
     if len(pairs) > len(every) / 2:
         return f"{count}, all but {places([pair for pair in every if pair not in pairs])}"
     return f"{count} ({places(pairs)})"
@@ -268,9 +268,12 @@ def section(case, runs, offsets, error_row, current_row):
             lines.append(f"The {name} row was met in every run.")
     if missed := [pair for pair in off if pair not in fails]:
         lines.append(f"At {places(missed)} the loop was off, but the error stayed within the {error_row['name']} row.")
-    for name, failed in ((error_row["name"], fails), (current_row["name"], current_fails)):
-        if late := [pair for pair in failed if pair not in off]:
-            lines.append(f"At {places(late)} the loop had started by 30 us, and the {name} row still failed.")
+    for place in every:
+        late = [name for name, failed in ((error_row["name"], fails), (current_row["name"], current_fails))
+                if place in failed and place not in off]
+        if late:
+            rows_text = f"the {late[0]} row" if len(late) == 1 else f"the {' and '.join(late)} rows"
+            lines.append(f"At {places([place])} the loop had started by 30 us, and {rows_text} still failed.")
     return lines + [""]
 
 

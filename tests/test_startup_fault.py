@@ -116,3 +116,13 @@ def test_disagreements_with_signoff():
     assert len(found) == 1 and "startup_current" in found[0]
     item.verdicts["startup_current"] = "missed on the schematic"
     assert startup_fault.disagreements(item, ERROR_ROW, CURRENT_ROW) == []
+
+
+def test_section_of_a_loop_that_started_late():
+    late = figures(29.271, 24.652, error=140)
+    runs = [run("ff_hot", late, late), run("tt", figures(0.149, 69.584, error=81.7), late)]
+    text = "\n".join(startup_fault.section(runs[0].case, runs, [], ERROR_ROW, CURRENT_ROW))
+    assert "The startup_current row failed in all 4 runs." in text
+    assert "The loop stayed off in 1 of 4 runs (tt at -20 °C)." in text
+    assert "At ff_hot at 100 °C the loop had started by 30 us, and the startup and startup_current rows still failed." in text
+    assert "At tt at -20 °C the loop had started" not in text
