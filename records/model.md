@@ -8,11 +8,11 @@ Each corner's model bench fits model/romtherm_trim.va from its block runs, trims
 
 | Corner | Codes ofs/gain | Error (°C) | VSENSE miss (mV) | VOFS miss (mV) | Rout -20/100 °C (kΩ) | Gain fit residual (%) | CPU (min) | model_error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 225/13 | 0.01641 to 0.06639 | 0.041 | 0.065 | 4.86 / 17.90 | 0.002 | 1.9 | met on the schematic |
-| ss_cold | 316/14 | 0.03835 to 0.08378 | 0.032 | 0.097 | 4.76 / 16.84 | 0.002 | 2.1 | met on the schematic |
-| ff_hot | 130/12 | -0.00916 to 0.0471 | 0.054 | 0.029 | 4.98 / 19.20 | 0.003 | 2.5 | met on the schematic |
-| fs_cold | 390/16 | 0.02515 to 0.06378 | 0.025 | 0.071 | 4.46 / 15.18 | 0.002 | 2.4 | met on the schematic |
-| sf_cold | 59/9 | 0.03135 to 0.1032 | 0.074 | 0.118 | 5.36 / 21.84 | 0.002 | 2.5 | met on the schematic |
+| tt | 225/13 | 0.0164 to 0.06641 | 0.041 | 0.065 | 4.86 / 17.90 | 0.002 | 1.0 | met on the schematic |
+| ss_cold | 316/14 | 0.03821 to 0.08392 | 0.033 | 0.097 | 4.76 / 16.84 | 0.002 | 1.3 | met on the schematic |
+| ff_hot | 130/12 | -0.00917 to 0.0471 | 0.054 | 0.029 | 4.98 / 19.20 | 0.003 | 0.9 | met on the schematic |
+| fs_cold | 390/16 | 0.02509 to 0.06385 | 0.025 | 0.072 | 4.46 / 15.18 | 0.002 | 1.0 | met on the schematic |
+| sf_cold | 59/9 | 0.03117 to 0.1035 | 0.075 | 0.118 | 5.35 / 21.84 | 0.002 | 1.2 | met on the schematic |
 
 ## Trimmed parts
 
@@ -20,8 +20,8 @@ Each corner's model bench fits model/romtherm_trim.va from its block runs, trims
 
 | Corner | Trimmed error (°C) | Sigma of each part's worst (°C) | Outside ±1.5 °C (%) | Outside ±1.0 °C (%) | Trim failures |
 |---|---|---|---|---|---|
-| tt | -0.555 to 0.6005 | 0.038 | 0.00 | 0.00 | 0 |
-| ss_cold | -0.5881 to 0.602 | 0.039 | 0.00 | 0.00 | 0 |
-| ff_hot | -0.6697 to 0.6855 | 0.036 | 0.00 | 0.00 | 0 |
-| fs_cold | -0.5421 to 0.5192 | 0.033 | 0.00 | 0.00 | 0 |
-| sf_cold | -0.8483 to 0.854 | 0.047 | 0.00 | 0.00 | 0 |
+| tt | -0.5542 to 0.6069 | 0.039 | 0.00 | 0.00 | 0 |
+| ss_cold | -0.5834 to 0.6097 | 0.039 | 0.00 | 0.00 | 0 |
+| ff_hot | -0.6684 to 0.6857 | 0.036 | 0.00 | 0.00 | 0 |
+| fs_cold | -0.5264 to 0.5255 | 0.031 | 0.00 | 0.00 | 0 |
+| sf_cold | -0.8463 to 0.8539 | 0.046 | 0.00 | 0.00 | 0 |
