@@ -946,6 +946,7 @@ def compose(d):
     shift_rows = [[corner, f"{d.currents[corner]:.1f}"]
                   + [fmt(per_corner(values, "supply_shift", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
                   + [fmt(per_corner(values, "startup", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
+                  + [fmt(per_corner(values, "startup_current", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
                   for corner in corners]
     current = per_corner(values, "supply_current", "tt")[0]
     lines += [
@@ -954,11 +955,13 @@ def compose(d):
         f"The supply current is {current:.1f} µA at tt (average of a transient with the reset codes), the figure that the "
         "specification states at typical. The table gives it at every corner at 27 °C and the corner's supply with the "
         "trimmed codes, from the DC sweep of the model testbench. The supply shift is the change of the "
-        "reading from 1.62 to 1.98 V. Start-up is the distance from the final reading 20 µs after a 10 µs supply ramp. "
+        "reading from 1.62 to 1.98 V. Start-up is the distance from the final reading 20 µs after a 10 µs supply ramp, "
+        "and the start-up current is the supply current at the same moment against the running macro's, which a loop "
+        "that never started misses even where its output happens to rest near the running reading. "
         f"The start-up cell's leak into SU while the loop runs is at most {by_name_cell(d.cell_rows, 'startup_leak')}.",
         "",
         *table(["Corner", "Supply current (µA)", "Supply shift at -20 °C (°C)", "at 100 °C (°C)",
-                "Start-up error at -20 °C (°C)", "at 100 °C (°C)"],
+                "Start-up error at -20 °C (°C)", "at 100 °C (°C)", "Start-up current at -20 °C (%)", "at 100 °C (%)"],
                shift_rows),
         "",
     ]

@@ -245,7 +245,7 @@ def composed(argv):
     values = {name: [value(name, number)] for name, number in (
         ("output_low", 0.438), ("output_high", 1.162), ("function", 0.17), ("vref_sensitivity", 0.54),
         ("phase_margin", 115.0), ("supply_current", 45.7))}
-    for name in ("supply_shift", "startup"):
+    for name in ("supply_shift", "startup", "startup_current"):
         values[name] = [value(name, 0.1, f"tt temp={temp}") for temp in ("-20", "100")]
     temps = np.array([-20.0, 25.0, 100.0])
     block = {"mos": [1, 10.0], "res": [1, 10.0], "mim": [1, 10.0], "devices": 20.0, "placed": 60.0}
