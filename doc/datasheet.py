@@ -110,17 +110,10 @@ def _text(path):
 def read_table(path):
     """The rows of signoff's spec/table.md as lists of cells, in order."""
     lines = [line.strip() for line in _text(path).splitlines() if line.strip()]
-    if len(lines) < 2 or _cells(lines[0]) != TABLE_HEADER or not re.fullmatch(r"\|(-+\|)+", lines[1]):
-        raise DatasheetError(f"{path}: not signoff's table (expected the header {' | '.join(TABLE_HEADER)})")
-    rows = []
-    for number, line in enumerate(lines[2:], start=3):
-        cells = _cells(line)
-        if cells is None or len(cells) != len(TABLE_HEADER):
-            raise DatasheetError(f"{path}: line {number} is not a row of {len(TABLE_HEADER)} cells: {line!r}")
-        rows.append(cells)
-    if not rows:
-        raise DatasheetError(f"{path}: the table has no rows")
-    return rows
+    try:
+        return _record_rows(lines, TABLE_HEADER, path)
+    except DatasheetError as error:
+        raise DatasheetError(f"not signoff's table: {error}") from None
 
 
 def _cells(line):
@@ -582,10 +575,10 @@ def _record_rows(lines, header, path):
     if len(lines) < 2 or _cells(lines[0]) != header or not re.fullmatch(r"\|(-+\|)+", lines[1]):
         raise DatasheetError(f"{path}: expected a table with the header {' | '.join(header)}")
     rows = []
-    for line in lines[2:]:
+    for number, line in enumerate(lines[2:], start=3):
         cells = _cells(line)
         if cells is None or len(cells) != len(header):
-            raise DatasheetError(f"{path}: {line!r} is not a row of {len(header)} cells")
+            raise DatasheetError(f"{path}: line {number} of the table is not a row of {len(header)} cells: {line!r}")
         rows.append(cells)
     if not rows:
         raise DatasheetError(f"{path}: a table with no rows under {' | '.join(header)}")
