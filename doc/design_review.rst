@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so.
+The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - The start-up figure compared VOUT at 30 us with its own later average, so a loop that stays at zero current read near 0 C.
      - serious
      - The start-up testbench compares VOUT at 30 us with an operating point of the running macro at the final supply, solved from the typical running state.
-     - The startup row, and ``make startup-fault`` (``records/startup_fault.md``). Without the injector the loop still starts at every corner, because the follower sink pulls PBIAS down during the ramp, so the row passes that copy (at most 0.006 C). With the cascode-bias sink also gated from SU, the loop is still off at 30 us in 9 of 10 runs and the row fails in 9 of 10 (11 to 140 C). At tt and 100 C a stopped part's VOUT happens to sit within 0.06 C of the running value, so the row cannot see it there.
+     - The startup row, and ``make startup-fault`` (``records/startup_fault.md``). Without the injector the loop still starts at every corner, because the follower sink pulls PBIAS down during the ramp, so the row passes that copy (at most 0.006 C). With the cascode-bias sink also gated from SU, the loop is still off at 30 us in 9 of 10 runs. At tt and 100 C a stopped part's VOUT happens to sit near the running value (0.06 C away with the low-Vt follower, 0.502 C with the present one), so this row hardly sees it there, and the startup_current row does (RV-25).
    * - RV-15
      - A two-point trim extrapolates the tester's temperature error at each insertion, up to 2.5 times at -20 C, and the error budget had no line for it.
      - serious
@@ -210,5 +210,25 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - RV-23
      - At sf, 1.98 V and 100 C the mirror master's cascode (mc0a, mc0b) sat 11 mV above saturation.
      - serious
-     - The follower that sets nb is a 32/1 low-Vt NMOS instead of an 8/1 nfet_01v8, which lowers nb and gives the cascodes room when hot at sf, while m2c keeps its room at -20 C.
+     - The follower that sets nb was made wide enough to lower nb and give the cascodes room when hot at sf, while m2c keeps its room at -20 C: first a 32/1 low-Vt NMOS, now a 256/1 nfet_01v8 (RV-24).
      - The core operating-point testbench over -20 to 100 C at the corners and crossings (``make corners``, cascode_margin_min_mv in ``records/corners.md``), and trim_error at sf_cold.
+   * - RV-24
+     - The follower xmf of rt_core was a 32/1 nfet_01v8_lvt, a device outside the specification's set, which added the LVTN implant to the drawn core. The window for nb is narrow on both sides: low enough for mc0a and mc0b at fs, 1.98 V and 100 C (77.8 mV of margin), high enough for m2c at sf, 1.62 V and -20 C (89.8 mV).
+     - serious
+     - The follower is a 256/1 nfet_01v8 drawn as 16 fingers of 16 um. It runs in weak inversion at its 2 uA, so its gate-source voltage falls faster with temperature than the low-Vt device's, and both ends of the window gain room: mc0a keeps 81.0 mV at fs, 1.98 V and 100 C and m2c 130.3 mV at sf, 1.62 V and -20 C (schematic). Its gate oxide adds about 2 pF between nb and PBIAS, and the core loop's least damping falls from 0.62 to 0.60 (ss_cold_rlow). rt_core is drawn again without LVTN, DRC and LVS clean, at 11,906 um2.
+     - core_op in ``make corners`` (least cascode margin at sf and fs over -20 to 100 C at both supplies, 51.3 mV, mc1 to mc9 at fs, 1.62 V and -20 C, which the follower does not set; 81.0 mV at fs and 188.0 mV at sf at 1.98 V, mc0a and mc0b at 100 C; 130.3 mV at sf and 1.62 V, m2c at -20 C), core_loop_damping at the five corners and in ``make corners``, and rt_core's DRC and LVS.
+   * - RV-25
+     - With the injector out and the cascode-bias sink gated from SU, the loop is still off 30 us after the ramp starts at tt and 100 C (0.37 uA against 24.7 uA running), yet VOUT rests within 0.06 C of the running macro's, so the startup row passes a dead part there.
+     - serious
+     - The configuration's own row startup_current holds the supply current 30 us after the ramp starts within +/-10 % of the running macro's, at -20 and 100 C at every corner. It reads the same runs as the startup row, so it costs no simulation.
+     - startup_current at the five corners, and ``make startup-fault`` (``records/startup_fault.md``): the unpatched macro stays within -0.18 to +0.69 %, and the patched copy fails the row in all ten runs (-99.9 to +28.2 %).
+   * - RV-26
+     - romtherm/macro.py read back any operating point that it found in the run folder, so a bench run by hand in build/runs/sim after a circuit change, or at another temperature or resistor corner, could start from a stale point and land on the core's second DC solution (VSENSE near 0.573 V).
+     - minor
+     - Each process solves its own point and reads only a file that it wrote itself for the same folder and corner. One solve still serves every later DC run of the process.
+     - tests/test_macro.py: a foreign point left in the folder is not included and is solved again, and two DC runs of one process share one solve.
+   * - RV-27
+     - The gain step is 0.995 % at the corners, but under mismatch the largest of each part's 31 steps exceeds 1.0 %, because each tap section is a short 0.35 um device with about 1.6 % sigma. Cutting that sigma enough would take about 25 times the taps' area, beyond the gain trim's budget.
+     - minor
+     - None in the circuit. The largest step leaves at most half a step of slope error after trim, and the datasheet states the recorded steps and what the largest costs against a 1.0 % step (0.015 C at the ends of the range for the largest recorded step, 1.051 %).
+     - ``make mismatch`` (``records/mismatch.md``, gain steps of the 30 trimmed samples at tt and sf_cold: largest 1.051 % at tt and 1.050 % at sf_cold) and the datasheet's gain trim section.

@@ -49,7 +49,10 @@ Mirror margin with the larger m2
    The larger m2 lowered the output mirror's smallest saturation margin at fs_cold from 39 to 29 mV on the schematic. Its sigma under mismatch is about 0.4 mV, so the margin stays positive at 3 sigma at fs_cold and at the slow, cold, low-resistance crossing.
 
 Mirror master's cascode when hot
-   With an 8/1 nfet_01v8 follower, nb sat so high that the master's cascodes (mc0a, mc0b) kept only 11 mV above saturation at sf, 1.98 V and 100 C, and fell 64 mV into triode at fs, 1.98 V and 100 C (core operating-point testbench on the schematic). No locked corner is hot at sf or fs, and core_headroom judges each corner at its own temperature, so neither row saw it. The follower is now a 32/1 low-Vt NMOS, which lowers nb by 0.18 V at both skews at 1.98 V and 100 C. Over -20 to 100 C the least cascode margin (``make corners``, schematic) is now 190.9 mV at sf and 77.8 mV at fs at 1.98 V (mc0a), and 89.8 mV (m2c at -20 C) at sf and 51.3 mV (mc1 at -20 C) at fs at 1.62 V. The follower cannot go lower still, because m2c, whose gate is the same node, then loses its room at sf and -20 C.
+   With an 8/1 nfet_01v8 follower, nb sat so high that the master's cascodes (mc0a, mc0b) kept only 11 mV above saturation at sf, 1.98 V and 100 C, and fell 64 mV into triode at fs, 1.98 V and 100 C (core operating-point testbench on the schematic). No locked corner is hot at sf or fs, and core_headroom judges each corner at its own temperature, so neither row saw it. The follower then became a 32/1 low-Vt NMOS, which lowered nb by 0.18 V at both skews at 1.98 V and 100 C and left 77.8 mV at fs (mc0a) and 89.8 mV at sf, 1.62 V and -20 C (m2c). nb cannot go lower still, because m2c, whose drain is the same node, then loses its room at sf and -20 C.
+
+Follower outside the specification's devices
+   The 32/1 low-Vt follower put an nfet_01v8_lvt and the LVTN implant into the core, while the specification builds the circuits on nfet_01v8, pfet_01v8 and res_high_po. An nfet_01v8 follower lowers nb as well if it is wide enough to work in weak inversion at its 2 uA: its gate-source voltage then also falls faster with temperature, which gives mc0a room when hot and m2c room when cold. At L = 1 um, 256 um of width gives mc0a 81.0 mV at fs, 1.98 V and 100 C and m2c 130.3 mV at sf, 1.62 V and -20 C (core operating-point testbench, schematic). The device is drawn as 16 fingers of 16 um, which reads within 2 mV of the single device in those margins. Its 2 pF of gate oxide between nb and PBIAS lowers the core loop's least damping from 0.62 to 0.60 (ss_cold_rlow), and the drawn core grows from 9,744 to 11,906 um2.
 
 Trimmed error above 85 C at sf
    The trimmed error at sf rises steeply above 85 C (+0.81 C at 100 C at sf_cold before the trims were rebuilt, +0.83 C now, ``make corners``). The cause is the core's own bend. The core alone on the schematic, with the chain's 4 MOhm to 0.7 V as its load, bends by +1.17 C at 100 C about its line through 25 and 85 C at sf, against +0.81 C at tt. Of that, m3's diode carries +0.75 C and m1's drain node nx +0.42 C (+0.58 and +0.23 C at tt), so both gate-source terms of VSENSE bend up hot. The bend is the same within 0.01 C at 1.62, 1.8 and 1.98 V, with every junction area set to zero, with the load removed, and with the old 8/1 follower, so neither leakage, the chain's loading nor the cascode's headroom sets it. The two-point trim corrects offset and gain, and the curvature table then centres the part's bend between its extremes, but it cannot remove it: about the best line, the bend at sf is 0.65 C against 0.40 C at tt (``make typ``). The residual is in the error budget as the trimmed transfer.

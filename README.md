@@ -25,7 +25,7 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 
 | Block | Design |
 |---|---|
-| rt_core | attenuator branch (saturated NMOS with cascode over two long triode NMOS), level-shifted diode master (a 32/1 low-Vt NMOS follower) with a 2 µA follower sink and a 3.5 pF MIM at its dominant node, output branch of nine cascoded unit mirrors into a diode-connected NMOS over 20 series pairs of weak-inversion NMOS driven by the attenuator, PCAS generator; drawn, and every bench simulates its extracted netlist |
+| rt_core | attenuator branch (saturated NMOS with cascode over two long triode NMOS), level-shifted diode master (a 256/1 NMOS follower in weak inversion) with a 2 µA follower sink and a 3.5 pF MIM at its dominant node, output branch of nine cascoded unit mirrors into a diode-connected NMOS over 20 series pairs of weak-inversion NMOS driven by the attenuator, PCAS generator; drawn, and every bench simulates its extracted netlist |
 | rt_startup | always-on long pull-up against a long NMOS senses the attenuator input and injects into it until the loop runs; 0.24 µA after start; drawn, and every bench simulates its extracted netlist |
 | rt_offset_trim | res_high_po string from VREF to VSS: ten long 0.35 µm devices below the window, 512 identical tapped units of 331 Ω (2.85 × 1.65 µm) giving taps of 0.331 mV, one long 0.35 µm device above; 9-level tree of 1,022 TGs with its select inverters; 523 resistors |
 | rt_gain_trim | 4.0 MΩ res_high_po chain from VSENSE to VOUT, every device 0.35 µm wide: ten long devices below the taps, 31 tap sections, 28 long devices above; 32 taps with G from 2.316 to 3.148 in steps of 0.995 %, 5-level TG tree with PMOS wells tied to the tap side, 200 fF from VOUT and 140 fF to VSENSE at VFB; 69 resistors |
@@ -80,9 +80,22 @@ The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p
 
 ### Records
 
-`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 71.5 degrees (ff_hot), with one 0 dB crossing and at least 14.5 dB of gain margin everywhere; the least core loop damping is 0.62 (ss_cold_rlow); the trimmed error reaches -0.80 and +0.83 °C (sf, at 1.98 and 1.62 V); the offset range keeps at least 46.6 % of margin (sf_hot), and offset and gain steps stay within 0.195 to 0.210 °C and 0.994 to 0.999 %. The core's cascodes keep at least 51.3 mV above saturation from -20 to 100 °C at every corner and crossing (fs at 1.62 V, mc1 at -20 °C; core_op on the schematic). The offset string's VOFS at code 0 drifts by 2.2 to 3.1 mV from -20 to 100 °C, and a trim through 25 and 85 °C leaves up to 0.43 °C of it at code 0 (ff_hot_rhigh) and under 0.01 °C at code 511. `records/sweeps/` keeps the trimmed sweep of VOUT at each corner. `make startup-fault` (`records/startup_fault.md`) runs the start-up testbench on two patched copies: without the injector the loop still starts at every corner, and with the cascode-bias sink also gated from SU it is still off at 30 µs in 9 of 10 runs, where the start-up row fails in 9 of 10.
+`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 71.6 degrees (ff_hot), with one 0 dB crossing and at least 14.5 dB of gain margin everywhere. The least core loop damping is 0.60 (ss_cold_rlow). The trimmed error reaches -0.80 and +0.83 °C (sf, at 1.98 and 1.62 V). The offset range keeps at least 46.6 % of margin (sf_hot), and offset and gain steps stay within 0.195 to 0.211 °C and 0.993 to 0.999 %. The supply current 30 µs after the start of the ramp is within -0.42 to +0.69 % of the running macro's at every corner and crossing. The offset string's VOFS at code 0 drifts by 2.2 to 3.1 mV from -20 to 100 °C, and a trim through 25 and 85 °C leaves up to 0.43 °C of it at code 0 (ff_hot_rhigh) and under 0.01 °C at code 511. `records/sweeps/` keeps the trimmed sweep of VOUT at each corner.
 
-`make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.12 °C, 3 sigma 3.37 °C (stretch 4 °C met); on the schematic the core carries 84 % of the variance (0.93 °C), the OTA 32 % (0.58 °C), the offset trim 4 % (0.20 °C) and the gain trim under 1 % (the shares add to 120 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.54 °C and 30 at sf_cold within +1.05 °C: two samples at sf_cold (+1.035 and +1.050 °C) miss the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. The core's smallest saturation margin is 27.1 mV with sigma 0.39 mV at fs_cold and 28.6 mV with sigma 0.39 mV at ss_cold_rlow, positive at 3 sigma.
+The core's cascodes keep at least 50 mV above saturation from -20 to 100 °C at both supply ends at the skews (core_op on the schematic, least margin of mc0a to mc9 and m2c at each supply):
+
+| Process | At 1.62 V | At 1.98 V |
+|---|---|---|
+| sf | 130.3 mV (m2c at -20 °C) | 188.0 mV (mc0b at 100 °C) |
+| fs | 51.3 mV (mc9 at -20 °C) | 81.0 mV (mc0a at 100 °C) |
+
+The output cascodes mc1 to mc9 set the figure at fs and 1.62 V, and the follower does not move it. The follower sets nb, which must be low enough for mc0a and mc0b when hot and high enough for m2c when cold.
+
+`make startup-fault` (`records/startup_fault.md`) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.18 to +0.69 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +28.2 %), where the output alone, at tt and 100 °C, rests within 0.502 °C of the running reading.
+
+`make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.14 °C, 3 sigma 3.41 °C (stretch 4 °C met). On the schematic the core carries 62 % of the variance (0.88 °C), the OTA 27 % (0.58 °C), the offset trim 1 % (0.13 °C) and the gain trim under 1 % (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.58 °C and 30 at sf_cold within +1.005 °C. One sample at sf_cold (+1.005 °C) misses the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. The core's smallest saturation margin has a mean of 27.7 mV and a sigma of 0.38 mV at fs_cold (least 26.9 mV), and 29.3 and 0.38 mV at ss_cold_rlow (least 28.5 mV), so it stays positive at 3 sigma.
+
+The gain steps of the same 30 samples exceed the gain_step row's 1.0 % in every part, although each corner's own step is 0.995 %: the largest step lies between 1.014 and 1.051 % at tt and between 1.013 and 1.050 % at sf_cold (sigma 0.009 %), and the smallest between 0.949 and 0.981 %. Each tap section is a short 0.35 µm device, so its mismatch shows in every step, and the largest of 31 steps lies well above their mean. After trim a step leaves at most half of itself as slope error, 0.53 % for the largest recorded step against 0.50 % for a 1.0 % step, which costs 0.015 °C more at -20 and 100 °C. Cutting the step's sigma enough would take about 25 times the taps' area (the design review, RV-27), so the design keeps the taps and states the steps in the datasheet.
 
 The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) reads device probes, so it runs on the schematic only, and no row uses it, so `signoff run` does not run it. `make corners` runs it at every corner and crossing with `--schematic`, at the corner's own temperature and then at -20, 27, 85 and 100 °C at the corner's supply for the cascodes, and `make mismatch` runs it with 30 samples at fs_cold and ss_cold_rlow. The offset drift testbench (`bench/offset_drift.sp`) has no row either and runs in `make corners` only.
 
@@ -115,8 +128,8 @@ Most of the saving is in the whole macro's DC runs: each command testbench's fir
     make gds       # draws rt_core and rt_startup into build/layout/ (make pictures: their PNGs in doc/)
     make layout    # draws both cells, then signoff's DRC, LVS, extraction and row of each cell
     make corners   # each block's shortest testbench at the corners and crossings: records/corners.md, records/sweeps/
-    make mismatch  # 300 untrimmed samples, each block's share, trimmed samples, core margin: records/mismatch.md
-    make startup-fault  # the start-up testbench on copies with the start-up faults of tests/faults: records/startup_fault.md
+    make mismatch  # 300 untrimmed samples, each block's share, trimmed samples and their gain steps, core margin: records/mismatch.md
+    make startup-fault  # the start-up testbench on the macro and on copies with the start-up faults of tests/faults: records/startup_fault.md
     make model     # model testbench at every corner: model/corners.spice, records/model.md with 1,000 trimmed model parts a corner
     make datasheet # doc/datasheet.md and its plots from the last signoff run, with supply rejection and noise at tt
     make check     # the tests, then signoff run on every configuration in signoff/
@@ -198,4 +211,4 @@ The trim script then gives the codes from the model's own three readings, the wh
 | model/ | the Verilog-A model, `corners.py` (`make model`) and the fitted parameters of every corner |
 | doc/ | datasheet and its generator, design review, design failures and plots |
 
-Generators write files that are committed beside them, each naming its generator. `circuit/gen_trim.py` writes the trim netlists and code tables, and CI regenerates them and fails if they differ from what is committed. `records/typ.py` (`make typ`) writes `romtherm/curvature.csv` and `doc/typ_transfer.png`, `records/make_nodeset.py` writes `bench/nodeset.spice`, the typical operating point that the DC testbenches use as a first guess (the command testbenches then solve their own corner's point once a run folder and start their later DC runs from it), `layout/picture.py` writes `doc/rt_core.png` and `doc/rt_startup.png`, and `records/corners.py`, `records/mismatch.py` and `records/startup_fault.py` write the rest of `records/`. These need simulations of the whole macro, so CI does not regenerate them; they must be rerun after a change to the core, the start-up or the OTA.
+Generators write files that are committed beside them, each naming its generator. `circuit/gen_trim.py` writes the trim netlists and code tables, and CI regenerates them and fails if they differ from what is committed. `records/typ.py` (`make typ`) writes `romtherm/curvature.csv` and `doc/typ_transfer.png`, `records/make_nodeset.py` writes `bench/nodeset.spice`, the typical operating point that the DC testbenches use as a first guess (each process of a command testbench then solves its own corner's point once a run folder and starts its later DC runs from it, and never reads a point that another process left there), `layout/picture.py` writes `doc/rt_core.png` and `doc/rt_startup.png`, and `records/corners.py`, `records/mismatch.py` and `records/startup_fault.py` write the rest of `records/`. These need simulations of the whole macro, so CI does not regenerate them; they must be rerun after a change to the core, the start-up or the OTA.
