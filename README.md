@@ -34,31 +34,32 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 
 ## Results
 
-The figures below are those of the circuits of commit 7f68291, which later commits have not changed: the rows that `make corners` also runs (trim, output, offset, gain, supply, start-up, phase margin, core loop) from `records/corners.md`, model_error from `records/model.md`, the drawn cells' rows from their signoff runs, and the rest from `.ci/run` on a clean clone of commit 474c11c with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`. That run gave every figure of the records below within their rounding. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
+The figures below come from `.ci/run` on a clean clone of commit 6927f5a with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the same circuits, and their figures at the five corners equal these within their rounding. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| trim_error (°C) | -1.5 to 1.5 | -0.46 to 0.33 | -0.52 to 0.41 | -0.61 to 0.54 | -0.40 to 0.41 | -0.76 to 0.83 |
+| trim_error (°C) | -1.5 to 1.5 | -0.46 to 0.34 | -0.52 to 0.42 | -0.61 to 0.54 | -0.38 to 0.42 | -0.76 to 0.83 |
 | trim_error_stretch (°C) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
-| output_low, output_low_cold (V, at 1.62 V) | at least 0.3 | 0.440 | 0.439 | 0.438 | 0.438 | 0.438 |
-| output_high, output_high_cold (V, at 1.62 V) | at most 1.3 | 1.163 | 1.160 | 1.163 | 1.160 | 1.165 |
-| untrimmed_spread (sigma, °C) | at most 2.67 | 1.28 (30 samples) | | | | |
-| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, 1.28 | | | | |
+| output_low, output_low_cold (V, at 1.62 V) | at least 0.3 | 0.440 | 0.440 | 0.438 | 0.438 | 0.439 |
+| output_high, output_high_cold (V, at 1.62 V) | at most 1.3 | 1.163 | 1.160 | 1.164 | 1.160 | 1.165 |
+| untrimmed_spread (sigma, °C) | at most 2.67 | 1.06 (30 samples) | | | | |
+| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, 1.06 | | | | |
 | offset_step (°C) | at most 0.25 | 0.203 | 0.209 | 0.197 | 0.206 | 0.199 |
-| offset_monotonic (smallest step, °C) | at least 0 | 0.202 | 0.208 | 0.197 | 0.205 | 0.198 |
-| offset_range (%) | at least 10 | 470 | 409 | 220 | 211 | 49.0 |
+| offset_monotonic (smallest step, °C) | at least 0 | 0.203 | 0.208 | 0.197 | 0.205 | 0.198 |
+| offset_range (%) | at least 10 | 470 | 409 | 220 | 212 | 49.0 |
 | gain_step (%) | at most 1.0 | 0.996 | 0.996 | 0.996 | 0.996 | 0.994 |
 | gain_range (%) | at least 15 | 15.23 | 15.23 | 15.23 | 15.24 | 15.21 |
-| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.14 to 0.23 | 0.15 to 0.25 | 0.14 to 0.22 | 0.14 to 0.22 | 0.15 to 0.24 |
-| startup (°C, -20 and 100 °C) | at most 0.5 | 2e-4 | 3e-4 | 6e-5 | 9e-5 | 0.006 |
-| phase_margin (degrees, gain codes 0 and 31, VOFS source 0.15 to 3.3 MΩ) | at least 55 | 112 to 116 | 86.7 to 87.4 | 71.5 to 77.5 | 95.9 to 96.8 | 108 to 110 |
+| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.14 to 0.22 | 0.15 to 0.24 | 0.14 to 0.21 | 0.14 to 0.21 | 0.15 to 0.23 |
+| startup (°C, -20 and 100 °C) | at most 0.5 | 4e-4 | 5e-4 | 8e-5 | 9e-5 | 0.007 |
+| startup_current (%, -20 and 100 °C, own row) | -10 to 10 | 0.004 to 0.20 | -0.035 to 0.077 | -0.005 to -0.001 | -0.18 to -0.04 | -0.006 to 0.69 |
+| phase_margin (degrees, gain codes 0 and 31, VOFS source 0.15 to 3.3 MΩ) | at least 55 | 112 to 116 | 86.7 to 87.3 | 71.5 to 77.5 | 95.9 to 96.8 | 108 to 110 |
 | supply_current (µA) | at most 60 | 45.7 | | | | |
-| model_error (°C) | at most 0.3 | 0.066 | 0.084 | 0.047 | 0.064 | 0.103 |
+| model_error (°C) | at most 0.3 | 0.066 | 0.084 | 0.047 | 0.064 | 0.104 |
 | function_tt (°C) | -1.5 to 1.5 | 0.14 | | | | |
-| function (°C) | -1.5 to 1.5 | 0.14 | -0.10 | 0.54 | -0.40 | -0.41 |
+| function (°C) | -1.5 to 1.5 | 0.14 | -0.08 | 0.54 | -0.38 | -0.39 |
 | vref_sensitivity (°C/mV, own row) | at most 0.75 | 0.54 | 0.56 | 0.52 | 0.58 | 0.50 |
-| core_loop_damping (own row) | at least 0.5 | 0.92 | 0.71 | 0.92 | 0.67 | 0.77 |
-| core_headroom (mV below 1.62 V, rt_core's row) | at least 50 | 335 | 210 | 515 | 65 | 185 |
+| core_loop_damping (own row) | at least 0.5 | 0.92 | 0.68 | 0.91 | 0.64 | 0.72 |
+| core_headroom (mV below 1.62 V, rt_core's row) | at least 50 | 355 | 110 | 520 | 65 | 230 |
 | startup_leak (nA, rt_startup's row) | at most 1 | 2e-6 | 1e-6 | 0.002 | 1e-6 | 1e-6 |
 
 The trimmed codes at the corners were offset 225, 316, 130, 390 and 60 and gain 13, 14, 12, 16 and 10 (tt, ss_cold, ff_hot, fs_cold, sf_cold), inside both windows. At 1.8 V the best-fit nonlinearity of the trimmed output is 0.40 °C at tt, 0.65 °C at sf and 0.37 °C at fs (`make typ`, on the schematic).
@@ -69,7 +70,7 @@ The trimmed codes at the corners were offset 225, 316, 130, 390 and 60 and gain 
 
 | Cell | Area (µm², CELL.area_um2) | Verdict | Matching |
 |---|---|---|---|
-| rt_core | 9743.9 | SIGNOFF PASS | mirror and cascode units in common-centroid rows with dummies, m1 pairs in one strip with dummies, m6a and m6b side by side, m2, m2c, m3 and the follower in four p-well holes of one deep n-well with an n-well ring on VDD |
+| rt_core | 11906 | SIGNOFF PASS | mirror and cascode units in common-centroid rows with dummies, m1 pairs in one strip with dummies, m6a and m6b side by side, m2, m2c, m3 and the follower (16 fingers) in four p-well holes of one deep n-well with an n-well ring on VDD |
 | rt_startup | 1030.3 | SIGNOFF PASS | pull-up stack and sense devices in two rows |
 
 ![rt_core](doc/rt_core.png)
@@ -91,7 +92,7 @@ The core's cascodes keep at least 50 mV above saturation from -20 to 100 °C at 
 
 The output cascodes mc1 to mc9 set the figure at fs and 1.62 V, and the follower does not move it. The follower sets nb, which must be low enough for mc0a and mc0b when hot and high enough for m2c when cold.
 
-`make startup-fault` (`records/startup_fault.md`) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.18 to +0.69 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +28.2 %), where the output alone, at tt and 100 °C, rests within 0.502 °C of the running reading.
+`make startup-fault` (`records/startup_fault.md`) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.18 to +0.69 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +28.2 %). At tt and 100 °C that stopped part's output rests 0.502 °C from the running reading, just past the startup row's 0.5 °C, so the output alone hardly tells it from a running part there.
 
 `make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.14 °C, 3 sigma 3.41 °C (stretch 4 °C met). On the schematic the core carries 62 % of the variance (0.88 °C), the OTA 27 % (0.58 °C), the offset trim 1 % (0.13 °C) and the gain trim under 1 % (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.58 °C and 30 at sf_cold within +1.005 °C. One sample at sf_cold (+1.005 °C) misses the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. The core's smallest saturation margin has a mean of 27.7 mV and a sigma of 0.38 mV at fs_cold (least 26.9 mV), and 29.3 and 0.38 mV at ss_cold_rlow (least 28.5 mV), so it stays positive at 3 sigma.
 
@@ -101,26 +102,26 @@ The core's operating-point table (`bench/core_op.sp`, every device's margin abov
 
 ### CPU time
 
-`.ci/run` ran on clean clones of commit 474c11c and of commit 733d79a (the trims' 4,138 resistor instances), one after the other on this 8-core machine with nothing else running, each with an empty HOME and the limits that its own commit locks. 474c11c took 3,246 CPU-seconds (3,042 user and 205 system) and 517 s of wall time; 733d79a took 8,079 CPU-seconds (7,838 user and 242 system) and 1,252 s. The new CPU time is 0.40 of the old. The commits after 474c11c change the datasheet, its two testbenches (`bench/psrr.sp`, `bench/noise.sp`), the sweep reader of the records and the datasheet, the tests, and the nodeset helpers of `romtherm/macro.py`, which write the same decks as before; a clean-clone `.ci/run` of commit 839da45, not paired with a run of 733d79a, took 3,307 CPU-seconds and 528 s and ended SIGNOFF PASS for all three configurations. In an earlier pair of clean-clone runs, the tree before the DC runs started from their own corner's operating point (7f68291) took 5,188 CPU-seconds against 9,409 for 733d79a, 0.55.
+`.ci/run` ran on clean clones of commit c6f0cdf and of commit 6927f5a, one after the other on this 8-core machine with nothing else running, each with an empty HOME. c6f0cdf took 2,873 CPU-seconds (2,676 user and 197 system) and 458 s of wall time; 6927f5a took 2,975 CPU-seconds (2,785 user and 190 system) and 478 s. The new CPU time is 1.035 of the old. The commits between them add the startup_current row, which reads the start-up testbench's own runs, and the nfet_01v8 follower, whose 16 fingers add 12 devices to the extracted core.
 
-Seconds of each testbench at each corner in the run of 474c11c. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of 733d79a. The testbench seconds add up to 3,028 against 7,662; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 217 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner.
+Seconds of each testbench at each corner in the run of 6927f5a. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of c6f0cdf. The testbench seconds add up to 2,769 against 2,675; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 199 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner.
 
-| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | 733d79a, all corners |
+| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | c6f0cdf, all corners |
 |---|---|---|---|---|---|---|---|---|
-| offset | CPU | 106 | 217 | 121 | 131 | 150 | 726 | 1546 |
-| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 129 | 102 | 143 | 73 | 76 | 521 | 2215 |
-| function | CPU | 71 | 83 | 75 | 86 | 79 | 393 | 745 |
-| startup (-20 and 100 °C) | wall | 66 | 79 | 69 | 73 | 83 | 371 | 646 |
-| model | CPU | 58 | 83 | 54 | 59 | 66 | 320 | 773 |
-| untrimmed (30 samples at tt) | wall | 231 |  |  |  |  | 231 | 531 |
-| vref | CPU | 26 | 37 | 26 | 38 | 33 | 160 | 448 |
-| supply (-20 and 100 °C) | wall | 25 | 31 | 27 | 31 | 23 | 137 | 295 |
-| pm | wall | 18 | 13 | 18 | 15 | 16 | 80 | 97 |
-| core_loop | wall | 9 | 9 | 9 | 8 | 9 | 44 | 61 |
-| gain | CPU | 5 | 5 | 4 | 5 | 5 | 24 | 266 |
-| current | wall | 21 |  |  |  |  | 21 | 40 |
+| offset | CPU | 100 | 199 | 107 | 123 | 141 | 669 | 641 |
+| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 115 | 84 | 126 | 63 | 69 | 457 | 456 |
+| function | CPU | 64 | 78 | 66 | 75 | 80 | 364 | 342 |
+| startup (-20 and 100 °C) | wall | 68 | 76 | 69 | 69 | 65 | 347 | 325 |
+| model | CPU | 49 | 70 | 48 | 53 | 62 | 282 | 280 |
+| untrimmed (30 samples at tt) | wall | 214 |  |  |  |  | 214 | 208 |
+| vref | CPU | 24 | 33 | 24 | 36 | 36 | 152 | 143 |
+| supply (-20 and 100 °C) | wall | 27 | 30 | 27 | 25 | 21 | 129 | 123 |
+| pm | wall | 16 | 13 | 17 | 14 | 13 | 73 | 74 |
+| core_loop | wall | 8 | 8 | 8 | 8 | 8 | 41 | 40 |
+| gain | CPU | 5 | 5 | 5 | 5 | 5 | 25 | 23 |
+| current | wall | 16 |  |  |  |  | 16 | 17 |
 
-Most of the saving is in the whole macro's DC runs: each command testbench's first DC run of a run folder now also solves its own corner's operating point, and its later runs start from that instead of from the typical nodeset, so a temperature sweep no longer falls back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The gain testbench's block runs start from the block's own operating point (266 to 24 s), and the rebuilt trims cut the setup of every run of the whole macro.
+Each command testbench's first DC run in a run folder also solves its own corner's operating point, and its later runs in the same process start from that instead of from the typical nodeset, so a temperature sweep does not fall back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The record targets cost far more than CI: `make corners` took 138 CPU-minutes at three runs at once, `make mismatch` 146 CPU-minutes at four, `make startup-fault` 18 CPU-minutes (1,056 CPU-seconds of start-up runs) and `make model` 5.4 CPU-minutes of model testbenches at the five corners.
 
 ## Use
 
@@ -159,12 +160,12 @@ The error after trim is judged at each corner with the extracted core and start-
 
 | Contributor | Allowance |
 |---|---|
-| trimmed transfer at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`: curvature, both code steps, loading of VSENSE, OTA gain and offset; 0.83 °C without mismatch) | 1.05 °C |
+| trimmed transfer at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`: curvature, both code steps, loading of VSENSE, OTA gain and offset; 0.83 °C without mismatch) | 1.005 °C |
 | VREF change between trim and use, at most ±0.2 mV | 0.12 °C |
 | tester's die temperature, known within ±0.12 °C at each insertion, extrapolated to -20 °C (2.5 times) | 0.30 °C |
-| total | 1.47 °C against 1.5 °C |
+| total | 1.425 °C against 1.5 °C |
 
-The trim script uses the temperatures written in the measurement file, so an insertion need not sit at exactly 25 or 85 °C, but the die temperature that the tester logs must be right. Errors e1 and e2 of the logged die temperature (logged less true) at the two insertions move the reading after trim by e1 + (e2 - e1)(T - 25 °C)/60 °C, which reaches 2.5 times the error at each insertion at -20 °C and 1.5 times at 100 °C. The budget assumes ±0.12 °C at each insertion, chuck setting and gradient to the die included. A tester that knows the die temperature within ±0.5 °C would cost 1.25 °C on its own. The total leaves 0.03 °C against the limit. It does not meet the stretch row's 1.0 °C: the trimmed transfer alone exceeds it in 2 of the 30 samples at sf_cold (+1.035 and +1.050 °C).
+The trim script uses the temperatures written in the measurement file, so an insertion need not sit at exactly 25 or 85 °C, but the die temperature that the tester logs must be right. Errors e1 and e2 of the logged die temperature (logged less true) at the two insertions move the reading after trim by e1 + (e2 - e1)(T - 25 °C)/60 °C, which reaches 2.5 times the error at each insertion at -20 °C and 1.5 times at 100 °C. The budget assumes ±0.12 °C at each insertion, chuck setting and gradient to the die included. A tester that knows the die temperature within ±0.5 °C would cost 1.25 °C on its own. The total leaves 0.075 °C against the limit. It does not meet the stretch row's 1.0 °C: the trimmed transfer alone exceeds it in 1 of the 30 samples at sf_cold (+1.005 °C).
 
 The offset trim, the gain trim, the OTA and the sampler are not drawn yet; their netlists carry estimated wire loads, and their extraction is not in these figures.
 
@@ -193,9 +194,9 @@ The model testbench (`bench/model_run.py`, testbench `model` of the macro's conf
 | offset block | rt_offset_trim at codes 0 and 511, VREF through 100 Ω, -20 to 100 °C in 15 °C steps | k0 and k1 over temperature, Rstring at 25 °C |
 | gain block | rt_gain_trim and rt_ota with the core and the sampler, VOFS through 700 kΩ, every code at 25 °C, the reset code from -20 to 100 °C in 10 °C steps | G_centre and ratio from the tap voltages, A from the OTA's input against VOUT at a fixed VOFS, Vos against the 25 °C tap ratio |
 
-The trim script then gives the codes from the model's own three readings, the whole macro with its extracted core and the compiled model are swept from -20 to 100 °C in 10 °C steps at those codes, and the largest difference of their readings is `model.error_c`. VSENSE and VOFS of model and macro are printed beside it, and so are the gain fit's largest residual and its code, the figure that the planted gain fault (`tests/faults/gain_tap_slip.patch`, the gate of code 20 on the tap of code 21) moves from 0.002 to 0.96 % while model_error stays at 0.068 °C (`signoff sim` at tt on a patched copy of this tree). That fault is judged on gain_step, which it fails with a step of 2.0 %.
+The trim script then gives the codes from the model's own three readings, the whole macro with its extracted core and the compiled model are swept from -20 to 100 °C in 10 °C steps at those codes, and the largest difference of their readings is `model.error_c`. VSENSE and VOFS of model and macro are printed beside it, and so are the gain fit's largest residual and its code, the figure that the planted gain fault (`tests/faults/gain_tap_slip.patch`, the gate of code 20 on the tap of code 21) moves from 0.002 to 0.96 % while model_error stays at 0.068 °C (`signoff sim` at tt on a patched copy, run before the core's follower became an nfet_01v8 and not repeated since). That fault is judged on gain_step, which it fails with a step of 2.0 % (the clean-clone run of 6927f5a).
 
-`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there, made after the offset string's ratio came to be fitted over temperature, the model's largest error was 0.066, 0.084, 0.047, 0.064 and 0.103 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
+`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there, made on the present circuits, the model's largest error was 0.066, 0.084, 0.047, 0.064 and 0.104 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
 
 ## Layout of the project
 
