@@ -102,7 +102,7 @@ The core's operating-point table (`bench/core_op.sp`, every device's margin abov
 
 ### CPU time
 
-`.ci/run` ran on clean clones of commit c6f0cdf and of commit 6927f5a, one after the other on this 8-core machine with nothing else running, each with an empty HOME. c6f0cdf took 2,873 CPU-seconds (2,676 user and 197 system) and 458 s of wall time; 6927f5a took 2,975 CPU-seconds (2,785 user and 190 system) and 478 s. The new CPU time is 1.035 of the old. The commits between them add the startup_current row, which reads the start-up testbench's own runs, and the nfet_01v8 follower, whose 16 fingers add 12 devices to the extracted core.
+`.ci/run` ran on clean clones of commit c6f0cdf and of commit 6927f5a, one after the other on this 8-core machine with nothing else running, each with an empty HOME. c6f0cdf took 2,873 CPU-seconds (2,676 user and 197 system) and 458 s of wall time; 6927f5a took 2,975 CPU-seconds (2,785 user and 190 system) and 478 s. The new CPU time is 1.035 of the old. The same machine then slowed and varied by about 20 % from run to run, so two more pairs were run on clean clones of c6f0cdf and of commit 661be3f, whose circuits, testbenches and scripts are those of 6927f5a: c6f0cdf first, 3,522 against 4,112 CPU-seconds (1.168), and 661be3f first, 4,472 against 4,118 (1.086). The three pairs average 1.096. A count that does not depend on the machine shows what the change costs: the first DC run of the VREF testbench at ss_cold takes 1,177 Newton iterations against 1,121 (5.0 % more, ngspice's `rusage totiter`), and the extracted core holds 132 devices against 120. The commits between them add the startup_current row, which reads the start-up testbench's own runs, and the nfet_01v8 follower, whose 16 fingers add 12 devices to the extracted core.
 
 Seconds of each testbench at each corner in the run of 6927f5a. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of c6f0cdf. The testbench seconds add up to 2,769 against 2,675; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 199 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner.
 
