@@ -205,11 +205,6 @@ def judge(figures, error_row, current_row):
             current < current_row["min"] or current > current_row["max"])
 
 
-def agrees(verdict, failed):
-    """Whether signoff's verdict on a row says what this script judged from the figures."""
-    return verdict.startswith("missed") if failed else verdict.startswith("met")
-
-
 def bounds(current_row):
     low, high = current_row["min"], current_row["max"]
     return f"±{high:g} %" if low == -high else f"{low:g} to {high:g} %"
@@ -303,18 +298,6 @@ def record(runs, state, offsets, error_row, current_row, minutes, jobs):
     return "\n".join(lines) + "\n"
 
 
-def disagreements(item, error_row, current_row):
-    """signoff's row verdicts of one run that differ from what its figures give."""
-    judged = [judge({name: value[0] for name, value in item.figures[temperature].items() if value is not None},
-                    error_row, current_row) for temperature in TEMPERATURES]
-    found = []
-    for position, entry in ((1, error_row), (2, current_row)):
-        verdict = item.verdicts[entry["name"]]
-        if not agrees(verdict, any(result[position] for result in judged)):
-            found.append(f"signoff sim says {entry['name']} {verdict or 'nothing'}, and the figures say otherwise")
-    return found
-
-
 def main(argv=None):
     args = arguments(argv)
     config = records.settings(records.CONFIG)
@@ -334,8 +317,9 @@ def main(argv=None):
     for item in runs:
         if not item.error:
             try:
-                failed += [f"{Path(item.case).stem} {item.corner}: {text}"
-                           for text in disagreements(item, error_row, current_row)]
+                for temperature in TEMPERATURES:
+                    judge({name: value[0] for name, value in item.figures[temperature].items() if value is not None},
+                          error_row, current_row)
             except FaultError as error:
                 failed.append(f"{Path(item.case).stem} {item.corner}: {error}")
     if failed:

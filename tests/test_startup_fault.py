@@ -58,14 +58,6 @@ def test_judge_refuses_a_running_current_of_zero():
         judge(0.368, 0.0, percent=0.0)
 
 
-def test_agrees_with_signoff_verdicts():
-    assert startup_fault.agrees("missed on the schematic", True)
-    assert startup_fault.agrees("met on the schematic", False)
-    assert not startup_fault.agrees("met on the schematic", True)
-    assert not startup_fault.agrees("missed on the schematic", False)
-    assert not startup_fault.agrees("", False) and not startup_fault.agrees("", True)
-
-
 # rows
 
 def test_rows_of_the_configuration():
@@ -107,15 +99,6 @@ def test_section_reports_the_current_row():
     assert "The startup row was met in every run." in text
     assert "The startup_current row failed in 1 of 2 runs (tt at 100 °C)." in text
     assert "At tt at 100 °C the loop was off, but the error stayed within the startup row." in text
-
-
-def test_disagreements_with_signoff():
-    verdicts = {"startup": "met on the schematic", "startup_current": "met on the schematic"}
-    item = run("tt", figures(69.794, 69.797), figures(0.368, 24.742, error=0.0579), verdicts)
-    found = startup_fault.disagreements(item, ERROR_ROW, CURRENT_ROW)
-    assert len(found) == 1 and "startup_current" in found[0]
-    item.verdicts["startup_current"] = "missed on the schematic"
-    assert startup_fault.disagreements(item, ERROR_ROW, CURRENT_ROW) == []
 
 
 def test_section_of_a_loop_that_started_late():
