@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # one ngspice run of the whole macro holds about 2.2 GB and up to 3 GB, so the job count follows memory as well as cores
 JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(len(os.sched_getaffinity(0)), os.sysconf('SC_PHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') // 3500000000)))")
 
-.PHONY: all generate typ trim test check corners mismatch startup-fault layout model datasheet
+.PHONY: all generate typ monitor trim test check corners mismatch startup-fault layout model datasheet
 
 all: check
 
@@ -14,6 +14,10 @@ generate:
 
 typ:
 	$(PYTHON) records/typ.py
+
+# the single-insertion trim's monitor table from the trim readings at the crossings
+monitor: gds
+	$(PYTHON) records/monitor.py -j $(RECORD_JOBS)
 
 trim:
 	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=meas.csv" >&2; exit 2; }

@@ -1,4 +1,4 @@
-"""Mismatch records: untrimmed spread at typical, each block's share of it, the trimmed error and the gain steps of samples."""
+"""Mismatch records: untrimmed spread at typical, each block's share of it, the trimmed error both ways and the gain steps of samples."""
 
 import argparse
 import math
@@ -257,6 +257,61 @@ def trimmed_section(results, all_limits, failures):
     return lines
 
 
+SINGLE_LIMIT_C = 1.5
+
+
+def single_section(results, all_limits, failures):
+    """The same trimmed samples after a single-insertion trim, with what the monitor saw of their slope."""
+    lines = ["## Single-insertion error", "",
+             "The same samples, trimmed by the trim script from their two readings at 25 °C alone, with the slope "
+             "that the monitor table predicts from VSENSE, and swept from -20 to 100 °C in the same run. The slope is "
+             "that of the output on the target line at gain code 16: measured is what the two-point trim derives from "
+             "the readings at 25 and 85 °C, predicted is the monitor's. One gain code steepens the output by about "
+             "1 %, so their difference in % is about the monitor's error in gain codes.", ""]
+    rows = [limit for limit in all_limits if limit.figure == "trim.single_error_c"]
+    summary, detail = [], []
+    for corner, (values, count) in results.items():
+        worst, misses, monitor = {}, {}, {}
+        for sample, printed in sorted(values.items()):
+            numbers = printed.get("single_error_c", [])
+            names = ("slope_mv_per_c", "monitor_slope_mv_per_c", "monitor_vsense_v", "single_ofs_code", "single_gain_code",
+                     "ofs_code", "gain_code")
+            if not numbers or not all(map(math.isfinite, numbers)) or any(name not in printed for name in names):
+                failures.append(f"trim at {corner}, sample {sample}: no single-insertion figures")
+                detail.append([corner, sample] + [""] * 5 + ["**no value**"])
+                continue
+            low, high = min(numbers), max(numbers)
+            missed = [limit for limit in rows if limit.misses(low, high)]
+            worst[sample], misses[sample] = records.worst(numbers), missed
+            measured, predicted = printed["slope_mv_per_c"][-1], printed["monitor_slope_mv_per_c"][-1]
+            monitor[sample] = (printed["monitor_vsense_v"][-1], 100 * (predicted / measured - 1))
+            detail.append([corner, sample,
+                           f"{printed['ofs_code'][-1]:.0f}/{printed['gain_code'][-1]:.0f}",
+                           f"{printed['single_ofs_code'][-1]:.0f}/{printed['single_gain_code'][-1]:.0f}",
+                           f"{measured:.4f} / {predicted:.4f}", f"{monitor[sample][1]:+.2f}", records.fmt(low, high),
+                           ", ".join(("stretch " if m.stretch else "") + f"{m.name} missed" for m in missed) or "met"])
+        if len(worst) < 2:
+            failures.append(f"single insertion at {corner}: only {len(worst)} of {count} samples")
+            summary.append([corner, f"{len(worst)} of {count}"] + [""] * 5 + ["**not measured**"])
+            continue
+        within = sum(abs(value) <= SINGLE_LIMIT_C for value in worst.values())
+        within_stretch = sum(abs(value) <= 1.0 for value in worst.values())
+        vsense = [value[0] for value in monitor.values()]
+        slope_error = [value[1] for value in monitor.values()]
+        summary.append([corner, f"{len(worst)} of {count}", f"{records.worst(worst.values()):+.3f}",
+                        f"{records.sigma(worst.values()):.3f}", f"{within} of {len(worst)}", f"{within_stretch} of {len(worst)}",
+                        f"{records.sigma(vsense) * 1e3:.2f}",
+                        f"{min(slope_error):+.2f} to {max(slope_error):+.2f} (sigma {records.sigma(slope_error):.2f})"])
+    lines += [records.table(["Corner", "Samples", "Worst error (°C)", "Sigma of each sample's worst (°C)",
+                             f"Within ±{SINGLE_LIMIT_C:g} °C", "Within ±1.0 °C", "Sigma of VSENSE at 25 °C (mV)",
+                             "Predicted less measured slope (%)"], summary), "",
+              "Every sample (two-point codes, single-insertion codes, measured and predicted slope in mV/°C, their "
+              "difference, the single-insertion error over temperature):", "",
+              records.table(["Corner", "Sample", "Two-point codes", "Single codes", "Slope measured / predicted",
+                             "Difference (%)", "Error (°C)", "Verdict"], detail), ""]
+    return lines
+
+
 def gain_section(results, all_limits, failures):
     lines = [f"## {GAIN_TITLE}", "",
              "The gain testbench with samples, at 25 °C and the corner's own supply, on the same seeds as the trimmed "
@@ -371,7 +426,8 @@ def main(argv=None):
         "untrimmed": ("Untrimmed reading", lambda: untrimmed_section(full, rows, args.samples, full_count, all_limits, failures)),
         "share": ("Share of each block", lambda: share_section(reference, shares, args.share, failures)),
         "margin": ("Saturation margin of the core", lambda: margin_section(margins, args.margin, failures)),
-        "trim": ("Trimmed error", lambda: trimmed_section(trimmed, all_limits, failures)),
+        "trim": ("Trimmed error", lambda: trimmed_section(trimmed, all_limits, failures)
+                 + single_section(trimmed, all_limits, failures)),
         "gain": (GAIN_TITLE, lambda: gain_section(gains, all_limits, failures)),
     }
     for part, (title, section) in sections.items():

@@ -256,3 +256,15 @@ def trimmed(corner, workdir=None, tables=None):
 def sweep(corner, ofs_code, gain_code, name="sweep", workdir=None, step=5.0):
     temps = np.arange(transfer.LOW_C, transfer.HIGH_C + step / 2, step)
     return temps, dc_vout(corner, ofs_code, gain_code, temps, name, workdir)
+
+
+def sweeps(corner, codes, name="sweeps", workdir=None, step=5.0):
+    """(temperatures, VOUT at each (offset code, gain code) pair), all swept in one ngspice run."""
+    temps = np.arange(transfer.LOW_C, transfer.HIGH_C + step / 2, step)
+    return temps, dc_points(corner, [(ofs_code, gain_code, temps) for ofs_code, gain_code in codes], name, workdir)
+
+
+def write_sweep(path, temps, vout):
+    """A sweep as (temperature, VOUT) rows, in the form of ngspice's wrdata with one scale column."""
+    lines = ["temp-sweep v(vout)"] + [f"{temp:.6e} {volts:.12e}" for temp, volts in zip(temps, vout)]
+    Path(path).write_text("\n".join(lines) + "\n")

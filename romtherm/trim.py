@@ -1,7 +1,14 @@
-"""Two-point trim of romtherm_trim from three DC readings of VOUT."""
+"""Trim of romtherm_trim from DC readings of VOUT.
+
+Two insertions: three readings, at 25 and 85 C at one offset code and at 25 C at a second, give
+the part's gain, its VSENSE and its slope. One insertion: two readings at 25 C at two offset codes
+give the gain and VSENSE, and the monitor table (romtherm/monitor.csv) gives the slope that
+VSENSE predicts. Either way the gain and offset codes are then searched together.
+"""
 
 import argparse
 import csv
+import dataclasses
 import json
 import math
 import sys
@@ -16,7 +23,13 @@ ROOT = Path(__file__).resolve().parent.parent
 OFFSET_TABLE = ROOT / "circuit" / "offset_codes.csv"
 GAIN_TABLE = ROOT / "circuit" / "gain_codes.csv"
 CURVATURE_TABLE = ROOT / "romtherm" / "curvature.csv"
+MONITOR_TABLE = ROOT / "romtherm" / "monitor.csv"
 COLUMNS = ("temp_c", "vout_v", "ofs_code", "gain_code")
+VREF_COLUMN = "vref_v"
+DEFAULT_VREF = 1.2
+# the monitor table holds VSENSE at this temperature; a single insertion must lie within MONITOR_WINDOW_C of it
+MONITOR_C = 25.0
+MONITOR_WINDOW_C = 5.0
 
 
 class TrimError(Exception):
@@ -64,6 +77,20 @@ class Tables:
 
 
 @dataclass(frozen=True)
+class Monitor:
+    """Slope of VOUT on the target line per unit of the gain table, against VSENSE at MONITOR_C."""
+    vsense: np.ndarray
+    unit_slope: np.ndarray
+
+    def slope(self, vsense_v, gain):
+        """The slope that a part of this VSENSE has at a gain code whose table value is gain."""
+        if not self.vsense[0] <= vsense_v <= self.vsense[-1]:
+            raise TrimError(f"monitor out of range: VSENSE at {MONITOR_C:g} C is {vsense_v:.5f} V, the monitor table "
+                            f"spans {self.vsense[0]:.5f} to {self.vsense[-1]:.5f} V")
+        return float(np.interp(vsense_v, self.vsense, self.unit_slope)) * gain
+
+
+@dataclass(frozen=True)
 class Result:
     ofs_code: int
     gain_code: int
@@ -71,6 +98,16 @@ class Result:
     residual_temp_c: float
     gain_eff: float
     vofs_target_v: float
+    vsense_v: float
+    slope_v_per_c: float = None
+    monitor_vsense_v: float = None
+
+
+@dataclass(frozen=True)
+class Pivot:
+    """What the two readings at the pivot temperature give: the loaded gain and VSENSE."""
+    reading: Reading
+    gain_now: float
     vsense_v: float
 
 
@@ -129,6 +166,21 @@ def load_tables(offset=OFFSET_TABLE, gain=GAIN_TABLE, curvature=CURVATURE_TABLE)
     return Tables(ratio, gains, *curvature_table(curvature))
 
 
+def monitor_table(path=MONITOR_TABLE):
+    """The monitor table: VSENSE at MONITOR_C against the slope per unit of the gain table."""
+    fields, rows = _rows(path)
+    for name in ("vsense_v", "unit_slope_v_per_c"):
+        if name not in fields:
+            raise TrimError(f"{path}: no column {name}")
+    vsense = np.array([_number(row["vsense_v"], f"{path} vsense_v") for row in rows])
+    slope = np.array([_number(row["unit_slope_v_per_c"], f"{path} unit_slope_v_per_c") for row in rows])
+    if len(vsense) < 2 or np.any(np.diff(vsense) <= 0):
+        raise TrimError(f"{path}: needs two or more rising values of vsense_v")
+    if np.any(slope <= 0):
+        raise TrimError(f"{path}: slopes must be positive")
+    return Monitor(vsense, slope)
+
+
 def curvature_table(path):
     """(temperatures, bends, VSENSE of each process point, slope loading of each) from the curvature table.
 
@@ -164,6 +216,14 @@ def curvature_table(path):
 
 
 def read_measurements(path):
+    return read_file(path)[0]
+
+
+def read_file(path):
+    """(readings, measured VREF) of a measurement file; VREF is None without a vref_v column.
+
+    The vref_v column, where there is one, must hold the same positive value in every row.
+    """
     fields, rows = _rows(path)
     missing = [name for name in COLUMNS if name not in fields]
     if missing:
@@ -173,7 +233,21 @@ def read_measurements(path):
                         _code(row["ofs_code"], f"{path} row {n} ofs_code", 511),
                         _code(row["gain_code"], f"{path} row {n} gain_code", 31))
                 for n, row in enumerate(rows, 2)]
-    return readings
+    vref = None
+    if VREF_COLUMN in fields:
+        values = {_number(row[VREF_COLUMN], f"{path} row {n} {VREF_COLUMN}") for n, row in enumerate(rows, 2)}
+        if len(values) != 1:
+            raise TrimError(f"{path}: {VREF_COLUMN} differs between rows ({', '.join(f'{v:g}' for v in sorted(values))}); "
+                            "one insertion has one measured VREF")
+        vref = values.pop()
+        if vref <= 0:
+            raise TrimError(f"{path}: {VREF_COLUMN} {vref:g} is not a positive voltage")
+    return readings, vref
+
+
+def single_insertion(readings):
+    """Whether the readings are those of one insertion: every reading at one temperature."""
+    return len({reading.temp_c for reading in readings}) == 1
 
 
 def _arrange(readings):
@@ -200,30 +274,90 @@ def _arrange(readings):
     return pivot[0], high[0], other
 
 
-def compute(readings, tables, vref=1.2, low_c=transfer.LOW_C, high_c=transfer.HIGH_C):
-    low, high, other = _arrange(readings)
-    slope_target = transfer.SLOPE_V_PER_C
-
-    # gain from the output's step per offset code
+def pivot(low, other, tables, vref):
+    """The loaded gain from the output's step per offset code, and VSENSE at the pivot."""
     vofs_low = vref * tables.ratio[low.ofs_code]
     step_v = vref * (tables.ratio[other.ofs_code] - tables.ratio[low.ofs_code])
     gain_now = (other.vout_v - low.vout_v) / step_v - 1
     if gain_now <= 0:
         raise TrimError(f"the offset step gives a gain of {gain_now:.3g}: the readings are inconsistent")
-
     # sensor voltage at the pivot, which also places the part between the process points
-    vsense = vofs_low - (low.vout_v - vofs_low) / gain_now
+    return Pivot(low, gain_now, vofs_low - (low.vout_v - vofs_low) / gain_now)
+
+
+def two_point_slope(readings, tables, vref=DEFAULT_VREF):
+    """(pivot, slope of VOUT on the target line at the readings' gain code) from three readings."""
+    low, high, other = _arrange(readings)
+    point = pivot(low, other, tables, vref)
 
     # best-fit slope from the chord, less the curvature
     span = high.temp_c - low.temp_c
     chord = (high.vout_v - low.vout_v) / span
-    bend = float(tables.curvature(high.temp_c, vsense) - tables.curvature(low.temp_c, vsense)) / span
+    bend = float(tables.curvature(high.temp_c, point.vsense_v) - tables.curvature(low.temp_c, point.vsense_v)) / span
     slope_now = chord / (1 + bend)
 
     # the slope as it will be on the target line, whose VOUT at the pivot differs from this reading's
-    slope_now *= 1 + tables.loading(vsense) * (low.vout_v - transfer.vout(low.temp_c))
+    slope_now *= 1 + tables.loading(point.vsense_v) * (low.vout_v - transfer.vout(low.temp_c))
     if slope_now <= 0:
         raise TrimError(f"the output falls with temperature ({chord * 1e3:.3g} mV/C)")
+    return point, slope_now
+
+
+def compute(readings, tables, vref=DEFAULT_VREF, low_c=transfer.LOW_C, high_c=transfer.HIGH_C):
+    """Codes from three readings at two insertions."""
+    point, slope_now = two_point_slope(readings, tables, vref)
+    return search(point, slope_now, tables, vref, low_c, high_c)
+
+
+def _arrange_single(readings):
+    """(pivot at the lower offset code, reading at the higher one) of one insertion, independent of row order."""
+    if len(readings) != 2:
+        raise TrimError(f"a single insertion needs two readings, found {len(readings)}")
+    if not single_insertion(readings):
+        raise TrimError("the two readings of a single insertion must be at one temperature")
+    temp = readings[0].temp_c
+    if abs(temp - MONITOR_C) > MONITOR_WINDOW_C:
+        raise TrimError(f"a single insertion at {temp:g} C is more than {MONITOR_WINDOW_C:g} C from the monitor "
+                        f"table's {MONITOR_C:g} C")
+    if readings[0].gain_code != readings[1].gain_code:
+        raise TrimError("the gain code must match in both readings")
+    low, other = sorted(readings, key=lambda reading: reading.ofs_code)
+    if low.ofs_code == other.ofs_code:
+        raise TrimError(f"the two readings at {temp:g} C must use different offset codes")
+    return low, other
+
+
+def single_slope(readings, tables, monitor, vref):
+    """(pivot, predicted slope on the target line at the readings' gain code, VSENSE at MONITOR_C) of one insertion.
+
+    VSENSE falls with temperature by the slope over the loaded gain, so a reading away from
+    MONITOR_C is moved there before the table is read; two passes settle that move.
+    """
+    low, other = _arrange_single(readings)
+    point = pivot(low, other, tables, vref)
+    unit = tables.gain[low.gain_code]
+    vsense = point.vsense_v
+    for _ in range(2):
+        slope_now = monitor.slope(vsense, unit)
+        vsense = point.vsense_v + slope_now / point.gain_now * (low.temp_c - MONITOR_C)
+    return point, monitor.slope(vsense, unit), vsense
+
+
+def compute_single(readings, tables, monitor, vref, low_c=transfer.LOW_C, high_c=transfer.HIGH_C):
+    """Codes from two readings at one insertion, with the slope that the monitor table predicts."""
+    point, slope_now, vsense = single_slope(readings, tables, monitor, vref)
+    result = search(point, slope_now, tables, vref, low_c, high_c)
+    return dataclasses.replace(result, monitor_vsense_v=vsense)
+
+
+def search(point, slope_now, tables, vref, low_c=transfer.LOW_C, high_c=transfer.HIGH_C):
+    """The gain and offset codes whose predicted peak error from low_c to high_c is least.
+
+    point is the pivot reading with its loaded gain and VSENSE, and slope_now the slope of VOUT
+    on the target line at the pivot's gain code, measured or predicted.
+    """
+    low, gain_now, vsense = point.reading, point.gain_now, point.vsense_v
+    slope_target = transfer.SLOPE_V_PER_C
 
     # gain code
     wanted = tables.gain[low.gain_code] * slope_target / slope_now
@@ -269,24 +403,44 @@ def compute(readings, tables, vref=1.2, low_c=transfer.LOW_C, high_c=transfer.HI
     gain_new, vofs = aim(gain_code)
     error = predicted(gain_code, ofs_code)
     worst = int(np.argmax(np.abs(error)))
-    return Result(ofs_code, gain_code, float(error[worst]), float(temps[worst]), float(gain_new), float(vofs), float(vsense))
+    return Result(ofs_code, gain_code, float(error[worst]), float(temps[worst]), float(gain_new), float(vofs), float(vsense),
+                  float(slope_now))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="trim", description="trim codes of romtherm_trim from three DC readings")
-    parser.add_argument("meas", help="CSV with columns temp_c, vout_v, ofs_code, gain_code")
-    parser.add_argument("--vref", type=float, default=1.2, help="reference used while measuring, in volts")
+    parser = argparse.ArgumentParser(prog="trim", description="trim codes of romtherm_trim from DC readings at one or two insertions")
+    parser.add_argument("meas", help="CSV with columns temp_c, vout_v, ofs_code, gain_code and, for one insertion, vref_v")
+    parser.add_argument("--vref", type=float, help=f"reference used while measuring, in volts (default: the file's vref_v, else {DEFAULT_VREF})")
     parser.add_argument("--offset-table", default=OFFSET_TABLE)
     parser.add_argument("--gain-table", default=GAIN_TABLE)
     parser.add_argument("--curvature", default=CURVATURE_TABLE)
+    parser.add_argument("--monitor", default=MONITOR_TABLE, help="monitor table of a single insertion")
     parser.add_argument("--out", help="write the codes as JSON here")
     args = parser.parse_args(argv)
     try:
         tables = load_tables(args.offset_table, args.gain_table, args.curvature)
-        result = compute(read_measurements(args.meas), tables, args.vref)
+        readings, measured = read_file(args.meas)
+        if measured is not None and args.vref is not None and not math.isclose(measured, args.vref, rel_tol=1e-9):
+            raise TrimError(f"--vref {args.vref:g} differs from the file's {VREF_COLUMN} {measured:g}")
+        vref = measured if measured is not None else args.vref if args.vref is not None else DEFAULT_VREF
+        single = single_insertion(readings)
+        if single:
+            if len(readings) != 2:
+                raise TrimError(f"all {len(readings)} readings are at {readings[0].temp_c:g} C: the two temperatures must "
+                                "differ, or a single insertion takes two readings")
+            if measured is None:
+                raise TrimError(f"a single insertion needs the measured VREF in a {VREF_COLUMN} column, since the "
+                                "monitor reads VSENSE through it")
+            result = compute_single(readings, tables, monitor_table(args.monitor), vref)
+        else:
+            result = compute(readings, tables, vref)
     except TrimError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 2
+    if single:
+        print(f"single insertion at {readings[0].temp_c:g} C, VREF {vref:.5f} V")
+        print(f"monitor: VSENSE at {MONITOR_C:g} C = {result.monitor_vsense_v:.5f} V, predicted slope "
+              f"{result.slope_v_per_c * 1e3:.4f} mV/C at gain code {readings[0].gain_code}")
     print(f"ofs_code = {result.ofs_code}")
     print(f"gain_code = {result.gain_code}")
     print(f"range: offset code {result.ofs_code} in 0..511, gain code {result.gain_code} in 0..31, ok")
