@@ -425,7 +425,12 @@ def main():
     os.makedirs(folder, exist_ok=True)
     for name, ports, plan in (("rt_startup", STARTUP_PORTS, startup), ("rt_core", CORE_PORTS, core)):
         rows, capacitor = plan()
-        build(name, rows, ports, capacitor).write(os.path.join(folder, f"{name}.gds"))
+        # written under a name of this process and then renamed, so that two make targets that
+        # draw at once never leave a cell half written for the other's runs
+        path = os.path.join(folder, f"{name}.gds")
+        partial = os.path.join(folder, f".{name}.{os.getpid()}.gds")
+        build(name, rows, ports, capacitor).write(partial)
+        os.replace(partial, path)
 
 
 if __name__ == "__main__":
