@@ -40,6 +40,8 @@ BENCH_MINUTES = 15
 READING_STEP_C = 0.1
 INSERTIONS_C = (25.0, 85.0)
 TESTER_ACCURACY_C = 0.12
+# the measured VREF that a single insertion's monitor assumes, in %
+VREF_ACCURACY_PCT = 0.15
 
 # area estimate: footprint of each device (um), then one placement factor
 MOS_EXTRA_L = 1.4     # two 0.29 um contacted diffusions and 0.8 um to the next strip
@@ -55,6 +57,11 @@ MISMATCH_CORNERS = ("tt", "sf_cold")
 GAIN_SUMMARY = ["Corner", "Samples", "Largest step (%)", "Sigma of the largest (%)", "Smallest step (%)",
                 "Sigma of the smallest (%)", "Largest step over gain_step"]
 GAIN_SAMPLES = ["Corner", "Sample", "Largest step (%)", "Smallest step (%)"]
+SINGLE_TITLE = "Single-insertion error"
+SINGLE_SUMMARY = ["Corner", "Samples", "Worst error (°C)", "Sigma of each sample's worst (°C)", "Within ±1.5 °C",
+                  "Within ±1.0 °C", "Sigma of VSENSE at 25 °C (mV)", "Predicted less measured slope (%)"]
+SINGLE_SAMPLES = ["Corner", "Sample", "Two-point codes", "Single codes", "Slope measured / predicted",
+                  "Difference (%)", "Error (°C)", "Verdict"]
 
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "fs_cold": "tab:green", "sf_cold": "tab:orange"}
 
@@ -264,14 +271,28 @@ class Trim:
     temps: np.ndarray
     vout: np.ndarray
     error: np.ndarray
+    single: "Single" = None
 
 
-def read_trim(folder):
-    log = folder / "command.log"
-    values = log_values(log)
-    errors = np.array(values.get("error_c", []))
+@dataclass
+class Single:
+    """The single-insertion trim of the same run: its codes, the monitor and the error after it."""
+    ofs_code: int
+    gain_code: int
+    vsense_v: float
+    slope_mv_per_c: float
+    monitor_slope_mv_per_c: float
+    error: np.ndarray
+    readings: list
+
+    @property
+    def monitor_error_pct(self):
+        return 100 * (self.monitor_slope_mv_per_c / self.slope_mv_per_c - 1)
+
+
+def _checked_sweep(folder, name, errors, log):
     try:
-        sweep = np.array(records.sweep_table(folder / "sim" / "sweep.dat"))
+        sweep = np.array(records.sweep_table(folder / "sim" / name))
     except records.RecordError as error:
         raise DatasheetError(str(error)) from None
     temps, vout = sweep[:, 0], sweep[:, 1]
@@ -280,7 +301,45 @@ def read_trim(folder):
     # the sweep and the printed error must tell the same story
     if np.abs(transfer.reading(vout) - temps - errors).max() > 2e-3:
         raise DatasheetError(f"{folder}: the printed errors do not follow from the sweep's VOUT")
-    return Trim(int(one(values, "ofs_code", log)), int(one(values, "gain_code", log)), temps, vout, errors)
+    return temps, vout
+
+
+def read_trim(folder, single=True):
+    log = folder / "command.log"
+    values = log_values(log)
+    errors = np.array(values.get("error_c", []))
+    temps, vout = _checked_sweep(folder, "sweep.dat", errors, log)
+    found = Trim(int(one(values, "ofs_code", log)), int(one(values, "gain_code", log)), temps, vout, errors)
+    if single:
+        single_errors = np.array(values.get("single_error_c", []))
+        single_temps, _ = _checked_sweep(folder, "single_sweep.dat", single_errors, log)
+        if not np.array_equal(single_temps, temps):
+            raise DatasheetError(f"{folder}: the two sweeps differ in their temperatures")
+        found.single = Single(int(one(values, "single_ofs_code", log)), int(one(values, "single_gain_code", log)),
+                              one(values, "monitor_vsense_v", log), one(values, "slope_mv_per_c", log),
+                              one(values, "monitor_slope_mv_per_c", log), single_errors, recorded_readings(folder / "sim"))
+    return found
+
+
+def recorded_readings(folder):
+    """The three readings of a trim testbench run, from its readings.dat, as macro.readings made them."""
+    found = wrdata(folder / "readings.dat", 3)
+    pivot = macro.in_order(found[:2], macro.sweep_lines([macro.TRIM_LOW_C, macro.TRIM_HIGH_C], "")[1])
+    return [trim.Reading(macro.TRIM_LOW_C, float(pivot[0]), macro.RESET_OFS, macro.RESET_GAIN),
+            trim.Reading(macro.TRIM_HIGH_C, float(pivot[1]), macro.RESET_OFS, macro.RESET_GAIN),
+            trim.Reading(macro.TRIM_LOW_C, float(found[2]), macro.SECOND_OFS, macro.RESET_GAIN)]
+
+
+def vref_codes_per_pct(readings, vref, tables=None, monitor=None):
+    """Gain codes by which the monitor moves per 1 % of error in the measured VREF, from one insertion's readings."""
+    tables, monitor = tables or trim.load_tables(), monitor or trim.monitor_table()
+    first = [reading for reading in readings if reading.temp_c == macro.TRIM_LOW_C]
+    try:
+        slopes = [trim.single_slope(first, tables, monitor, vref * factor)[1] for factor in (0.995, 1.005)]
+    except trim.TrimError as error:
+        raise DatasheetError(f"the monitor at VREF within ±0.5 %: {error}") from None
+    step = float(np.log(tables.gain[1:] / tables.gain[:-1]).mean())
+    return float(np.log(slopes[1] / slopes[0]) / step)
 
 
 def offset_steps(folder):
@@ -490,19 +549,22 @@ def deck_codes(path):
 
 # records of make corners and make typ
 
-def read_sweep(path):
-    """{supply: (temperatures, VOUT, errors)} of a trimmed sweep that make corners recorded."""
+SWEEP_COLUMNS = "vdd_v,temp_c,vout_v,error_c,single_vout_v,single_error_c"
+
+
+def read_sweep(path, single=False):
+    """{supply: (temperatures, VOUT, errors)} of a trimmed sweep that make corners recorded, two-point or single-insertion."""
     lines = [line for line in _text(path).splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or lines[0].strip() != "vdd_v,temp_c,vout_v,error_c":
-        raise DatasheetError(f"{path}: expected the columns vdd_v,temp_c,vout_v,error_c")
+    if not lines or lines[0].strip() != SWEEP_COLUMNS:
+        raise DatasheetError(f"{path}: expected the columns {SWEEP_COLUMNS}")
     curves = {}
     for line in lines[1:]:
         try:
-            vdd, temp, vout, error = (float(word) for word in line.split(","))
+            vdd, temp, vout, error, single_vout, single_error = (float(word) for word in line.split(","))
         except ValueError:
             raise DatasheetError(f"{path}: unreadable line {line!r}") from None
         curves.setdefault(vdd, ([], [], []))
-        for column, value in zip(curves[vdd], (temp, vout, error)):
+        for column, value in zip(curves[vdd], (temp, single_vout, single_error) if single else (temp, vout, error)):
             column.append(value)
     return {vdd: tuple(np.array(column) for column in columns) for vdd, columns in curves.items()}
 
@@ -523,21 +585,7 @@ def read_gain_mismatch(path):
 
     The summary table must follow from the table of samples, and every sample of a corner must have been measured.
     """
-    text = _text(path)
-    found = re.search(r"^## Gain steps\n(.*?)(?=^## |\Z)", text, re.M | re.S)
-    if not found:
-        raise DatasheetError(f"{path}: no section Gain steps; make mismatch writes it")
-    tables, current = [], None
-    for line in found[1].splitlines():
-        if line.startswith("|"):
-            if current is None:
-                current = []
-                tables.append(current)
-            current.append(line.strip())
-        else:
-            current = None
-    if len(tables) != 2:
-        raise DatasheetError(f"{path}: the gain section holds {len(tables)} tables, not its summary and its samples")
+    tables = _section_tables(path, "Gain steps", "gain")
     summary = _record_rows(tables[0], GAIN_SUMMARY, path)
     samples = {}
     for cells in _record_rows(tables[1], GAIN_SAMPLES, path):
@@ -569,6 +617,92 @@ def read_gain_mismatch(path):
     if missing := [corner for corner in MISMATCH_CORNERS if corner not in samples]:
         raise DatasheetError(f"{path}: no gain steps at {', '.join(missing)}")
     return samples
+
+
+def _section_tables(path, title, what):
+    """The two tables (summary, then samples) of a section of the mismatch record, as lists of lines."""
+    text = _text(path)
+    found = re.search(rf"^## {re.escape(title)}\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not found:
+        raise DatasheetError(f"{path}: no section {title}; make mismatch writes it")
+    tables, current = [], None
+    for line in found[1].splitlines():
+        if line.startswith("|"):
+            if current is None:
+                current = []
+                tables.append(current)
+            current.append(line.strip())
+        else:
+            current = None
+    if len(tables) != 2:
+        raise DatasheetError(f"{path}: the {what} section holds {len(tables)} tables, not its summary and its samples")
+    return tables
+
+
+def read_single_mismatch(path):
+    """{corner: {sample: SingleSample}} of the mismatch record's single-insertion section.
+
+    Every sample of a corner that its summary counts must have a row, with its error over temperature.
+    """
+    summary_lines, sample_lines = _section_tables(path, SINGLE_TITLE, "single-insertion")
+    summary = _record_rows(summary_lines, SINGLE_SUMMARY, path)
+    samples = {}
+    for cells in _record_rows(sample_lines, SINGLE_SAMPLES, path):
+        error = re.fullmatch(rf"({records.NUMBER})(?: to ({records.NUMBER}))?", cells[6])
+        codes = [re.fullmatch(r"(\d+)/(\d+)", cell) for cell in cells[2:4]]
+        try:
+            sample, difference = int(cells[1]), float(cells[5])
+        except ValueError:
+            error = None
+        if not error or not all(codes):
+            raise DatasheetError(f"{path}: unreadable single-insertion sample row {' | '.join(cells)}")
+        low = float(error[1])
+        high = float(error[2]) if error[2] else low
+        if sample in samples.get(cells[0], {}):
+            raise DatasheetError(f"{path}: sample {sample} at {cells[0]} is given twice")
+        samples.setdefault(cells[0], {})[sample] = SingleSample(
+            low, high, difference, (int(codes[0][1]), int(codes[0][2])), (int(codes[1][1]), int(codes[1][2])))
+    for cells in summary:
+        counted = re.fullmatch(r"(\d+) of (\d+)", cells[1])
+        if not counted:
+            raise DatasheetError(f"{path}: unreadable single-insertion summary row {' | '.join(cells)}")
+        measured = samples.get(cells[0], {})
+        if int(counted[1]) != int(counted[2]) or len(measured) != int(counted[2]):
+            raise DatasheetError(f"{path}: {cells[1]} samples at {cells[0]} and {len(measured)} sample rows; "
+                                 "every sample must give its single-insertion error")
+    if set(cells[0] for cells in summary) != set(samples):
+        raise DatasheetError(f"{path}: the single-insertion summary's corners are not those of the samples")
+    if missing := [corner for corner in MISMATCH_CORNERS if corner not in samples]:
+        raise DatasheetError(f"{path}: no single-insertion samples at {', '.join(missing)}")
+    return samples
+
+
+@dataclass
+class SingleSample:
+    low: float
+    high: float
+    monitor_error_pct: float
+    two_point: tuple
+    single: tuple
+
+
+def share_within(samples, limit):
+    """(count within ±limit, estimated share within it in %) of samples' least and greatest errors.
+
+    The estimate takes each part's greatest and least error as independent normal variables with the
+    samples' mean and sigma, and is the product of the two one-sided shares.
+    """
+    values = list(samples.values())
+    count = sum(-limit <= value.low and value.high <= limit for value in values)
+    if len(values) < 2:
+        raise DatasheetError("a share needs two or more samples")
+    highs, lows = [value.high for value in values], [value.low for value in values]
+
+    def below(mean, sigma, bound):
+        return 0.5 * (1 + math.erf((bound - mean) / (sigma * math.sqrt(2)))) if sigma > 0 else float(mean <= bound)
+
+    share = below(np.mean(highs), np.std(highs, ddof=1), limit) * (1 - below(np.mean(lows), np.std(lows, ddof=1), -limit))
+    return count, 100 * share
 
 
 def _record_rows(lines, header, path):
@@ -622,7 +756,7 @@ def _save(figure, path):
         raise DatasheetError(f"{path}: {path.stat().st_size} bytes, more than a datasheet plot should take")
 
 
-def plot_error(path, trims, crossings, run_name):
+def plot_error(path, trims, crossings, run_name, single=False):
     plt = _pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     names = sorted({name for name, _, _, _ in crossings})
@@ -630,7 +764,8 @@ def plot_error(path, trims, crossings, run_name):
         label = f"{len(names)} crossings (make corners)" if index == 0 else None
         axes.plot(temps, errors, color="0.7", linewidth=0.8, label=label)
     for corner, trim in trims.items():
-        axes.plot(trim.temps, trim.error, "o-", markersize=2.5, color=COLOURS.get(corner), label=corner)
+        errors = trim.single.error if single else trim.error
+        axes.plot(trim.temps, errors, "o-", markersize=2.5, color=COLOURS.get(corner), label=corner)
     for limit in (-1.5, 1.5):
         axes.axhline(limit, color="red", linewidth=0.8)
     axes.set_xlabel("temperature (°C)")
@@ -638,7 +773,8 @@ def plot_error(path, trims, crossings, run_name):
     axes.set_ylim(-1.7, 1.7)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=3, loc="lower center")
-    axes.set_title(f"trimmed error at the corners of\n{run_name}", fontsize=9)
+    kind = "single-insertion trim at 25 °C" if single else "two-point trim at 25 and 85 °C"
+    axes.set_title(f"error after {kind} at the corners of\n{run_name}", fontsize=9)
     _save(figure, path)
 
 
@@ -765,14 +901,21 @@ def write(args):
     sweeps = sorted((ROOT / "records" / "sweeps").glob("*.csv"))
     if not sweeps:
         raise DatasheetError("records/sweeps: no sweeps; make corners writes them")
-    crossings = []
+    crossings, single_crossings = [], []
     for path in sweeps:
         if path.stem not in corners:
             crossings += [(path.stem, vdd, temps, errors) for vdd, (temps, _, errors) in read_sweep(path).items()]
+            single_crossings += [(path.stem, vdd, temps, errors)
+                                 for vdd, (temps, _, errors) in read_sweep(path, single=True).items()]
     bends = read_curvature(ROOT / "romtherm" / "curvature.csv")
     if len(bends) != 3:
         raise DatasheetError(f"romtherm/curvature.csv: {len(bends)} processes where make typ writes 3")
     gain_spread = read_gain_mismatch(ROOT / MISMATCH)
+    single_spread = read_single_mismatch(ROOT / MISMATCH)
+    vref_codes = {corner: vref_codes_per_pct(trims[corner].single.readings,
+                                             float(next(c for c in config["corner"] if c["name"] == corner)
+                                                   .get("params", {}).get("vref", trim.DEFAULT_VREF)))
+                  for corner in corners}
     gain_limit = next((spec.get("max") for spec in config["spec"] if spec["name"] == "gain_step"), None)
     if gain_limit is None:
         raise DatasheetError(f"{CONFIG}: no row gain_step with a max")
@@ -788,7 +931,8 @@ def write(args):
 
     facts = SimpleNamespace(run_name=run_title(commit), report=report, rows=rows, cell_rows=cell_rows, values=values,
                             pending=pending, corners=corners, cell_verdicts=cell_verdicts, trims=trims, offsets=offsets,
-                            gains=gains, gain_spread=gain_spread, gain_limit=gain_limit, loops=loops, currents=currents,
+                            gains=gains, gain_spread=gain_spread, gain_limit=gain_limit, single_spread=single_spread,
+                            vref_codes=vref_codes, single_crossings=single_crossings, loops=loops, currents=currents,
                             benches=benches, blocks=blocks, areas=areas, bends=bends,
                             typical=typical, circuits=f"`circuit/` of {commit if checkout else 'this checkout'}",
                             command=recorded_command(args))
@@ -796,6 +940,7 @@ def write(args):
 
     title = run_title(commit, code=False)
     plot_error(doc / "datasheet_error.png", trims, crossings, title)
+    plot_error(doc / "datasheet_single_error.png", trims, single_crossings, title, single=True)
     plot_vout(doc / "datasheet_vout.png", trims, title)
     plot_steps(doc / "datasheet_offset_steps.png", {corner: steps for corner, (steps, _) in offsets.items()}, 0.25,
                "offset step (°C)", f"offset trim, step of each code at the trimmed gain\n{title}")
@@ -803,7 +948,7 @@ def write(args):
                f"gain trim, slope step of each code at 25 °C\n{title}")
 
     out.write_text(text)
-    print(f"wrote {out} and four plots beside it")
+    print(f"wrote {out} and five plots beside it")
 
 
 def compose(d):
@@ -821,7 +966,8 @@ def compose(d):
         "from 1.62 to 1.98 V. A self-biased threshold-voltage loop with an active attenuator presents VSENSE, which "
         "falls by about 2.2 mV/°C. A two-stage Miller OTA wired as a difference amplifier subtracts VSENSE from VOFS, "
         "a tap of a resistor string fed from VREF, and scales the difference by its feedback chain. After a two-point "
-        "trim at 25 and 85 °C every part follows one transfer function, so the ADC needs no table of its own.",
+        "trim at 25 and 85 °C, or a single-insertion trim at 25 °C, every part follows one transfer function, so the "
+        "ADC needs no table of its own.",
         "",
         f"Every figure below names its source. The specification's rows come from {run_name} "
         f"(verdict SIGNOFF {report['verdict']}). Its testbenches simulate the extracted rt_core and "
@@ -895,7 +1041,7 @@ def compose(d):
     lines += [
         "## Normal operation",
         "",
-        "### Trim",
+        "### Trim at two insertions",
         "",
         "The part is read three times on the tester: at 25 and 85 °C with the reset codes (offset 256, gain 16), and "
         "at 25 °C with offset code 320. `make trim MEAS=meas.csv` (`romtherm/trim.py`) takes these readings, corrects "
@@ -918,6 +1064,7 @@ def compose(d):
         "errors above, whose testbench reads its temperatures exactly.",
         "",
     ]
+    lines += single_lines(d)
 
     # reference, supply and start-up
     sensitivities = {corner: per_corner(values, "vref_sensitivity", corner)[0] for corner in corners}
@@ -1098,6 +1245,73 @@ def compose(d):
         "",
     ]
     return "\n".join(lines)
+
+
+def single_lines(d):
+    """The single-insertion trim: readings, what it assumes of the tester, the corners and the mismatch samples."""
+    run_name, trims, corners, values = d.run_name, d.trims, d.corners, d.values
+    rows = []
+    for corner in corners:
+        found = trims[corner].single
+        rows.append([corner, f"{trims[corner].ofs_code}/{trims[corner].gain_code}", f"{found.ofs_code}/{found.gain_code}",
+                     f"{found.vsense_v:.4f}", f"{found.monitor_error_pct:+.2f}",
+                     f"{found.error.min():+.2f} to {found.error.max():+.2f}", f"{d.vref_codes[corner]:+.2f}"])
+    steepest = max(abs(codes) for codes in d.vref_codes.values())
+    span = transfer.HIGH_C - transfer.PIVOT_C
+    lines = [
+        "### Trim at one insertion",
+        "",
+        "Production may read each part at one temperature only. The part is then read twice at 25 °C, with the reset "
+        "codes and with offset code 320, and the tester's measured VREF goes into the measurement file as a column "
+        "`vref_v`. `make trim MEAS=meas.csv` recognises such a file by its single temperature. The two readings give "
+        "the loaded gain and VSENSE at 25 °C. The monitor table (`romtherm/monitor.csv`, written by `make monitor`, "
+        f"last changed in {last_commit('romtherm/monitor.csv')}) gives the slope that VSENSE predicts, and the script "
+        "searches the gain and offset codes together as the two-point trim does. The table is fitted on the crossings "
+        "whose process, supply and resistor corner no corner below repeats (`records/monitor.md`), so the corners "
+        "below test it.",
+        "",
+        f"The codes and errors below are those of the trim testbench in {run_name}, which trims each corner both ways "
+        "from the same readings. The slope column is the monitor's predicted slope less the slope that the two-point "
+        "trim measured, in %; one gain code is about 1 %. The last column is the monitor's move in gain codes per 1 % "
+        "of error in the measured VREF.",
+        "",
+        *table(["Corner", "Two-point codes", "Single-insertion codes", "VSENSE at 25 °C (V)", "Slope, predicted less measured (%)",
+                "Error after single-insertion trim (°C)", "Gain codes per 1 % of VREF"], rows),
+        "",
+        "![single-insertion error](datasheet_single_error.png)",
+        "",
+        f"A single insertion assumes the die temperature known within ±{TESTER_ACCURACY_C:g} °C at its one insertion. "
+        "Its slope comes from the monitor and not from a second temperature, so that error moves the reading by the "
+        f"same ±{TESTER_ACCURACY_C:g} °C over the whole range rather than growing towards its ends. The measured VREF "
+        f"must be known within ±{VREF_ACCURACY_PCT:g} % ({VREF_ACCURACY_PCT / 100 * 1200:.1f} mV at 1.2 V): the "
+        f"monitor moves by up to {steepest:.2f} gain codes per 1 % of VREF, so that accuracy holds it within "
+        f"{steepest * VREF_ACCURACY_PCT:.2f} code, about {steepest * VREF_ACCURACY_PCT * span / 100:.2f} °C at "
+        f"{transfer.HIGH_C:g} °C for a step of 1 %. The offset code does not depend on the measured VREF, since the "
+        "string is ratiometric to it. The VREF that the radio feeds the macro in use must still be the tester's, "
+        "as for the two-point trim.",
+        "",
+    ]
+    counts = []
+    for corner, samples in d.single_spread.items():
+        within, share = share_within(samples, 1.5)
+        within_stretch, share_stretch = share_within(samples, 1.0)
+        differences = [sample.monitor_error_pct for sample in samples.values()]
+        moved = sum(sample.single[1] != sample.two_point[1] for sample in samples.values())
+        counts.append([corner, len(samples), f"{min(differences):+.2f} to {max(differences):+.2f}",
+                       f"{moved} of {len(samples)}",
+                       f"{min(s.low for s in samples.values()):+.2f} to {max(s.high for s in samples.values()):+.2f}",
+                       f"{within} of {len(samples)} ({share:.1f} %)", f"{within_stretch} of {len(samples)} ({share_stretch:.1f} %)"])
+    lines += [
+        "Under mismatch the slope spreads about its corner's value while VSENSE, which the monitor reads, hardly moves, "
+        "so the monitor cannot see that spread. `make mismatch` trims its samples at tt and sf_cold both ways from the "
+        f"same readings (`records/mismatch.md`, last changed in {last_commit(MISMATCH)}). The share in brackets takes "
+        "each part's greatest and least error as normal with the samples' mean and sigma.",
+        "",
+        *table(["Corner", "Samples", "Slope, predicted less measured (%)", "Gain code other than the two-point one",
+                "Error after single-insertion trim (°C)", "Within ±1.5 °C", "Within ±1.0 °C"], counts),
+        "",
+    ]
+    return lines
 
 
 def gain_mismatch_lines(spread, limit):

@@ -146,6 +146,9 @@ Gmin stepping carried through a sweep
 
    Points at -10 C and below still fall back at every corner, even in 1 C steps from 0 C. The core and start-up alone show it: the core alone converges down to -20 C, with the start-up Newton fails from -10 C down, and without the start-up's injector from -12 C down. The start-up's sense node sits 20 to 60 mV above ground in the running macro, where the sense device works at almost zero drain voltage; the cause inside the models was not traced. It costs about 12 CPU-s a sweep and is left as it is.
 
+Two record targets drew the layout at once
+   ``make corners`` and ``make mismatch`` were started together, and each first runs ``make gds``, so two copies of the layout script wrote build/layout/rt_core.gds and rt_startup.gds at the same moment (KLayout warned that it could not make or remove its backup files). A run that extracts a cell while the other copy is writing it could simulate a half-written cell. Both record runs were stopped before they had written a record, the cells were drawn again and checked to be the same byte for byte on a second draw, and the layout script now writes each cell under a name of its own process and renames it into place, so a reader sees either the old cell or the new one.
+
 A second DC solution of the core
    Plain Newton without gmin or source stepping found a second solution of the core alone at tt and 1.62 V: VSENSE at 0.573 V instead of 1.194 V, with the follower's node nb at 1.93 V, above the supply. A transient started from it stays near it until about 10 us and reaches 1.194 V by 50 us, so it is not a stable state of the circuit, but a DC analysis can land on it. Every DC run of the whole macro starts from an operating point of the running macro at its own corner, solved by the same process, and a reading on that solution would be off by tens of degrees and fail the trim rows.
 

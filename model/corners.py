@@ -139,7 +139,11 @@ def run_population(corner, parts, codes, temps, library, workdir, name):
 
 
 def trimmed_population(fit, shares, parts, seed, library):
-    """Each drawn part trimmed by the trim script from its own three model readings."""
+    """Each drawn part trimmed by the trim script from its own model readings, at two insertions and at one.
+
+    The single insertion takes the two readings at 25 C of the two-point trim's three, as a
+    tester's first insertion does, and the measured VREF is the corner's own.
+    """
     corner = fit.corner
     vdd, vref = float(corner["vdd"]), float(corner.get("params", {}).get("vref", 1.2))
     run_corner = sim.Corner(process=corner["process"], vdd=vdd, temp=float(corner["temp"]), vref=vref)
@@ -149,8 +153,8 @@ def trimmed_population(fit, shares, parts, seed, library):
 
     codes = [(macro.RESET_OFS, macro.RESET_GAIN)] * parts + [(macro.SECOND_OFS, macro.RESET_GAIN)] * parts
     found = run_population(run_corner, drawn, codes, [macro.TRIM_LOW_C, macro.TRIM_HIGH_C], library, workdir, "readings")
-    tables = trim.load_tables()
-    trimmed_codes, failed = [], 0
+    tables, monitor = trim.load_tables(), trim.monitor_table()
+    trimmed_codes, single_codes, failed, single_failed, monitor_error = [], [], 0, 0, []
     for k in range(parts):
         readings = [trim.Reading(macro.TRIM_LOW_C, found[0, k], macro.RESET_OFS, macro.RESET_GAIN),
                     trim.Reading(macro.TRIM_HIGH_C, found[1, k], macro.RESET_OFS, macro.RESET_GAIN),
@@ -161,10 +165,18 @@ def trimmed_population(fit, shares, parts, seed, library):
         except trim.TrimError:
             failed += 1
             trimmed_codes.append((macro.RESET_OFS, macro.RESET_GAIN))
+        try:
+            result = trim.compute_single([readings[0], readings[2]], tables, monitor, vref)
+            single_codes.append((result.ofs_code, result.gain_code))
+            measured = trim.two_point_slope(readings, tables, vref)[1]
+            monitor_error.append(100 * (result.slope_v_per_c / measured - 1))
+        except trim.TrimError:
+            single_failed += 1
+            single_codes.append((macro.RESET_OFS, macro.RESET_GAIN))
     temps = np.arange(transfer.LOW_C, transfer.HIGH_C + 2.5, 5.0)
-    vout = run_population(run_corner, drawn, trimmed_codes, temps, library, workdir, "trimmed")
+    vout = run_population(run_corner, drawn, trimmed_codes + single_codes, temps, library, workdir, "trimmed")
     error = transfer.reading(vout) - temps[:, None]
-    return error, failed
+    return error[:, :parts], failed, error[:, parts:], single_failed, np.array(monitor_error)
 
 
 def write_params(fits, command):
@@ -207,13 +219,25 @@ def write_record(fits, population, shares, parts, seed, command):
               "used at every corner, because the record holds them at tt only. The mismatch's effect on curvature "
               "and on the core's output resistance is not modelled. Each part is trimmed by the trim script from "
               "its own three model readings and read from -20 to 100 °C in 5 °C steps.", ""]
-    rows = []
-    for name, (error, failed) in population.items():
-        worst = np.abs(error).max(axis=0)
-        rows.append([name, records.fmt(error.min(), error.max()), f"{np.std(worst, ddof=1):.3f}",
-                     f"{np.mean(worst > 1.5) * 100:.2f}", f"{np.mean(worst > 1.0) * 100:.2f}", str(failed)])
-    lines.append(records.table(["Corner", "Trimmed error (°C)", "Sigma of each part's worst (°C)",
-                                "Outside ±1.5 °C (%)", "Outside ±1.0 °C (%)", "Trim failures"], rows))
+    two_point, single = [], []
+    for name, (error, failed, single_error, single_failed, monitor_error) in population.items():
+        for table, values, failures in ((two_point, error, failed), (single, single_error, single_failed)):
+            worst = np.abs(values).max(axis=0)
+            table.append([name, records.fmt(values.min(), values.max()), f"{np.std(worst, ddof=1):.3f}",
+                          f"{np.mean(worst > 1.5) * 100:.2f}", f"{np.mean(worst > 1.0) * 100:.2f}", str(failures)])
+        single[-1].insert(-1, f"{monitor_error.mean():+.2f} / {np.std(monitor_error, ddof=1):.2f}")
+    header = ["Corner", "Trimmed error (°C)", "Sigma of each part's worst (°C)", "Outside ±1.5 °C (%)",
+              "Outside ±1.0 °C (%)", "Trim failures"]
+    lines += ["Two insertions (25 and 85 °C):", "", records.table(header, two_point), "",
+              "One insertion (25 °C): the two readings at 25 °C of the same parts, with the codes from the monitor "
+              "table. The slope column gives the mean and sigma of the monitor's predicted slope less the slope that "
+              "the two-point computation measures from the same part's three readings. The model parts differ from "
+              "their corner in VSENSE, the OTA's offset, the string ratio and the gain only. The monitor reads the first "
+              "three as a move of VSENSE, while the part's slope stays the corner's, so the whole of the monitor's move "
+              "is error here; the gain's spread moves the slope, which the monitor cannot see. In the transistor-level "
+              "samples of `records/mismatch.md` the slope partly follows VSENSE, so compare their monitor error with "
+              "this one before taking the shares below as the part's.", "",
+              records.table(header[:-1] + ["Slope, predicted less measured, mean / sigma (%)", header[-1]], single)]
     (ROOT / RECORD).write_text("\n".join(lines) + "\n")
 
 

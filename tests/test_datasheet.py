@@ -177,20 +177,36 @@ def test_fingers_and_unknown_devices_fail(tmp_path):
 
 def test_recorded_sweep_splits_by_supply(tmp_path):
     path = tmp_path / "tt_hot.csv"
-    path.write_text("# generated\nvdd_v,temp_c,vout_v,error_c\n1.98,-20,0.44,+0.1\n1.98,100,1.16,-0.2\n1.62,-20,0.45,+0.3\n")
+    path.write_text("# generated\nvdd_v,temp_c,vout_v,error_c,single_vout_v,single_error_c\n"
+                    "1.98,-20,0.44,+0.1,0.445,+0.9\n1.98,100,1.16,-0.2,1.158,-0.5\n1.62,-20,0.45,+0.3,0.45,+0.3\n")
     curves = datasheet.read_sweep(path)
     assert sorted(curves) == [1.62, 1.98]
     temps, _, errors = curves[1.98]
     assert list(temps) == [-20, 100] and list(errors) == [0.1, -0.2]
-    path.write_text("vdd_v,temp_c,vout_v,error_c\n1.98,-20,0.44\n")
+    temps, vout, errors = datasheet.read_sweep(path, single=True)[1.98]
+    assert list(vout) == [0.445, 1.158] and list(errors) == [0.9, -0.5]
+    path.write_text("vdd_v,temp_c,vout_v,error_c,single_vout_v,single_error_c\n1.98,-20,0.44\n")
     with pytest.raises(DatasheetError, match="unreadable line"):
+        datasheet.read_sweep(path)
+    path.write_text("vdd_v,temp_c,vout_v,error_c\n1.98,-20,0.44,0.1\n")
+    with pytest.raises(DatasheetError, match="expected the columns"):
         datasheet.read_sweep(path)
 
 
-def write_trim(folder, errors):
+SWEEP = " temp-sweep v(vout)\n-20 0.44\n25 0.71\n100 1.161\n"
+# readings.dat as the trim testbench writes it: 25 and 85 C at the reset codes, then 25 C at offset code 320
+READINGS = " temp-sweep v(vout)\n25 0.7381922\n85 1.1054852\n25 0.8164983\n"
+
+
+def write_trim(folder, errors, single_errors=(0.0, 0.0, 0.16667)):
     (folder / "sim").mkdir(parents=True, exist_ok=True)
-    (folder / "sim" / "sweep.dat").write_text(" temp-sweep v(vout)\n-20 0.44\n25 0.71\n100 1.161\n")
-    (folder / "command.log").write_text("ofs_code = 228\ngain_code = 14\n" + "".join(f"error_c = {e}\n" for e in errors))
+    (folder / "sim" / "sweep.dat").write_text(SWEEP)
+    (folder / "sim" / "single_sweep.dat").write_text(SWEEP)
+    (folder / "sim" / "readings.dat").write_text(READINGS)
+    (folder / "command.log").write_text(
+        "ofs_code = 228\ngain_code = 14\nslope_mv_per_c = 6.17571\n" + "".join(f"error_c = {e}\n" for e in errors)
+        + "single_ofs_code = 228\nsingle_gain_code = 14\nmonitor_vsense_v = 1.206554\nmonitor_slope_mv_per_c = 6.17500\n"
+        + "".join(f"single_error_c = {e}\n" for e in single_errors))
 
 
 def test_trim_codes_and_errors_of_a_corner(tmp_path):
@@ -198,6 +214,10 @@ def test_trim_codes_and_errors_of_a_corner(tmp_path):
     trim = datasheet.read_trim(tmp_path)
     assert (trim.ofs_code, trim.gain_code) == (228, 14)
     assert list(trim.temps) == [-20, 25, 100] and trim.error[2] == 0.16667
+    assert (trim.single.ofs_code, trim.single.gain_code) == (228, 14)
+    assert trim.single.monitor_error_pct == pytest.approx(100 * (6.175 / 6.17571 - 1))
+    assert [(r.temp_c, r.vout_v, r.ofs_code) for r in trim.single.readings] == [
+        (25.0, 0.7381922, 256), (85.0, 1.1054852, 256), (25.0, 0.8164983, 320)]
 
 
 def test_trim_errors_that_the_sweep_does_not_give_fail(tmp_path):
@@ -207,6 +227,20 @@ def test_trim_errors_that_the_sweep_does_not_give_fail(tmp_path):
     write_trim(tmp_path, [0.0, 0.0])
     with pytest.raises(DatasheetError, match="2 errors for 3 temperatures"):
         datasheet.read_trim(tmp_path)
+    write_trim(tmp_path, [0.0, 0.0, 0.16667], [0.0, 0.0, 0.5])
+    with pytest.raises(DatasheetError, match="do not follow"):
+        datasheet.read_trim(tmp_path)
+    (tmp_path / "sim" / "single_sweep.dat").unlink()
+    with pytest.raises(DatasheetError, match="single_sweep.dat"):
+        datasheet.read_trim(tmp_path)
+
+
+def test_monitor_moves_with_the_measured_vref():
+    """At tt's readings the monitor moves by about 0.7 gain code per 1 % of VREF, as worked by hand in the design review."""
+    readings = [datasheet.trim.Reading(25.0, 0.7381922, 256, 16), datasheet.trim.Reading(85.0, 1.1054852, 256, 16),
+                datasheet.trim.Reading(25.0, 0.8164983, 320, 16)]
+    codes = datasheet.vref_codes_per_pct(readings, 1.2)
+    assert 0.4 < abs(codes) < 1.0
 
 
 def test_curvature_gives_the_largest_bend_of_each_process(tmp_path):
@@ -255,7 +289,9 @@ def composed(argv):
     facts = SimpleNamespace(
         run_name=datasheet.run_title("commit abc1234"), report={"verdict": "PASS"}, rows=named_rows(), cell_rows=[leak],
         values=values, pending={}, corners=["tt"], cell_verdicts={"rt_core": "PASS", "rt_startup": "PASS"},
-        trims={"tt": datasheet.Trim(228, 14, temps, 0.71 + 6e-3 * (temps - 25), np.zeros(3))},
+        trims={"tt": datasheet.Trim(228, 14, temps, 0.71 + 6e-3 * (temps - 25), np.zeros(3),
+                                    datasheet.Single(229, 13, 1.2066, 6.1757, 6.1750, np.array([-0.4, 0.1, 0.6]), []))},
+        single_spread=datasheet.read_single_mismatch(CASES / "mismatch.md"), vref_codes={"tt": -0.71}, single_crossings=[],
         offsets={"tt": (np.full(511, 0.204), 1.0)}, gains={"tt": np.full(31, 0.993)},
         gain_spread=datasheet.read_gain_mismatch(CASES / "mismatch.md"), gain_limit=1.0, loops={"tt": (0.9e6, 1.1e6)},
         currents={"tt": 45.7}, benches={"psrr": bench | {"figures": PSRR}, "noise": bench | {"figures": {
@@ -377,3 +413,64 @@ def test_datasheet_states_the_gain_steps_under_mismatch():
     assert "the extra 0.0235 % of slope moves the reading by at most 0.014 °C at -20 and 100 °C, 60 °C away" in text
     within = {"tt": {1: (0.99, 0.98)}, "sf_cold": {1: (0.995, 0.97)}}
     assert "extra" not in "\n".join(datasheet.gain_mismatch_lines(within, 1.0))
+
+
+# single insertion
+
+def test_single_mismatch_record_gives_every_sample():
+    spread = datasheet.read_single_mismatch(CASES / "mismatch.md")
+    assert sorted(spread) == ["sf_cold", "tt"]
+    second = spread["sf_cold"][2]
+    assert (second.low, second.high, second.monitor_error_pct) == (-0.7, 1.62, 0.53)
+    assert second.two_point == (58, 9) and second.single == (61, 10)
+
+
+def test_single_mismatch_record_missing_or_garbled_fails(tmp_path):
+    good = (CASES / "mismatch.md").read_text()
+    path = tmp_path / "mismatch.md"
+    for old, new, message in [
+        ("## Single-insertion error", "## Single", "no section Single-insertion error"),
+        ("| sf_cold | 2 | 58/9 |", "| sf_cold | 2 | 58-9 |", "unreadable single-insertion sample row"),
+        ("| -0.7 to 1.62 |", "| -0.7 to x |", "unreadable single-insertion sample row"),
+        ("| tt | 3 of 3 | -0.620 |", "| tt | 2 of 3 | -0.620 |", "every sample must give"),
+        ("| Within ±1.5 °C | Within ±1.0 °C | Sigma of VSENSE", "| Within | Within ±1.0 °C | Sigma of VSENSE", "expected a table"),
+    ]:
+        assert old in good
+        path.write_text(good.replace(old, new))
+        with pytest.raises(DatasheetError, match=message):
+            datasheet.read_single_mismatch(path)
+
+
+def test_single_mismatch_round_trip_through_the_record_script(tmp_path):
+    sys.path.insert(0, str(datasheet.ROOT / "records"))
+    import mismatch
+
+    def sample(low, high):
+        return {"single_error_c": [low, high], "slope_mv_per_c": [6.4], "monitor_slope_mv_per_c": [6.42],
+                "monitor_vsense_v": [1.1358], "ofs_code": [60.0], "gain_code": [10.0], "single_ofs_code": [60.0],
+                "single_gain_code": [10.0]}
+
+    printed = {corner: ({1: sample(-0.5, 0.9), 2: sample(-0.6, 1.1)}, 2) for corner in ("tt", "sf_cold")}
+    failures = []
+    path = tmp_path / "mismatch.md"
+    path.write_text("\n".join(["# Mismatch records", "", *mismatch.single_section(printed, [], failures), "## Runs", ""]))
+    assert not failures
+    spread = datasheet.read_single_mismatch(path)
+    assert (spread["sf_cold"][2].low, spread["sf_cold"][2].high) == (-0.6, 1.1)
+    assert spread["tt"][1].monitor_error_pct == pytest.approx(0.31)
+
+
+def test_share_within_counts_and_estimates():
+    samples = {k: datasheet.SingleSample(-0.5, high, 0.0, (1, 1), (1, 1)) for k, high in enumerate([0.8, 1.0, 1.2, 1.4, 1.6])}
+    count, share = datasheet.share_within(samples, 1.5)
+    assert count == 4
+    # the greatest errors have mean 1.2 and sigma 0.316, so 82.9 % lie below 1.5; the least never reach -1.5
+    assert share == pytest.approx(82.9, abs=0.3)
+
+
+def test_datasheet_states_the_single_insertion():
+    text = composed(["--run", "build/signoff/romtherm_trim"])
+    assert "### Trim at one insertion" in text
+    assert "| tt | 228/14 | 229/13 | 1.2066 | -0.01 | -0.40 to +0.60 | -0.71 |" in text
+    assert "must be known within ±0.15 % (1.8 mV at 1.2 V)" in text and "up to 0.71 gain codes per 1 % of VREF" in text
+    assert "| sf_cold | 3 | -0.22 to +0.53 | 1 of 3 | -0.80 to +1.62 | 2 of 3 (" in text

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "records"))
 
 import corners  # noqa: E402
 import mismatch  # noqa: E402
+import monitor  # noqa: E402
 
 CORNER = {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -20, "params": {"vref": 1.2}}
 HOT = {"name": "tt_hot", "process": "tt", "vdd": 1.98, "temp": 100, "params": {"vref": 1.2}}
@@ -235,6 +236,24 @@ def test_trimmed_section_marks_misses_and_missing_values():
     assert failures == ["trim at tt, sample 3: no error_c"]
 
 
+def test_single_section_counts_parts_within_and_the_monitors_error():
+    rows = [limit("single_error", "trim.single_error_c"), limit("single_error_stretch", "trim.single_error_c", -1.0, 1.0, stretch=True)]
+    common = {"ofs_code": [60.0], "gain_code": [10.0], "single_ofs_code": [58.0], "single_gain_code": [9.0]}
+    printed = {1: common | {"single_error_c": [-0.5, 0.9], "slope_mv_per_c": [6.40], "monitor_slope_mv_per_c": [6.432],
+                            "monitor_vsense_v": [1.1358]},
+               2: common | {"single_error_c": [0.2, -1.6], "slope_mv_per_c": [6.40], "monitor_slope_mv_per_c": [6.368],
+                            "monitor_vsense_v": [1.1378]},
+               3: common | {"single_error_c": [1.2], "slope_mv_per_c": [6.40], "monitor_slope_mv_per_c": [6.40],
+                            "monitor_vsense_v": [1.1368]},
+               4: {"error_c": [0.1]}}
+    failures = []
+    text = "\n".join(mismatch.single_section({"sf_cold": (printed, 4)}, rows, failures))
+    assert "| sf_cold | 3 of 4 | -1.600 |" in text
+    assert "| 2 of 3 | 1 of 3 | 1.00 | -0.50 to +0.50 (sigma 0.50) |" in text
+    assert "| sf_cold | 2 | 60/10 | 58/9 | 6.4000 / 6.3680 | -0.50 | -1.6 to 0.2 | single_error missed, stretch single_error_stretch missed |" in text
+    assert failures == ["trim at sf_cold, sample 4: no single-insertion figures"]
+
+
 def test_gain_section_ranges_sigma_and_a_missing_step():
     rows = [limit("gain_step", "gain.step_max_pct", None, 1.0)]
     printed = {1: {"step_max_pct": [1.047], "step_min_pct": [0.955]},
@@ -264,3 +283,43 @@ def test_only_takes_known_parts_and_gain_follows_trimmed():
     for wrong in (["--only", "gain,nokit"], ["--only", ","], ["--gain", "1"]):
         with pytest.raises(SystemExit):
             mismatch.arguments(wrong)
+
+
+# the monitor table's fit
+
+def test_monitor_fits_on_crossings_that_no_corner_repeats():
+    corners = records.settings(records.CONFIG)["corner"]
+    crossings = records.load("records/crossings.toml")["corner"]
+    chosen = monitor.fit_crossings(corners, crossings)
+    judged = {monitor.conditions(corner) for corner in corners}
+    keys = [monitor.conditions(corner) for corner in chosen]
+    assert chosen and not set(keys) & judged and len(set(keys)) == len(keys)
+    # every crossing left out repeats a corner's or a chosen crossing's conditions
+    for corner in crossings:
+        assert corner in chosen or monitor.conditions(corner) in judged | set(keys)
+    # sf_hot_low is sf_cold but for the temperature, which the trim testbench sweeps itself
+    assert "sf_hot_low" not in [corner["name"] for corner in chosen]
+    assert {"sf_hot", "fs_hot", "tt_hot"} <= {corner["name"] for corner in chosen}
+
+
+def test_monitor_fit_and_the_check_with_a_process_left_out():
+    import numpy as np
+
+    vsense = np.array([1.13, 1.17, 1.171, 1.21, 1.24, 1.28])
+    slope = 0.0024 * np.exp(-0.5 * (vsense - 1.2) + 2.0 * (vsense - 1.2) ** 2)
+    coefficients, centre = monitor.fit(vsense, slope, 2)
+    assert np.allclose(monitor.predict(coefficients, centre, vsense), slope, rtol=1e-9)
+    points = [({"name": f"c{k}", "process": process}, {"vsense_v": v, "unit_slope_v_per_c": s})
+              for k, (process, v, s) in enumerate(zip(["sf", "ff", "ff", "tt", "ss", "fs"], vsense, slope))]
+    errors = monitor.left_out(points, 2)
+    assert [name for name, _ in errors] == ["c1", "c2", "c3", "c4"]
+    assert all(abs(error) < 1e-6 for _, error in errors)
+    assert any(abs(error) > 0.01 for _, error in monitor.left_out(points, 1))
+    with pytest.raises(records.RecordError):
+        monitor.fit(vsense[:3], slope[:3], 3)
+
+
+def test_monitor_grid_reaches_beyond_the_points():
+    grid = monitor.grid([1.1354, 1.2766])
+    assert grid[0] <= 1.1354 - monitor.MARGIN_V and grid[-1] >= 1.2766 + monitor.MARGIN_V
+    assert all(abs(step - monitor.GRID_V) < 1e-9 for step in (grid[1:] - grid[:-1]))

@@ -250,3 +250,129 @@ def test_loading_must_hold_for_a_whole_process_point(tmp_path):
     rows = ["1.1,0.01,-20,0", "1.1,0.02,100,0", "1.3,0.01,-20,0", "1.3,0.01,100,0"]
     with pytest.raises(trim.TrimError, match="one value for each process point"):
         _family(tmp_path, rows, "vsense_v,loading_per_v,temp_c,error_c")
+
+
+# single insertion: two readings at one temperature, the slope from the monitor table
+
+def monitor():
+    return trim.monitor_table(TABLES / "monitor.csv")
+
+
+def single_codes(meas):
+    readings, vref = trim.read_file(CASES / meas)
+    result = trim.compute_single(readings, tables(), monitor(), vref)
+    return result.ofs_code, result.gain_code
+
+
+def test_single_insertion_known_sensor():
+    assert single_codes("single_known.csv") == (300, 20)
+    result = trim.compute_single(*trim.read_file(CASES / "single_known.csv")[:1], tables(), monitor(), 1.2)
+    assert abs(result.residual_c) < 0.05
+
+
+def test_single_insertion_through_command(tmp_path):
+    out = tmp_path / "codes.json"
+    done = run(CASES / "single_known.csv", "curvature_flat.csv", "--monitor", str(TABLES / "monitor.csv"), "--out", str(out))
+    assert done.returncode == 0, done.stderr
+    assert "single insertion at 25 C" in done.stdout and "monitor: VSENSE at 25 C" in done.stdout
+    assert "ofs_code = 300" in done.stdout and "gain_code = 20" in done.stdout and "range: " in done.stdout
+    assert "residual_c = " in done.stdout
+    assert out.read_text().strip() == '{"ofs_code": 300, "gain_code": 20}'
+
+
+def test_single_insertion_rows_in_any_order():
+    assert single_codes("single_swapped.csv") == (300, 20)
+
+
+def test_single_insertion_off_its_nominal_temperature():
+    """Readings logged at 25.4 C trim as the same sensor read at 25 C: VSENSE is moved to the table's 25 C first."""
+    assert single_codes("single_off_nominal.csv") == (300, 20)
+    readings, vref = trim.read_file(CASES / "single_off_nominal.csv")
+    result = trim.compute_single(readings, tables(), monitor(), vref)
+    assert result.monitor_vsense_v == pytest.approx(make_cases_module().vsense_25(), abs=2e-5)
+
+
+def make_cases_module():
+    from tests.cases import make_cases
+    return make_cases
+
+
+def test_single_insertion_takes_the_monitors_slope(tmp_path):
+    """A table that predicts the slope 2 % low or high moves the gain code by two codes of about 1 % each,
+    and an exact table gives the two-point codes."""
+    make_cases = make_cases_module()
+    readings = [trim.Reading(25.0, float(make_cases.sensor(o, 16, 25.0)), o, 16) for o in (256, 320)]
+    hot = trim.Reading(85.0, float(make_cases.sensor(256, 16, 85.0)), 256, 16)
+    two_point = trim.compute([readings[0], hot, readings[1]], tables())
+    for factor, expected in ((0.98, 22), (1.0, 20), (1.02, 18)):
+        table = tmp_path / f"monitor_{factor}.csv"
+        rows = [f"{v:.3f},{make_cases.UNIT_SLOPE * factor:.9f}" for v in make_cases.MONITOR_VSENSE]
+        table.write_text("vsense_v,unit_slope_v_per_c\n" + "\n".join(rows) + "\n")
+        single = trim.compute_single(readings, tables(), trim.monitor_table(table), 1.2)
+        assert single.gain_code == expected
+    assert (single.ofs_code, single.gain_code) != (two_point.ofs_code, two_point.gain_code)
+    exact = trim.compute_single(readings, tables(), monitor(), 1.2)
+    assert (exact.ofs_code, exact.gain_code) == (two_point.ofs_code, two_point.gain_code) == (300, 20)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("single_no_vref.csv", "vref_v"),
+    ("single_vref_differs.csv", "differs between rows"),
+    ("single_garbled_vref.csv", "not a number"),
+    ("single_same_codes.csv", "different offset codes"),
+    ("single_gain_differs.csv", "gain code must match"),
+    ("single_far_from_25.csv", "monitor table's 25 C"),
+    ("single_one_row.csv", "two readings"),
+])
+def test_bad_single_insertion_fails_and_writes_nothing(tmp_path, name, words):
+    out = tmp_path / "codes.json"
+    done = run(CASES / name, "curvature_flat.csv", "--monitor", str(TABLES / "monitor.csv"), "--out", str(out))
+    assert done.returncode == 2
+    assert done.stderr.startswith("trim: error:") and words in done.stderr, done.stderr
+    assert "ofs_code" not in done.stdout
+    assert not out.exists()
+
+
+def test_vref_flag_against_the_files_vref(tmp_path):
+    done = run(CASES / "single_known.csv", "curvature_flat.csv", "--monitor", str(TABLES / "monitor.csv"), "--vref", "1.19")
+    assert done.returncode == 2 and "differs from the file's vref_v" in done.stderr
+    done = run(CASES / "single_known.csv", "curvature_flat.csv", "--monitor", str(TABLES / "monitor.csv"), "--vref", "1.2")
+    assert done.returncode == 0, done.stderr
+
+
+def test_monitor_out_of_range(tmp_path):
+    table = tmp_path / "narrow.csv"
+    table.write_text("vsense_v,unit_slope_v_per_c\n1.30,0.0017\n1.40,0.0016\n")
+    done = run(CASES / "single_known.csv", "curvature_flat.csv", "--monitor", str(table))
+    assert done.returncode == 2 and "monitor out of range" in done.stderr
+
+
+@pytest.mark.parametrize("text, words", [
+    ("vsense_v,unit_slope_v_per_c\n1.2,0.002\n1.1,0.002\n", "rising"),
+    ("vsense_v,unit_slope_v_per_c\n1.1,0.002\n1.2,-0.002\n", "positive"),
+    ("vsense_v,slope\n1.1,0.002\n1.2,0.002\n", "no column unit_slope_v_per_c"),
+    ("vsense_v,unit_slope_v_per_c\n1.1,0.002\n", "two or more"),
+])
+def test_bad_monitor_table(tmp_path, text, words):
+    table = tmp_path / "monitor.csv"
+    table.write_text(text)
+    with pytest.raises(trim.TrimError, match=words):
+        trim.monitor_table(table)
+
+
+def test_two_point_file_with_measured_vref(tmp_path):
+    """A two-insertion file may carry vref_v as well, and the two-point trim then uses it."""
+    rows = (CASES / "sensor_known.csv").read_text().splitlines()
+    for vref, same in (("1.2", True), ("1.25", False)):
+        path = tmp_path / f"two_point_{vref}.csv"
+        path.write_text("\n".join([rows[0] + ",vref_v"] + [row + "," + vref for row in rows[1:]]) + "\n")
+        done = run(path)
+        assert done.returncode == 0, done.stderr
+        assert ("ofs_code = 300" in done.stdout and "gain_code = 20" in done.stdout) == same
+        assert "single insertion" not in done.stdout
+
+
+def test_product_monitor_table():
+    table = trim.monitor_table()
+    assert table.vsense[0] < 1.14 and table.vsense[-1] > 1.27
+    assert trim.MONITOR_TABLE.read_text().startswith("# generated by make monitor (records/monitor.py)")

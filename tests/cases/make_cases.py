@@ -33,6 +33,22 @@ def sensor(ofs, gain_code, temps, gamma=1.0, curvature=False):
     return vofs * (1 + gain) - gain * vsense
 
 
+def vsense_25(gamma=1.0):
+    """VSENSE at 25 C of the sensor that offset code 300 and gain code 20 trim exactly."""
+    aim = gamma * GAIN[20]
+    return (VREF * RATIO[300] * (1 + aim) - 0.710) / aim
+
+
+# The monitor table of the tests: the slope per unit of the gain table falls by 30 % per volt of
+# VSENSE and is exact at the sensor's own VSENSE, 6 mV/C over the gain of code 20.
+UNIT_SLOPE = 6e-3 / GAIN[20]
+MONITOR_VSENSE = np.round(np.arange(1.0, 1.5001, 0.05), 3)
+
+
+def monitor_slope(vsense):
+    return UNIT_SLOPE * (1 - 0.3 * (np.asarray(vsense, float) - vsense_25()))
+
+
 def write(name, rows, header="temp_c,vout_v,ofs_code,gain_code"):
     (HERE / name).write_text("\n".join([header, *rows]) + "\n")
 
@@ -68,6 +84,22 @@ def main():
     write("code_out_of_range.csv", [known[0], known[1], known[2].replace(",320,", ",600,")])
     write("flat_sensor.csv", [f"{t},{0.7 + 1e-4 * (t - 25):.7f},{o},16" for t, o in ((25, 256), (85, 256))] + ["25,0.7783,320,16"])
     (HERE / "not_a_table.csv").write_text("\x00\x01binary junk\n")
+
+    # single insertion: two readings at one temperature with the measured VREF
+    write("tables/monitor.csv", [f"{v:.3f},{s:.9f}" for v, s in zip(MONITOR_VSENSE, monitor_slope(MONITOR_VSENSE))],
+          "# test table\nvsense_v,unit_slope_v_per_c")
+    single = [f"{row},{VREF}" for row in (known[0], known[2])]
+    header = "temp_c,vout_v,ofs_code,gain_code,vref_v"
+    write("single_known.csv", single, header)
+    write("single_swapped.csv", single[::-1], header)
+    write("single_off_nominal.csv", [f"{row},{VREF}" for row in (off_nominal[0], off_nominal[2])], header)
+    write("single_no_vref.csv", [known[0], known[2]])
+    write("single_vref_differs.csv", [single[0], single[1].replace(f",{VREF}", ",1.21")], header)
+    write("single_garbled_vref.csv", [single[0], single[1].replace(f",{VREF}", ",1.2x")], header)
+    write("single_same_codes.csv", [single[0], single[0]], header)
+    write("single_gain_differs.csv", [single[0], single[1].replace(",320,16,", ",320,17,")], header)
+    write("single_far_from_25.csv", [row.replace("25,", "60,", 1) for row in single], header)
+    write("single_one_row.csv", single[:1], header)
 
 
 if __name__ == "__main__":

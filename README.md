@@ -126,6 +126,7 @@ Each command testbench's first DC run in a run folder also solves its own corner
 ## Use
 
     make typ       # trimmed transfer at sf, tt and fs, curvature table, doc/typ_transfer.png
+    make monitor   # the single-insertion trim's monitor table from the crossings: romtherm/monitor.csv, records/monitor.md
     make gds       # draws rt_core and rt_startup into build/layout/ (make pictures: their PNGs in doc/)
     make layout    # draws both cells, then signoff's DRC, LVS, extraction and row of each cell
     make corners   # each block's shortest testbench at the corners and crossings: records/corners.md, records/sweeps/
@@ -135,7 +136,7 @@ Each command testbench's first DC run in a run folder also solves its own corner
     make datasheet # doc/datasheet.md and its plots from the last signoff run, with supply rejection and noise at tt
     make check     # the tests, then signoff run on every configuration in signoff/
 
-`make trim MEAS=meas.csv` prints the two trim codes, their range check and the predicted residual error from a measurement file with the columns `temp_c, vout_v, ofs_code, gain_code` and three rows: 25 and 85 °C at the reset codes (offset 256, gain 16), and 25 °C at a second offset code (320 in the testbenches). `make corners`, `make mismatch`, `make startup-fault` and `make model` run `RECORD_JOBS` simulations at once (default 2; each run of the whole macro holds about 2.2 GB). `make datasheet RUN=build/signoff/romtherm_trim` writes `doc/datasheet.md` from that run of `signoff run signoff/romtherm_trim.toml` and the drawn cells' runs beside it, and runs the supply-rejection and noise testbenches at tt (`DATASHEET_ARGS=--reuse` takes their last runs).
+`make trim MEAS=meas.csv` prints the two trim codes, their range check and the predicted residual error from a measurement file with the columns `temp_c, vout_v, ofs_code, gain_code`. Two insertions give three rows: 25 and 85 °C at the reset codes (offset 256, gain 16), and 25 °C at a second offset code (320 in the testbenches). A single insertion gives two rows at one temperature, 25 °C at the reset codes and at the second offset code, and a column `vref_v` with the tester's measured VREF, the same in both rows; the script recognises it by its one temperature and also prints the monitor's reading and the slope that it predicts. `make corners`, `make mismatch`, `make startup-fault` and `make model` run `RECORD_JOBS` simulations at once (default 2; each run of the whole macro holds about 2.2 GB). `make datasheet RUN=build/signoff/romtherm_trim` writes `doc/datasheet.md` from that run of `signoff run signoff/romtherm_trim.toml` and the drawn cells' runs beside it, and runs the supply-rejection and noise testbenches at tt (`DATASHEET_ARGS=--reuse` takes their last runs).
 
 The project needs `signoff`, the sign-off command of this flow (`signoff help`), with ngspice 45, OpenVAF (for the model), Magic, Netgen and the sky130A PDK under `$PDK_ROOT`, and the klayout Python module in `$PYTHON_EXE` for the layout script. Python 3.11 with the packages of `requirements.txt` runs the trim script, the command testbenches, the record scripts and the tests. The test command is `make check`, which `.ci/run` calls. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -172,6 +173,8 @@ The offset trim, the gain trim, the OTA and the sampler are not drawn yet; their
 ## Trim
 
 The trim script (`romtherm/trim.py`) sorts the three readings by temperature, so their order never changes the result. The output's step per offset code at 25 °C gives the loaded gain, the slope between 25 and 85 °C gives the gain code from the ratios of the gain table, and the offset code puts the trimmed line on the target at 25 °C. Both measured points are corrected by the curvature table (`romtherm/curvature.csv`, written by `make typ`), so that the trimmed line is the best fit from -20 to 100 °C rather than the chord through 25 and 85 °C. The table holds the bend of three processes (sf, tt and fs at 1.8 V), each under its VSENSE at 25 °C, and the script interpolates between them by the part's own VSENSE, computed from its first reading. The table also gives, for each process, the slope's change per volt of output: the chain's current flows through the core's output resistance, which rises about four times from -20 to 100 °C, and the offset string's ratio drifts with temperature by an amount that falls with the code (DR-10 in the design review), so the slope measured at the reset code is corrected to the target's level (4.0 % per volt at sf, 3.7 % at fs). The script then tries the neighbouring codes (gain ±1, offset ±3) and keeps the pair whose predicted peak error is least. A missing file, a missing column or row, a garbled number, equal temperatures, gain codes that differ, a code out of range or a result out of range ends with a message on standard error, exit code 2 and no output file.
+
+A single insertion has no second temperature, so the slope comes from a process monitor: VSENSE at 25 °C, which the two readings give together with the loaded gain, through the measured VREF. The monitor table (`romtherm/monitor.csv`) gives the output's slope on the target line per unit of the gain table against VSENSE, and the script then searches the gain and offset codes together exactly as the two-point trim does, with the predicted slope in place of the measured one, so a monitor that reads a part's slope exactly gives the two-point codes. A reading logged away from 25 °C (within ±5 °C) is first moved to 25 °C along the predicted slope. `make monitor` (`records/monitor.py`) writes the table from the monitor testbench (`bench/monitor_run.py`, the trim's three readings and the slope that the two-point computation derives from them) at the crossings whose process, supply, resistor and capacitor corner differ from those of all five sign-off corners, once for each such set. A crossing that differs from a corner only in its temperature would trim exactly as that corner does, since the trim testbench sweeps temperature itself, so fitting on it would fit the corner that the single-insertion row judges. The logarithm of the slope gets a cubic in VSENSE, written on a 5 mV grid that reaches 20 mV beyond the outermost process; `records/monitor.md` keeps the fit, its residuals, and the error at each inner process when that process is left out of the fit, for degrees 1 to 3. Beyond the table's range the script refuses. A missing or differing `vref_v`, a single insertion more than 5 °C from 25 °C, two readings at the same offset code or at different gain codes, and a monitor reading outside the table end with exit code 2 as well.
 
 ## Model
 

@@ -8,15 +8,17 @@ Each corner's model bench fits model/romtherm_trim.va from its block runs, trims
 
 | Corner | Codes ofs/gain | Error (°C) | VSENSE miss (mV) | VOFS miss (mV) | Rout -20/100 °C (kΩ) | Gain fit residual (%) | CPU (min) | model_error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 225/13 | 0.0164 to 0.06641 | 0.041 | 0.065 | 4.86 / 17.90 | 0.002 | 1.0 | met on the schematic |
-| ss_cold | 316/14 | 0.03821 to 0.08392 | 0.033 | 0.097 | 4.76 / 16.84 | 0.002 | 1.4 | met on the schematic |
-| ff_hot | 130/12 | -0.00917 to 0.0471 | 0.054 | 0.029 | 4.98 / 19.20 | 0.003 | 0.9 | met on the schematic |
-| fs_cold | 390/16 | 0.02509 to 0.06385 | 0.025 | 0.072 | 4.46 / 15.18 | 0.002 | 1.0 | met on the schematic |
-| sf_cold | 59/9 | 0.03117 to 0.1035 | 0.075 | 0.118 | 5.35 / 21.84 | 0.002 | 1.2 | met on the schematic |
+| tt | 225/13 | 0.0164 to 0.06641 | 0.041 | 0.065 | 4.86 / 17.90 | 0.002 | 1.1 | met on the schematic |
+| ss_cold | 316/14 | 0.03821 to 0.08392 | 0.033 | 0.097 | 4.76 / 16.84 | 0.002 | 1.5 | met on the schematic |
+| ff_hot | 130/12 | -0.00917 to 0.0471 | 0.054 | 0.029 | 4.98 / 19.20 | 0.003 | 1.2 | met on the schematic |
+| fs_cold | 390/16 | 0.02509 to 0.06385 | 0.025 | 0.072 | 4.46 / 15.18 | 0.002 | 1.2 | met on the schematic |
+| sf_cold | 59/9 | 0.03117 to 0.1035 | 0.075 | 0.118 | 5.35 / 21.84 | 0.002 | 1.4 | met on the schematic |
 
 ## Trimmed parts
 
 1000 model parts a corner, drawn with seed 1 from each corner's fitted parameters. Each block's share of the untrimmed sigma in the mismatch record (tt, schematic) sets the spread of one parameter: rt_core 0.877 °C, rt_ota 0.577 °C, rt_offset_trim 0.134 °C, rt_gain_trim 0.072 °C (VSENSE at 27 °C, the OTA's offset, the offset string's ratio and the gain). The same shares are used at every corner, because the record holds them at tt only. The mismatch's effect on curvature and on the core's output resistance is not modelled. Each part is trimmed by the trim script from its own three model readings and read from -20 to 100 °C in 5 °C steps.
+
+Two insertions (25 and 85 °C):
 
 | Corner | Trimmed error (°C) | Sigma of each part's worst (°C) | Outside ±1.5 °C (%) | Outside ±1.0 °C (%) | Trim failures |
 |---|---|---|---|---|---|
@@ -25,3 +27,13 @@ Each corner's model bench fits model/romtherm_trim.va from its block runs, trims
 | ff_hot | -0.6659 to 0.6949 | 0.038 | 0.00 | 0.00 | 0 |
 | fs_cold | -0.5413 to 0.5508 | 0.033 | 0.00 | 0.00 | 0 |
 | sf_cold | -0.855 to 0.8634 | 0.046 | 0.00 | 0.00 | 0 |
+
+One insertion (25 °C): the two readings at 25 °C of the same parts, with the codes from the monitor table. The slope column gives the mean and sigma of the monitor's predicted slope less the slope that the two-point computation measures from the same part's three readings. The model parts differ from their corner in VSENSE, the OTA's offset, the string ratio and the gain only. The monitor reads the first three as a move of VSENSE, while the part's slope stays the corner's, so the whole of the monitor's move is error here; the gain's spread moves the slope, which the monitor cannot see. In the transistor-level samples of `records/mismatch.md` the slope partly follows VSENSE, so compare their monitor error with this one before taking the shares below as the part's.
+
+| Corner | Trimmed error (°C) | Sigma of each part's worst (°C) | Outside ±1.5 °C (%) | Outside ±1.0 °C (%) | Slope, predicted less measured, mean / sigma (%) | Trim failures |
+|---|---|---|---|---|---|---|
+| tt | -0.7641 to 0.8899 | 0.056 | 0.00 | 0.00 | -0.08 / 0.16 | 0 |
+| ss_cold | -0.7595 to 0.962 | 0.098 | 0.00 | 0.00 | -0.20 / 0.13 | 0 |
+| ff_hot | -0.9042 to 1.008 | 0.078 | 0.00 | 0.20 | +0.12 / 0.23 | 0 |
+| fs_cold | -0.8085 to 0.9134 | 0.046 | 0.00 | 0.00 | -0.13 / 0.14 | 0 |
+| sf_cold | -1.099 to 1.687 | 0.180 | 0.90 | 25.20 | -0.15 / 0.35 | 0 |
