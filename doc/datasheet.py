@@ -41,7 +41,7 @@ READING_STEP_C = 0.1
 INSERTIONS_C = (25.0, 85.0)
 TESTER_ACCURACY_C = 0.12
 # the measured VREF that a single insertion's monitor assumes, in %
-VREF_ACCURACY_PCT = 0.15
+VREF_ACCURACY_PCT = 0.1
 
 # area estimate: footprint of each device (um), then one placement factor
 MOS_EXTRA_L = 1.4     # two 0.29 um contacted diffusions and 0.8 um to the next strip
@@ -1266,7 +1266,9 @@ def single_lines(d):
         "`vref_v`. `make trim MEAS=meas.csv` recognises such a file by its single temperature. The two readings give "
         "the loaded gain and VSENSE at 25 °C. The monitor table (`romtherm/monitor.csv`, written by `make monitor`, "
         f"last changed in {last_commit('romtherm/monitor.csv')}) gives the slope that VSENSE predicts, and the script "
-        "searches the gain and offset codes together as the two-point trim does. The table is fitted on the crossings "
+        "searches the gain and offset codes together as the two-point trim does, judging each pair by the larger of its "
+        f"predicted peaks for that slope {100 * trim.MONITOR_ERROR:g} % lower and higher, so that a part between two "
+        "gain codes gets the pair that is safe for both. The table is fitted on the crossings "
         "whose process, supply and resistor corner no corner below repeats (`records/monitor.md`), so the corners "
         "below test it.",
         "",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27.
+The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27, and a review of the plan's revised part beyond the specification RV-28 to RV-33. RV-29 to RV-31 concern the single-insertion trim, which is built; RV-28, RV-32 and RV-33 concern power-down and the drawn macro, so they are covered by the work that builds them, and the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - RV-18
      - One gain code of monitor error breaks a single-insertion trim at sf (+1.55 C at 100 C).
      - serious
-     - Not built yet. The single-insertion trim will be judged at the code that the monitor's table returns, with the measured VREF.
-     - The single-insertion trim, when it is built.
+     - The single-insertion trim is judged at the codes that the trim script picks from the monitor table, and the monitor reads VSENSE through the measured VREF, which the measurement file carries. The table is the output's slope against VSENSE at 25 C, so a monitor that reads a part exactly gives the two-point codes: at sf_cold both trims pick offset 60 and gain 10. Over the 30 mismatch samples at sf_cold the monitor's slope differs from the measured one by -0.36 to +0.23 %, about a third of a gain code at most.
+     - single_error and single_error_stretch at the five corners (CI: -0.76 to +0.83 C, sf_cold), the same rows at the thirteen crossings (``make corners``: -0.80 to +0.83 C), and the single-insertion section of ``make mismatch`` (30 samples at tt within -0.58 to +0.58 C, 30 at sf_cold within -0.92 to +1.25 C).
    * - RV-19
      - In power-down as planned the OTA's stage1 floats and its output device sources hundreds of uA, and the start-up's pull-up stack stays on.
      - serious
@@ -232,3 +232,33 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - minor
      - None in the circuit. The largest step leaves at most half a step of slope error after trim, and the datasheet states the recorded steps and what the largest costs against a 1.0 % step (0.015 C at the ends of the range for the largest recorded step, 1.051 %).
      - ``make mismatch`` (``records/mismatch.md``, gain steps of the 30 trimmed samples at tt and sf_cold: largest 1.051 % at tt and 1.050 % at sf_cold) and the datasheet's gain trim section.
+   * - RV-28
+     - The offset tree's 2,062 MOSFETs set the memory of every run: 1.65 GB for rt_offset_trim alone and 1.95 GB for the whole macro, since each kit MOSFET expands its own binned models.
+     - observation
+     - ``make check`` and the record targets take their job count from memory as well as cores. Not built yet for the drawn macro, whose extracted tree adds its wiring.
+     - The CPU and memory figures of the drawn macro's CI run, when the macro is drawn.
+   * - RV-29
+     - With one insertion the offset set from the 25 C reading alone moves sf's error band up by about 0.4 C, so keeping the two-point gain code 10 gives about +1.25 C at 100 C; only one code passes at sf, and the plan's rule (the two-point code or its shallower neighbour) admits a failing one.
+     - serious
+     - The trim script does not keep a code from a rule: it takes the slope that the monitor predicts and searches the gain and offset codes together exactly as the two-point trim does, so the offset is placed for the chosen code. At sf_cold it picks 60/10, the two-point codes, with the same error, -0.76 to +0.83 C; at ss_cold it picks 319/15 against 316/14 (-0.54 to +0.69 C), and at ff_hot_rhigh and 1.62 V 127/12 against 126/11 (-0.58 to +0.75 C).
+     - single_error at the five corners (CI) and ``make corners`` at the thirteen crossings and both supply ends of tt and ff_hot (``records/corners.md``: -0.80 to +0.83 C in all).
+   * - RV-30
+     - A single-insertion row judged where its table was fitted cannot fail, and the monitor cannot see the slope spread of mismatch; at sf the samples split between two gain codes while their VSENSE moves the monitor by about 0.15 code.
+     - serious
+     - ``make monitor`` fits the table on the crossings whose process, supply, resistor and capacitor corner no sign-off corner has (eight of the thirteen; the five that differ from a corner only in temperature trim exactly as that corner does and are left out), so the five corners test it. Its record gives the error at each inner process left out of the fit: at most 0.18 % for the cubic that the table uses. The trim testbench trims every mismatch sample both ways from the same readings, and the records state the monitor's error and the share within 1.5 C. At sf_cold 8 of the 30 samples take a gain code other than the two-point one, every sample stays within 1.5 C (worst +1.25 C) and 24 within 1.0 C. The model's 1,000 parts at sf_cold, whose slope does not follow VSENSE, put 0.9 % outside 1.5 C.
+     - single_error at the five corners, ``records/monitor.md``, the single-insertion section of ``records/mismatch.md``, the single-insertion table of ``records/model.md``, and the datasheet's single-insertion section.
+   * - RV-31
+     - A relative VREF error moves the computed VSENSE by that error times VSENSE (1 + G)/G, 0.7 gain code per 1 % at tt, more than the plan said.
+     - minor
+     - The measurement file carries the measured VREF. The datasheet computes the monitor's move per 1 % of VREF at each corner from the trim testbench's readings: -0.65 code at tt and -1.14 code at sf_cold, where the table is steepest, so the measured VREF must be known within 0.1 % (1.2 mV) to hold the monitor within 0.11 code everywhere; the 0.15 % of the review would give 0.17 code at sf. The offset code does not depend on the measured VREF, since the string is ratiometric to it.
+     - The datasheet's single-insertion section and the error budget in the README; the trim script's tests of a missing, differing or garbled vref_v.
+   * - RV-32
+     - Power-down as planned leaves nb floating on its 3.5 pF MIM, and a wake-up from nb at VDD reaches its final VSENSE only at about 17 us at sf and ss, -20 C and 1.62 V.
+     - minor
+     - Not built yet. An NMOS will hold nb at VSS in power-down, and the wake-up testbench will also start with nb preset at VDD.
+     - The wake-up rows, when power-down is built.
+   * - RV-33
+     - Drawing the macro before power-down would reopen four drawn blocks and the top cell's LEF, and the monitor table would be written on the drawn macro before those changes.
+     - minor
+     - Not built yet. Power-down goes into the netlists, with rt_core and rt_startup drawn again, before the remaining blocks and the top cell are drawn; the monitor table is written again when the macro is drawn.
+     - The order of that work, and ``make monitor`` on the drawn macro.

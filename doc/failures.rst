@@ -152,6 +152,12 @@ Two record targets drew the layout at once
 A second DC solution of the core
    Plain Newton without gmin or source stepping found a second solution of the core alone at tt and 1.62 V: VSENSE at 0.573 V instead of 1.194 V, with the follower's node nb at 1.93 V, above the supply. A transient started from it stays near it until about 10 us and reaches 1.194 V by 50 us, so it is not a stable state of the circuit, but a DC analysis can land on it. Every DC run of the whole macro starts from an operating point of the running macro at its own corner, solved by the same process, and a reading on that solution would be off by tens of degrees and fail the trim rows.
 
+Single-insertion trim
+---------------------
+
+A single-insertion search that trusted the monitor
+   The first single-insertion trim searched its codes as the two-point trim does, with the monitor's predicted slope taken as exact. At sf a part's slope sits near the middle of gain codes 9 and 10, and the monitor's error over the 30 mismatch samples at sf_cold (-0.36 to +0.23 % of slope, sigma 0.16 %) was enough to tip the choice: 8 of the 30 samples took a gain code other than the two-point one, sample 29 read +1.247 C at 100 C with code 10 where the two-point trim took 9, 6 of the 30 were outside 1.0 C, and the single-insertion error budget summed to 1.58 C against 1.5 C (``make mismatch`` on commit ce87d10). The search now judges each pair by the larger of its predicted peaks for the predicted slope 0.2 % lower and higher (``MONITOR_ERROR`` in romtherm/trim.py). Run on the same 30 samples outside the records (a copy of the trim testbench with the hedged search, ``signoff sim`` with samples at sf_cold), the worst became +1.097 C (sample 10, whose codes did not change) and 28 of the 30 stayed within 1.0 C. On 30 held-out samples at sf_cold (seed 1, both searches from the same readings in one run) the hedge changed the codes of 7 parts, lowered the peak of one from 0.956 to 0.710 C and raised five others by 0.01 to 0.07 C, and both searches kept the worst at 1.047 C and 27 of 30 within 1.0 C. The hedge thus costs a few hundredths in parts whose monitor reads well and removes the largest errors where it reads badly; the records were made again with it.
+
 Model
 -----
 

@@ -30,6 +30,11 @@ DEFAULT_VREF = 1.2
 # the monitor table holds VSENSE at this temperature; a single insertion must lie within MONITOR_WINDOW_C of it
 MONITOR_C = 25.0
 MONITOR_WINDOW_C = 5.0
+# The monitor's relative error in the slope that the single-insertion search hedges: about the
+# sigma of the predicted less measured slope over the 30 mismatch samples at tt and sf_cold
+# (records/mismatch.md: 0.13 and 0.16 %) and the largest error of the table at a process left out
+# of its fit (records/monitor.md: 0.18 %).
+MONITOR_ERROR = 0.002
 
 
 class TrimError(Exception):
@@ -343,18 +348,24 @@ def single_slope(readings, tables, monitor, vref):
     return point, monitor.slope(vsense, unit), vsense
 
 
-def compute_single(readings, tables, monitor, vref, low_c=transfer.LOW_C, high_c=transfer.HIGH_C):
-    """Codes from two readings at one insertion, with the slope that the monitor table predicts."""
+def compute_single(readings, tables, monitor, vref, low_c=transfer.LOW_C, high_c=transfer.HIGH_C, hedge=MONITOR_ERROR):
+    """Codes from two readings at one insertion, with the slope that the monitor table predicts.
+
+    The search takes the pair whose predicted peak error is least for the predicted slope lower and
+    higher by the relative hedge, so that a part whose slope sits near the middle of two gain codes
+    gets the pair that is safe for both.
+    """
     point, slope_now, vsense = single_slope(readings, tables, monitor, vref)
-    result = search(point, slope_now, tables, vref, low_c, high_c)
+    result = search(point, slope_now, tables, vref, low_c, high_c, hedge)
     return dataclasses.replace(result, monitor_vsense_v=vsense)
 
 
-def search(point, slope_now, tables, vref, low_c=transfer.LOW_C, high_c=transfer.HIGH_C):
+def search(point, slope_now, tables, vref, low_c=transfer.LOW_C, high_c=transfer.HIGH_C, hedge=0.0):
     """The gain and offset codes whose predicted peak error from low_c to high_c is least.
 
     point is the pivot reading with its loaded gain and VSENSE, and slope_now the slope of VOUT
-    on the target line at the pivot's gain code, measured or predicted.
+    on the target line at the pivot's gain code, measured or predicted. With a hedge, the peak of
+    a pair is the larger of its peaks at slope_now times 1 - hedge and 1 + hedge.
     """
     low, gain_now, vsense = point.reading, point.gain_now, point.vsense_v
     slope_target = transfer.SLOPE_V_PER_C
@@ -375,11 +386,11 @@ def search(point, slope_now, tables, vref, low_c=transfer.LOW_C, high_c=transfer
         gain = gain_now * tables.gain[code] / tables.gain[low.gain_code]
         return gain, (target + gain * vsense) / (1 + gain)
 
-    def predicted(code, ofs):
-        """Reading error over the range at these codes: offset, slope and bend."""
+    def predicted(code, ofs, factor=1.0):
+        """Reading error over the range at these codes: offset, slope times factor, and bend."""
         gain, vofs = aim(code)
         offset_c = (vref * tables.ratio[ofs] - vofs) * (1 + gain) / slope_target
-        slope_error = tables.gain[code] / tables.gain[low.gain_code] * slope_now / slope_target - 1
+        slope_error = tables.gain[code] / tables.gain[low.gain_code] * factor * slope_now / slope_target - 1
         return offset_c + slope_error * (temps - low.temp_c) + bend_c
 
     gain_new, vofs = aim(gain_code)
@@ -396,7 +407,7 @@ def search(point, slope_now, tables, vref, low_c=transfer.LOW_C, high_c=transfer
     for code in range(max(gain_code - 1, 0), min(gain_code + 2, len(tables.gain))):
         centre = int(np.argmin(np.abs(tables.ratio - aim(code)[1] / vref)))
         for ofs in range(max(centre - 3, 0), min(centre + 4, len(tables.ratio))):
-            peak = float(np.max(np.abs(predicted(code, ofs))))
+            peak = max(float(np.max(np.abs(predicted(code, ofs, factor)))) for factor in {1 - hedge, 1 + hedge})
             if best is None or peak < best[0] - 1e-9:
                 best = (peak, code, ofs)
     _, gain_code, ofs_code = best

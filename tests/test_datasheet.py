@@ -472,5 +472,5 @@ def test_datasheet_states_the_single_insertion():
     text = composed(["--run", "build/signoff/romtherm_trim"])
     assert "### Trim at one insertion" in text
     assert "| tt | 228/14 | 229/13 | 1.2066 | -0.01 | -0.40 to +0.60 | -0.71 |" in text
-    assert "must be known within ±0.15 % (1.8 mV at 1.2 V)" in text and "up to 0.71 gain codes per 1 % of VREF" in text
+    assert "must be known within ±0.1 % (1.2 mV at 1.2 V)" in text and "up to 0.71 gain codes per 1 % of VREF" in text
     assert "| sf_cold | 3 | -0.22 to +0.53 | 1 of 3 | -0.80 to +1.62 | 2 of 3 (" in text

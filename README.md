@@ -174,7 +174,7 @@ The offset trim, the gain trim, the OTA and the sampler are not drawn yet; their
 
 The trim script (`romtherm/trim.py`) sorts the three readings by temperature, so their order never changes the result. The output's step per offset code at 25 °C gives the loaded gain, the slope between 25 and 85 °C gives the gain code from the ratios of the gain table, and the offset code puts the trimmed line on the target at 25 °C. Both measured points are corrected by the curvature table (`romtherm/curvature.csv`, written by `make typ`), so that the trimmed line is the best fit from -20 to 100 °C rather than the chord through 25 and 85 °C. The table holds the bend of three processes (sf, tt and fs at 1.8 V), each under its VSENSE at 25 °C, and the script interpolates between them by the part's own VSENSE, computed from its first reading. The table also gives, for each process, the slope's change per volt of output: the chain's current flows through the core's output resistance, which rises about four times from -20 to 100 °C, and the offset string's ratio drifts with temperature by an amount that falls with the code (DR-10 in the design review), so the slope measured at the reset code is corrected to the target's level (4.0 % per volt at sf, 3.7 % at fs). The script then tries the neighbouring codes (gain ±1, offset ±3) and keeps the pair whose predicted peak error is least. A missing file, a missing column or row, a garbled number, equal temperatures, gain codes that differ, a code out of range or a result out of range ends with a message on standard error, exit code 2 and no output file.
 
-A single insertion has no second temperature, so the slope comes from a process monitor: VSENSE at 25 °C, which the two readings give together with the loaded gain, through the measured VREF. The monitor table (`romtherm/monitor.csv`) gives the output's slope on the target line per unit of the gain table against VSENSE, and the script then searches the gain and offset codes together exactly as the two-point trim does, with the predicted slope in place of the measured one, so a monitor that reads a part's slope exactly gives the two-point codes. A reading logged away from 25 °C (within ±5 °C) is first moved to 25 °C along the predicted slope. `make monitor` (`records/monitor.py`) writes the table from the monitor testbench (`bench/monitor_run.py`, the trim's three readings and the slope that the two-point computation derives from them) at the crossings whose process, supply, resistor and capacitor corner differ from those of all five sign-off corners, once for each such set. A crossing that differs from a corner only in its temperature would trim exactly as that corner does, since the trim testbench sweeps temperature itself, so fitting on it would fit the corner that the single-insertion row judges. The logarithm of the slope gets a cubic in VSENSE, written on a 5 mV grid that reaches 20 mV beyond the outermost process; `records/monitor.md` keeps the fit, its residuals, and the error at each inner process when that process is left out of the fit, for degrees 1 to 3. Beyond the table's range the script refuses. A missing or differing `vref_v`, a single insertion more than 5 °C from 25 °C, two readings at the same offset code or at different gain codes, and a monitor reading outside the table end with exit code 2 as well.
+A single insertion has no second temperature, so the slope comes from a process monitor: VSENSE at 25 °C, which the two readings give together with the loaded gain, through the measured VREF. The monitor table (`romtherm/monitor.csv`) gives the output's slope on the target line per unit of the gain table against VSENSE, and the script then searches the gain and offset codes together as the two-point trim does, with the predicted slope in place of the measured one. The search hedges the monitor's error: each pair is judged by the larger of its predicted peaks for the predicted slope 0.2 % lower and 0.2 % higher, about the sigma of the monitor's error over the mismatch samples and the table's largest error at a process left out of its fit. A part whose slope sits near the middle of two gain codes then gets the pair that is safe for both, and a part in the middle of a code keeps the two-point codes. A reading logged away from 25 °C (within ±5 °C) is first moved to 25 °C along the predicted slope. `make monitor` (`records/monitor.py`) writes the table from the monitor testbench (`bench/monitor_run.py`, the trim's three readings and the slope that the two-point computation derives from them) at the crossings whose process, supply, resistor and capacitor corner differ from those of all five sign-off corners, once for each such set. A crossing that differs from a corner only in its temperature would trim exactly as that corner does, since the trim testbench sweeps temperature itself, so fitting on it would fit the corner that the single-insertion row judges. The logarithm of the slope gets a cubic in VSENSE, written on a 5 mV grid that reaches 20 mV beyond the outermost process; `records/monitor.md` keeps the fit, its residuals, and the error at each inner process when that process is left out of the fit, for degrees 1 to 3. Beyond the table's range the script refuses. A missing or differing `vref_v`, a single insertion more than 5 °C from 25 °C, two readings at the same offset code or at different gain codes, and a monitor reading outside the table end with exit code 2 as well.
 
 ## Model
 
