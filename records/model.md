@@ -8,11 +8,11 @@ Each corner's model bench fits model/romtherm_trim.va from its block runs, trims
 
 | Corner | Codes ofs/gain | Error (°C) | VSENSE miss (mV) | VOFS miss (mV) | Rout -20/100 °C (kΩ) | Gain fit residual (%) | CPU (min) | model_error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 225/13 | 0.0164 to 0.06641 | 0.041 | 0.065 | 4.86 / 17.90 | 0.002 | 1.1 | met on the schematic |
-| ss_cold | 316/14 | 0.03821 to 0.08392 | 0.033 | 0.097 | 4.76 / 16.84 | 0.002 | 1.5 | met on the schematic |
+| tt | 225/13 | 0.0164 to 0.06641 | 0.041 | 0.065 | 4.86 / 17.90 | 0.002 | 1.4 | met on the schematic |
+| ss_cold | 316/14 | 0.03821 to 0.08392 | 0.033 | 0.097 | 4.76 / 16.84 | 0.002 | 1.9 | met on the schematic |
 | ff_hot | 130/12 | -0.00917 to 0.0471 | 0.054 | 0.029 | 4.98 / 19.20 | 0.003 | 1.2 | met on the schematic |
-| fs_cold | 390/16 | 0.02509 to 0.06385 | 0.025 | 0.072 | 4.46 / 15.18 | 0.002 | 1.2 | met on the schematic |
-| sf_cold | 59/9 | 0.03117 to 0.1035 | 0.075 | 0.118 | 5.35 / 21.84 | 0.002 | 1.4 | met on the schematic |
+| fs_cold | 390/16 | 0.02509 to 0.06385 | 0.025 | 0.072 | 4.46 / 15.18 | 0.002 | 1.5 | met on the schematic |
+| sf_cold | 59/9 | 0.03117 to 0.1035 | 0.075 | 0.118 | 5.35 / 21.84 | 0.002 | 1.5 | met on the schematic |
 
 ## Trimmed parts
 
@@ -32,8 +32,8 @@ One insertion (25 °C): the two readings at 25 °C of the same parts, with the c
 
 | Corner | Trimmed error (°C) | Sigma of each part's worst (°C) | Outside ±1.5 °C (%) | Outside ±1.0 °C (%) | Slope, predicted less measured, mean / sigma (%) | Trim failures |
 |---|---|---|---|---|---|---|
-| tt | -0.7641 to 0.8899 | 0.056 | 0.00 | 0.00 | -0.08 / 0.16 | 0 |
-| ss_cold | -0.7595 to 0.962 | 0.098 | 0.00 | 0.00 | -0.20 / 0.13 | 0 |
-| ff_hot | -0.9042 to 1.008 | 0.078 | 0.00 | 0.20 | +0.12 / 0.23 | 0 |
-| fs_cold | -0.8085 to 0.9134 | 0.046 | 0.00 | 0.00 | -0.13 / 0.14 | 0 |
-| sf_cold | -1.099 to 1.687 | 0.180 | 0.90 | 25.20 | -0.15 / 0.35 | 0 |
+| tt | -0.6693 to 0.7651 | 0.058 | 0.00 | 0.00 | -0.08 / 0.16 | 0 |
+| ss_cold | -0.8033 to 0.962 | 0.086 | 0.00 | 0.00 | -0.20 / 0.13 | 0 |
+| ff_hot | -0.9347 to 1.008 | 0.073 | 0.00 | 0.20 | +0.12 / 0.23 | 0 |
+| fs_cold | -0.561 to 0.5911 | 0.040 | 0.00 | 0.00 | -0.13 / 0.14 | 0 |
+| sf_cold | -1.099 to 1.687 | 0.165 | 0.50 | 18.70 | -0.15 / 0.35 | 0 |
