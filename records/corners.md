@@ -39,12 +39,12 @@ Each block's shortest testbench was run with `signoff sim` at every corner below
 | trim.error_c | -0.4602 to 0.3379 | -0.5157 to 0.4205 | -0.6081 to 0.5359 | -0.3824 to 0.4183 | -0.7588 to 0.8285 | -0.5157 to 0.4205 | -0.5602 to 0.5883 | -0.6007 to 0.3956 | -0.6171 to 0.7091 | -0.7985 to 0.7835 | -0.3868 to 0.3856 | -0.3399 to 0.4363 | -0.3889 to 0.4248 | -0.3399 to 0.4363 | -0.5703 to 0.409 | -0.6081 to 0.5359 | -0.7588 to 0.8285 | -0.3824 to 0.4183 |
 | trim.vout_min_v | 0.4394 | 0.4395 | 0.4378 | 0.4377 | 0.4385 | 0.4395 | 0.4377 | 0.4364 | 0.4372 | 0.4387 | 0.4377 | 0.4399 | 0.44 | 0.4399 | 0.4396 | 0.4378 | 0.4385 | 0.4377 |
 | trim.vout_max_v | 1.162 | 1.16 | 1.163 | 1.16 | 1.165 | 1.16 | 1.163 | 1.162 | 1.164 | 1.165 | 1.16 | 1.163 | 1.162 | 1.163 | 1.159 | 1.163 | 1.165 | 1.16 |
-| trim.single_ofs_code | 225 | 319 | 130 | 390 | 60 | 319 | 131 | 320 | 126 | 59 | 389 | 226 | 225 | 226 | 318 | 130 | 60 | 390 |
-| trim.single_gain_code | 13 | 15 | 12 | 16 | 10 | 15 | 12 | 15 | 12 | 10 | 16 | 13 | 13 | 13 | 15 | 12 | 10 | 16 |
+| trim.single_ofs_code | 225 | 316 | 129 | 390 | 60 | 316 | 130 | 318 | 126 | 59 | 389 | 226 | 225 | 226 | 316 | 129 | 60 | 390 |
+| trim.single_gain_code | 13 | 14 | 11 | 16 | 10 | 14 | 11 | 14 | 12 | 10 | 16 | 13 | 13 | 13 | 14 | 11 | 10 | 16 |
 | trim.monitor_vsense_v | 1.207 | 1.242 | 1.169 | 1.277 | 1.136 | 1.242 | 1.169 | 1.241 | 1.169 | 1.135 | 1.277 | 1.207 | 1.206 | 1.207 | 1.242 | 1.169 | 1.136 | 1.277 |
 | trim.monitor_slope_mv_per_c | 6.175 | 6.092 | 6.279 | 6 | 6.405 | 6.092 | 6.277 | 6.095 | 6.278 | 6.407 | 6 | 6.175 | 6.175 | 6.175 | 6.093 | 6.279 | 6.405 | 6 |
-| trim.single_predicted_residual_c | -0.4872 | 0.571 | 0.6429 | 0.4287 | -0.8288 | 0.571 | 0.6577 | -0.5588 | -0.6929 | -0.8386 | 0.3884 | 0.4754 | 0.4447 | 0.4754 | 0.5514 | 0.6429 | -0.8288 | 0.4287 |
-| trim.single_error_c | -0.4602 to 0.3379 | -0.544 to 0.6897 | -0.6081 to 0.5359 | -0.3824 to 0.4183 | -0.7588 to 0.8285 | -0.544 to 0.6897 | -0.5602 to 0.5883 | -0.6007 to 0.3956 | -0.6171 to 0.7091 | -0.7985 to 0.7835 | -0.3868 to 0.3856 | -0.3399 to 0.4363 | -0.3889 to 0.4248 | -0.3399 to 0.4363 | -0.5235 to 0.6302 | -0.6081 to 0.5359 | -0.7588 to 0.8285 | -0.3824 to 0.4183 |
+| trim.single_predicted_residual_c | -0.4872 | -0.5953 | -0.6835 | 0.4287 | -0.8288 | -0.5953 | 0.6788 | 0.5846 | -0.6929 | -0.8386 | 0.3884 | 0.4754 | 0.4447 | 0.4754 | 0.6364 | -0.6835 | -0.8288 | 0.4287 |
+| trim.single_error_c | -0.4602 to 0.3379 | -0.5157 to 0.4205 | -0.6722 to 0.6038 | -0.3824 to 0.4183 | -0.7588 to 0.8285 | -0.5157 to 0.4205 | -0.6235 to 0.6099 | -0.4895 to 0.5617 | -0.6171 to 0.7091 | -0.7985 to 0.7835 | -0.3868 to 0.3856 | -0.3399 to 0.4363 | -0.3889 to 0.4248 | -0.3399 to 0.4363 | -0.367 to 0.6153 | -0.6722 to 0.6038 | -0.7588 to 0.8285 | -0.3824 to 0.4183 |
 | trim.ofs_code (vdd = 1.62) | 226 |  | 131 |  |  |  |  |  | 126 | 60 | 390 |  | 226 |  | 316 | 131 |  |  |
 | trim.gain_code (vdd = 1.62) | 13 |  | 12 |  |  |  |  |  | 11 | 10 | 16 |  | 13 |  | 14 | 12 |  |  |
 | trim.vofs_target_v (vdd = 1.62) | 1.07 |  | 1.039 |  |  |  |  |  | 1.037 | 1.016 | 1.124 |  | 1.07 |  | 1.1 | 1.039 |  |  |
@@ -53,12 +53,12 @@ Each block's shortest testbench was run with `signoff sim` at every corner below
 | trim.error_c (vdd = 1.62) | -0.3399 to 0.4363 |  | -0.5602 to 0.5883 |  |  |  |  |  | -0.6254 to 0.507 | -0.7588 to 0.8285 | -0.3824 to 0.4183 |  | -0.3399 to 0.4363 |  | -0.5157 to 0.4205 | -0.5602 to 0.5883 |  |  |
 | trim.vout_min_v (vdd = 1.62) | 0.4399 |  | 0.4377 |  |  |  |  |  | 0.4418 | 0.4385 | 0.4377 |  | 0.4399 |  | 0.4395 | 0.4377 |  |  |
 | trim.vout_max_v (vdd = 1.62) | 1.163 |  | 1.163 |  |  |  |  |  | 1.162 | 1.165 | 1.16 |  | 1.163 |  | 1.16 | 1.163 |  |  |
-| trim.single_ofs_code (vdd = 1.62) | 226 |  | 131 |  |  |  |  |  | 127 | 60 | 390 |  | 226 |  | 319 | 131 |  |  |
-| trim.single_gain_code (vdd = 1.62) | 13 |  | 12 |  |  |  |  |  | 12 | 10 | 16 |  | 13 |  | 15 | 12 |  |  |
+| trim.single_ofs_code (vdd = 1.62) | 226 |  | 130 |  |  |  |  |  | 127 | 60 | 390 |  | 226 |  | 316 | 130 |  |  |
+| trim.single_gain_code (vdd = 1.62) | 13 |  | 11 |  |  |  |  |  | 12 | 10 | 16 |  | 13 |  | 14 | 11 |  |  |
 | trim.monitor_vsense_v (vdd = 1.62) | 1.207 |  | 1.169 |  |  |  |  |  | 1.169 | 1.136 | 1.277 |  | 1.207 |  | 1.242 | 1.169 |  |  |
 | trim.monitor_slope_mv_per_c (vdd = 1.62) | 6.175 |  | 6.277 |  |  |  |  |  | 6.277 | 6.405 | 6 |  | 6.175 |  | 6.092 | 6.277 |  |  |
-| trim.single_predicted_residual_c (vdd = 1.62) | 0.4754 |  | 0.6577 |  |  |  |  |  | -0.6855 | -0.8288 | 0.4287 |  | 0.4754 |  | 0.571 | 0.6577 |  |  |
-| trim.single_error_c (vdd = 1.62) | -0.3399 to 0.4363 |  | -0.5602 to 0.5883 |  |  |  |  |  | -0.5848 to 0.7471 | -0.7588 to 0.8285 | -0.3824 to 0.4183 |  | -0.3399 to 0.4363 |  | -0.544 to 0.6897 | -0.5602 to 0.5883 |  |  |
+| trim.single_predicted_residual_c (vdd = 1.62) | 0.4754 |  | 0.6788 |  |  |  |  |  | -0.6855 | -0.8288 | 0.4287 |  | 0.4754 |  | -0.5953 | 0.6788 |  |  |
+| trim.single_error_c (vdd = 1.62) | -0.3399 to 0.4363 |  | -0.6235 to 0.6099 |  |  |  |  |  | -0.5848 to 0.7471 | -0.7588 to 0.8285 | -0.3824 to 0.4183 |  | -0.3399 to 0.4363 |  | -0.5157 to 0.4205 | -0.6235 to 0.6099 |  |  |
 | pm.vofs_v | 1.056 to 1.085 | 1.072 to 1.127 | 1.035 to 1.045 | 1.094 to 1.151 | 0.9979 to 1.046 | 1.096 to 1.101 | 1.035 to 1.045 | 1.072 to 1.127 | 1.035 to 1.044 | 1.007 to 1.019 | 1.123 to 1.126 | 1.046 to 1.099 | 1.066 to 1.073 | 1.066 to 1.073 | 1.072 to 1.127 | 1.02 to 1.07 | 1.007 to 1.019 | 1.123 to 1.126 |
 | pm.gain_code | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 | 0 to 31 |
 | pm.crossover_hz | 1.243e+06 to 1.456e+06 | 1.559e+07 to 1.569e+07 | 4.949e+05 to 5.972e+05 | 1.519e+07 to 1.527e+07 | 1.025e+07 to 1.049e+07 | 4.969e+05 to 5.878e+05 | 4.983e+05 to 5.989e+05 | 2.684e+06 to 3.156e+06 | 4.475e+05 to 5.335e+05 | 4.236e+05 to 5.093e+05 | 5.568e+05 to 6.663e+05 | 1.257e+07 to 1.261e+07 | 4.888e+05 to 5.861e+05 | 4.932e+05 to 5.881e+05 | 1.792e+07 to 1.797e+07 | 3.468e+06 to 3.777e+06 | 4.274e+05 to 5.109e+05 | 5.598e+05 to 6.667e+05 |
@@ -137,18 +137,18 @@ Each block's shortest testbench was run with `signoff sim` at every corner below
 
 ## Runs
 
-Status and CPU time of each run (165.9 CPU-minutes in all).
+Status and CPU time of each run (163.1 CPU-minutes in all).
 
 | Testbench | tt | ss_cold | ff_hot | fs_cold | sf_cold | ss_hot_low | ff_hot_low | ss_cold_rlow | ff_hot_rhigh | sf_hot | fs_hot | tt_cold | tt_hot | tt_hot_low | ss_cold_high | ff_cold_high | sf_hot_low | fs_hot_low |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| trim | ok, 2.8 min | ok, 3.8 min | ok, 2.9 min | ok, 1.6 min | ok, 1.4 min | ok, 2.9 min | ok, 1.4 min | ok, 1.6 min | ok, 4.4 min | ok, 3.1 min | ok, 2.4 min | ok, 1.8 min | ok, 2.5 min | ok, 1.7 min | ok, 4.9 min | ok, 2.5 min | ok, 1.5 min | ok, 1.3 min |
-| pm | ok, 0.4 min | ok, 0.3 min | ok, 0.4 min | ok, 0.3 min | ok, 0.3 min | ok, 0.3 min | ok, 0.3 min | ok, 0.3 min | ok, 0.4 min | ok, 0.4 min | ok, 0.3 min | ok, 0.4 min | ok, 0.4 min | ok, 0.3 min | ok, 0.4 min | ok, 0.4 min | ok, 0.3 min | ok, 0.3 min |
-| gain | ok, 0.1 min | ok, 0.2 min | ok, 0.1 min | ok, 0.2 min | ok, 0.1 min | ok, 0.1 min | ok, 0.1 min | ok, 0.1 min | ok, 0.2 min | ok, 0.2 min | ok, 0.1 min | ok, 0.2 min | ok, 0.1 min | ok, 0.2 min | ok, 0.2 min | ok, 0.1 min | ok, 0.2 min | ok, 0.2 min |
-| offset | ok, 2.8 min | ok, 5.7 min | ok, 2.9 min | ok, 3.0 min | ok, 3.3 min | ok, 2.6 min | ok, 2.5 min | ok, 5.8 min | ok, 2.6 min | ok, 3.0 min | ok, 2.7 min | ok, 2.9 min | ok, 3.1 min | ok, 3.1 min | ok, 3.0 min | ok, 2.3 min | ok, 2.6 min | ok, 2.8 min |
-| offset_drift | ok, 0.9 min | ok, 1.0 min | ok, 0.3 min | ok, 0.3 min | ok, 0.8 min | ok, 0.6 min | ok, 0.3 min | ok, 0.8 min | ok, 0.6 min | ok, 0.4 min | ok, 0.3 min | ok, 0.8 min | ok, 0.4 min | ok, 0.8 min | ok, 0.4 min | ok, 0.3 min | ok, 0.6 min | ok, 0.3 min |
-| supply | ok, 0.7 min | ok, 0.8 min | ok, 0.7 min | ok, 0.6 min | ok, 0.5 min | ok, 0.6 min | ok, 0.6 min | ok, 0.6 min | ok, 0.5 min | ok, 0.5 min | ok, 0.7 min | ok, 0.6 min | ok, 0.6 min | ok, 0.6 min | ok, 0.8 min | ok, 0.6 min | ok, 0.4 min | ok, 0.6 min |
-| startup | ok, 1.9 min | ok, 2.1 min | ok, 1.6 min | ok, 1.6 min | ok, 1.7 min | ok, 1.6 min | ok, 1.4 min | ok, 2.0 min | ok, 1.6 min | ok, 1.8 min | ok, 1.7 min | ok, 1.5 min | ok, 1.7 min | ok, 1.7 min | ok, 1.7 min | ok, 1.5 min | ok, 1.4 min | ok, 1.7 min |
-| core_loop | ok, 0.2 min | ok, 0.3 min | ok, 0.3 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.3 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.3 min | ok, 0.3 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min |
+| trim | ok, 2.6 min | ok, 1.9 min | ok, 4.4 min | ok, 1.5 min | ok, 1.6 min | ok, 2.3 min | ok, 2.6 min | ok, 3.1 min | ok, 3.9 min | ok, 2.8 min | ok, 2.2 min | ok, 1.4 min | ok, 2.2 min | ok, 1.4 min | ok, 3.3 min | ok, 3.9 min | ok, 1.5 min | ok, 1.4 min |
+| pm | ok, 0.4 min | ok, 0.3 min | ok, 0.4 min | ok, 0.4 min | ok, 0.3 min | ok, 0.4 min | ok, 0.3 min | ok, 0.3 min | ok, 0.4 min | ok, 0.4 min | ok, 0.4 min | ok, 0.3 min | ok, 0.3 min | ok, 0.3 min | ok, 0.4 min | ok, 0.4 min | ok, 0.3 min | ok, 0.3 min |
+| gain | ok, 0.2 min | ok, 0.2 min | ok, 0.1 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.1 min | ok, 0.2 min | ok, 0.1 min | ok, 0.1 min | ok, 0.1 min | ok, 0.2 min | ok, 0.1 min | ok, 0.1 min | ok, 0.1 min |
+| offset | ok, 2.5 min | ok, 5.0 min | ok, 2.8 min | ok, 3.2 min | ok, 3.5 min | ok, 3.5 min | ok, 2.9 min | ok, 5.3 min | ok, 2.9 min | ok, 2.6 min | ok, 2.5 min | ok, 2.7 min | ok, 2.4 min | ok, 2.5 min | ok, 2.7 min | ok, 2.2 min | ok, 2.9 min | ok, 2.6 min |
+| offset_drift | ok, 0.9 min | ok, 0.9 min | ok, 0.3 min | ok, 0.5 min | ok, 0.7 min | ok, 0.9 min | ok, 0.3 min | ok, 0.8 min | ok, 0.7 min | ok, 0.4 min | ok, 0.4 min | ok, 0.8 min | ok, 0.3 min | ok, 0.7 min | ok, 0.4 min | ok, 0.3 min | ok, 0.7 min | ok, 0.3 min |
+| supply | ok, 0.6 min | ok, 0.7 min | ok, 0.7 min | ok, 0.6 min | ok, 0.5 min | ok, 0.9 min | ok, 0.7 min | ok, 0.7 min | ok, 0.6 min | ok, 0.6 min | ok, 0.6 min | ok, 0.6 min | ok, 0.5 min | ok, 0.5 min | ok, 0.7 min | ok, 0.5 min | ok, 0.7 min | ok, 0.6 min |
+| startup | ok, 1.6 min | ok, 1.9 min | ok, 1.7 min | ok, 1.7 min | ok, 1.8 min | ok, 2.1 min | ok, 1.6 min | ok, 1.7 min | ok, 1.7 min | ok, 1.6 min | ok, 1.5 min | ok, 1.4 min | ok, 1.4 min | ok, 1.3 min | ok, 1.5 min | ok, 1.4 min | ok, 1.6 min | ok, 1.7 min |
+| core_loop | ok, 0.2 min | ok, 0.2 min | ok, 0.3 min | ok, 0.2 min | ok, 0.3 min | ok, 0.3 min | ok, 0.2 min | ok, 0.2 min | ok, 0.3 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min | ok, 0.2 min |
 | core_op | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min | ok, 0.0 min |
 
 ## Failures and misses

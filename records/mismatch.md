@@ -119,8 +119,8 @@ The same samples, trimmed by the trim script from their two readings at 25 °C a
 
 | Corner | Samples | Worst error (°C) | Sigma of each sample's worst (°C) | Within ±1.5 °C | Within ±1.0 °C | Sigma of VSENSE at 25 °C (mV) | Predicted less measured slope (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 30 of 30 | -0.583 | 0.479 | 30 of 30 | 30 of 30 | 2.13 | -0.23 to +0.22 (sigma 0.13) |
-| sf_cold | 30 of 30 | +1.247 | 0.897 | 30 of 30 | 24 of 30 | 2.24 | -0.36 to +0.23 (sigma 0.16) |
+| tt | 30 of 30 | -0.596 | 0.492 | 30 of 30 | 30 of 30 | 2.13 | -0.23 to +0.22 (sigma 0.13) |
+| sf_cold | 30 of 30 | +1.097 | 0.827 | 30 of 30 | 28 of 30 | 2.24 | -0.36 to +0.23 (sigma 0.16) |
 
 Every sample (two-point codes, single-insertion codes, measured and predicted slope in mV/°C, their difference, the single-insertion error over temperature):
 
@@ -143,7 +143,7 @@ Every sample (two-point codes, single-insertion codes, measured and predicted sl
 | tt | 15 | 232/13 | 232/13 | 6.1763 / 6.1691 | -0.12 | -0.3681 to 0.4049 | met |
 | tt | 16 | 227/13 | 227/13 | 6.1674 / 6.1722 | +0.08 | -0.4437 to 0.4456 | met |
 | tt | 17 | 226/13 | 226/13 | 6.1767 / 6.1750 | -0.03 | -0.4385 to 0.3239 | met |
-| tt | 18 | 220/13 | 220/13 | 6.1698 / 6.1796 | +0.16 | -0.3665 to 0.5165 | met |
+| tt | 18 | 220/13 | 219/13 | 6.1698 / 6.1796 | +0.16 | -0.5564 to 0.3242 | met |
 | tt | 19 | 220/13 | 220/13 | 6.1656 / 6.1792 | +0.22 | -0.5801 to 0.3406 | met |
 | tt | 20 | 215/13 | 216/13 | 6.1923 / 6.1842 | -0.13 | -0.322 to 0.5783 | met |
 | tt | 21 | 228/13 | 228/13 | 6.1786 / 6.1721 | -0.10 | -0.442 to 0.3295 | met |
@@ -151,7 +151,7 @@ Every sample (two-point codes, single-insertion codes, measured and predicted sl
 | tt | 23 | 236/13 | 236/13 | 6.1609 / 6.1647 | +0.06 | -0.4189 to 0.4477 | met |
 | tt | 24 | 214/13 | 214/13 | 6.1908 / 6.1858 | -0.08 | -0.4542 to 0.48 | met |
 | tt | 25 | 216/13 | 216/13 | 6.1732 / 6.1835 | +0.17 | -0.5271 to 0.3424 | met |
-| tt | 26 | 215/13 | 215/13 | 6.1753 / 6.1864 | +0.18 | -0.4024 to 0.4414 | met |
+| tt | 26 | 215/13 | 214/13 | 6.1753 / 6.1864 | +0.18 | -0.5964 to 0.249 | met |
 | tt | 27 | 224/13 | 224/13 | 6.1644 / 6.1743 | +0.16 | -0.5829 to 0.3484 | met |
 | tt | 28 | 225/13 | 225/13 | 6.1779 / 6.1759 | -0.03 | -0.351 to 0.4182 | met |
 | tt | 29 | 225/13 | 225/13 | 6.1910 / 6.1766 | -0.23 | -0.3569 to 0.4807 | met |
@@ -163,18 +163,18 @@ Every sample (two-point codes, single-insertion codes, measured and predicted sl
 | sf_cold | 5 | 60/10 | 59/9 | 6.3995 / 6.4057 | +0.10 | -0.7763 to 0.7758 | met |
 | sf_cold | 6 | 64/10 | 64/10 | 6.4086 / 6.3983 | -0.16 | -0.5471 to 0.9856 | met |
 | sf_cold | 7 | 51/10 | 50/9 | 6.4108 / 6.4231 | +0.19 | -0.9182 to 0.578 | met |
-| sf_cold | 8 | 56/10 | 56/10 | 6.4058 / 6.4129 | +0.11 | -0.7985 to 0.7739 | met |
+| sf_cold | 8 | 56/10 | 56/9 | 6.4058 / 6.4129 | +0.11 | -0.6722 to 0.7203 | met |
 | sf_cold | 9 | 60/10 | 60/10 | 6.4022 / 6.4053 | +0.05 | -0.7177 to 0.8577 | met |
 | sf_cold | 10 | 68/10 | 69/10 | 6.4146 / 6.3913 | -0.36 | -0.5005 to 1.097 | stretch single_error_stretch missed |
 | sf_cold | 11 | 59/10 | 58/9 | 6.3943 / 6.4073 | +0.20 | -0.7504 to 0.7852 | met |
-| sf_cold | 12 | 56/10 | 56/10 | 6.4095 / 6.4106 | +0.02 | -0.8532 to 0.7564 | met |
-| sf_cold | 13 | 65/10 | 66/10 | 6.4047 / 6.3963 | -0.13 | -0.496 to 1.015 | stretch single_error_stretch missed |
-| sf_cold | 14 | 61/9 | 62/10 | 6.4174 / 6.4047 | -0.20 | -0.5114 to 1.132 | stretch single_error_stretch missed |
+| sf_cold | 12 | 56/10 | 55/9 | 6.4095 / 6.4106 | +0.02 | -0.9136 to 0.508 | met |
+| sf_cold | 13 | 65/10 | 65/10 | 6.4047 / 6.3963 | -0.13 | -0.691 to 0.8226 | met |
+| sf_cold | 14 | 61/9 | 61/9 | 6.4174 / 6.4047 | -0.20 | -0.5691 to 0.699 | met |
 | sf_cold | 15 | 67/10 | 68/10 | 6.4084 / 6.3929 | -0.24 | -0.5344 to 0.9889 | met |
 | sf_cold | 16 | 62/10 | 62/10 | 6.4008 / 6.4003 | -0.01 | -0.8364 to 0.6731 | met |
-| sf_cold | 17 | 61/9 | 62/10 | 6.4091 / 6.4042 | -0.08 | -0.5375 to 1.025 | stretch single_error_stretch missed |
-| sf_cold | 18 | 54/10 | 54/10 | 6.4063 / 6.4152 | +0.14 | -0.8054 to 0.8211 | met |
-| sf_cold | 19 | 56/10 | 55/10 | 6.3994 / 6.4141 | +0.23 | -0.8772 to 0.6793 | met |
+| sf_cold | 17 | 61/9 | 61/9 | 6.4091 / 6.4042 | -0.08 | -0.6042 to 0.7673 | met |
+| sf_cold | 18 | 54/10 | 54/9 | 6.4063 / 6.4152 | +0.14 | -0.6771 to 0.787 | met |
+| sf_cold | 19 | 56/10 | 55/9 | 6.3994 / 6.4141 | +0.23 | -0.7577 to 0.7609 | met |
 | sf_cold | 20 | 50/9 | 50/9 | 6.4302 / 6.4247 | -0.09 | -0.6496 to 0.7412 | met |
 | sf_cold | 21 | 63/10 | 63/10 | 6.4109 / 6.3999 | -0.17 | -0.7012 to 0.867 | met |
 | sf_cold | 22 | 56/9 | 56/9 | 6.4054 / 6.4107 | +0.08 | -0.7633 to 0.6894 | met |
@@ -184,7 +184,7 @@ Every sample (two-point codes, single-insertion codes, measured and predicted sl
 | sf_cold | 26 | 50/10 | 49/9 | 6.4130 / 6.4273 | +0.22 | -0.7799 to 0.6519 | met |
 | sf_cold | 27 | 59/10 | 59/10 | 6.3973 / 6.4052 | +0.12 | -0.9004 to 0.6244 | met |
 | sf_cold | 28 | 60/10 | 60/10 | 6.4116 / 6.4063 | -0.08 | -0.6168 to 0.951 | met |
-| sf_cold | 29 | 60/9 | 61/10 | 6.4274 / 6.4069 | -0.32 | -0.4481 to 1.247 | stretch single_error_stretch missed |
+| sf_cold | 29 | 60/9 | 60/9 | 6.4274 / 6.4069 | -0.32 | -0.5009 to 0.8137 | met |
 | sf_cold | 30 | 59/10 | 59/10 | 6.4099 / 6.4073 | -0.04 | -0.7347 to 0.8237 | met |
 
 ## Gain steps
@@ -265,19 +265,19 @@ Every sample:
 
 | Run | CPU time (min) |
 |---|---|
-| untrimmed | 47.4 |
-| untrimmed, schematic | 4.2 |
-| rt_core | 3.8 |
-| rt_ota | 4.1 |
-| rt_offset_trim | 4.0 |
-| rt_gain_trim | 4.1 |
-| rt_startup | 5.0 |
-| core_op fs_cold | 0.4 |
-| core_op ss_cold_rlow | 0.4 |
-| trim tt | 35.5 |
-| trim sf_cold | 59.6 |
-| gain tt | 3.6 |
-| gain sf_cold | 3.9 |
+| untrimmed | 49.2 |
+| untrimmed, schematic | 5.3 |
+| rt_core | 5.1 |
+| rt_ota | 4.5 |
+| rt_offset_trim | 4.6 |
+| rt_gain_trim | 4.6 |
+| rt_startup | 4.4 |
+| core_op fs_cold | 0.3 |
+| core_op ss_cold_rlow | 0.3 |
+| trim tt | 35.6 |
+| trim sf_cold | 55.4 |
+| gain tt | 2.9 |
+| gain sf_cold | 3.2 |
 
 ## Failures
 
