@@ -186,7 +186,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - One gain code of monitor error breaks a single-insertion trim at sf (+1.55 C at 100 C).
      - serious
      - The single-insertion trim is judged at the codes that the trim script picks from the monitor table, and the monitor reads VSENSE through the measured VREF, which the measurement file carries. The table is the output's slope against VSENSE at 25 C, so a monitor that reads a part exactly gives the two-point codes: at sf_cold both trims pick offset 60 and gain 10. Over the 30 mismatch samples at sf_cold the monitor's slope differs from the measured one by -0.36 to +0.23 %, about a third of a gain code at most.
-     - single_error and single_error_stretch at the five corners (CI: -0.76 to +0.83 C, sf_cold), the same rows at the thirteen crossings (``make corners``: -0.80 to +0.83 C), and the single-insertion section of ``make mismatch`` (30 samples at tt within -0.58 to +0.58 C, 30 at sf_cold within -0.92 to +1.25 C).
+     - single_error and single_error_stretch at the five corners (``make corners``: -0.76 to +0.83 C, sf_cold), the same rows at the thirteen crossings (-0.80 to +0.83 C, sf_hot and sf_hot_low), and the single-insertion section of ``make mismatch`` (30 samples at tt within -0.60 to +0.58 C, 30 at sf_cold within -0.92 to +1.10 C).
    * - RV-19
      - In power-down as planned the OTA's stage1 floats and its output device sources hundreds of uA, and the start-up's pull-up stack stays on.
      - serious
@@ -240,12 +240,12 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - RV-29
      - With one insertion the offset set from the 25 C reading alone moves sf's error band up by about 0.4 C, so keeping the two-point gain code 10 gives about +1.25 C at 100 C; only one code passes at sf, and the plan's rule (the two-point code or its shallower neighbour) admits a failing one.
      - serious
-     - The trim script does not keep a code from a rule: it takes the slope that the monitor predicts and searches the gain and offset codes together exactly as the two-point trim does, so the offset is placed for the chosen code. At sf_cold it picks 60/10, the two-point codes, with the same error, -0.76 to +0.83 C; at ss_cold it picks 319/15 against 316/14 (-0.54 to +0.69 C), and at ff_hot_rhigh and 1.62 V 127/12 against 126/11 (-0.58 to +0.75 C).
+     - The trim script does not keep a code from a rule: it takes the slope that the monitor predicts and searches the gain and offset codes together exactly as the two-point trim does, so the offset is placed for the chosen code. At sf_cold it picks 60/10, the two-point codes, with the same error, -0.76 to +0.83 C; at ff_hot it picks 129/11 against 130/12 (-0.67 to +0.60 C against -0.61 to +0.54 C), and at ff_hot_rhigh and 1.62 V 127/12 against 126/11 (-0.58 to +0.75 C).
      - single_error at the five corners (CI) and ``make corners`` at the thirteen crossings and both supply ends of tt and ff_hot (``records/corners.md``: -0.80 to +0.83 C in all).
    * - RV-30
      - A single-insertion row judged where its table was fitted cannot fail, and the monitor cannot see the slope spread of mismatch; at sf the samples split between two gain codes while their VSENSE moves the monitor by about 0.15 code.
      - serious
-     - ``make monitor`` fits the table on the crossings whose process, supply, resistor and capacitor corner no sign-off corner has (eight of the thirteen; the five that differ from a corner only in temperature trim exactly as that corner does and are left out), so the five corners test it. Its record gives the error at each inner process left out of the fit: at most 0.18 % for the cubic that the table uses. The trim testbench trims every mismatch sample both ways from the same readings, and the records state the monitor's error and the share within 1.5 C. At sf_cold 8 of the 30 samples take a gain code other than the two-point one, every sample stays within 1.5 C (worst +1.25 C) and 24 within 1.0 C. The model's 1,000 parts at sf_cold, whose slope does not follow VSENSE, put 0.9 % outside 1.5 C.
+     - ``make monitor`` fits the table on the crossings whose process, supply, resistor and capacitor corner no sign-off corner has (eight of the thirteen; the five that differ from a corner only in temperature trim exactly as that corner does and are left out), so the five corners test it. Its record gives the error at each inner process left out of the fit: at most 0.18 % for the cubic that the table uses. The trim testbench trims every mismatch sample both ways from the same readings, and the records state the monitor's error and the share within 1.5 C. The search judges each pair at the predicted slope 0.2 % lower and higher, the sigma of the monitor's error, so a part near the middle of two gain codes gets the pair that is safe for both. At sf_cold 9 of the 30 samples take a gain code other than the two-point one, every sample stays within 1.5 C (worst +1.10 C) and 28 within 1.0 C. The model's 1,000 parts at sf_cold, whose slope does not follow VSENSE, put 0.5 % outside 1.5 C.
      - single_error at the five corners, ``records/monitor.md``, the single-insertion section of ``records/mismatch.md``, the single-insertion table of ``records/model.md``, and the datasheet's single-insertion section.
    * - RV-31
      - A relative VREF error moves the computed VSENSE by that error times VSENSE (1 + G)/G, 0.7 gain code per 1 % at tt, more than the plan said.
