@@ -34,7 +34,7 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6927f5a with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the same circuits, and their figures at the five corners equal these within their rounding. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
+The figures below come from `.ci/run` on a clean clone of commit 505b300 with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the same circuits, and their figures at the five corners equal these within their rounding. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
@@ -61,8 +61,10 @@ The figures below come from `.ci/run` on a clean clone of commit 6927f5a with an
 | core_loop_damping (own row) | at least 0.5 | 0.92 | 0.68 | 0.91 | 0.64 | 0.72 |
 | core_headroom (mV below 1.62 V, rt_core's row) | at least 50 | 355 | 110 | 520 | 65 | 230 |
 | startup_leak (nA, rt_startup's row) | at most 1 | 2e-6 | 1e-6 | 0.002 | 1e-6 | 1e-6 |
+| single_error (°C, own row) | -1.5 to 1.5 | -0.46 to 0.34 | -0.52 to 0.42 | -0.67 to 0.60 | -0.38 to 0.42 | -0.76 to 0.83 |
+| single_error_stretch (°C, own row) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
 
-The trimmed codes at the corners were offset 225, 316, 130, 390 and 60 and gain 13, 14, 12, 16 and 10 (tt, ss_cold, ff_hot, fs_cold, sf_cold), inside both windows. At 1.8 V the best-fit nonlinearity of the trimmed output is 0.40 °C at tt, 0.65 °C at sf and 0.37 °C at fs (`make typ`, on the schematic).
+The trimmed codes at the corners were offset 225, 316, 130, 390 and 60 and gain 13, 14, 12, 16 and 10 (tt, ss_cold, ff_hot, fs_cold, sf_cold), inside both windows. Trimmed at one insertion, the codes were the same except at ff_hot, 129/11. At 1.8 V the best-fit nonlinearity of the trimmed output is 0.40 °C at tt, 0.65 °C at sf and 0.37 °C at fs (`make typ`, on the schematic).
 
 ### Drawn cells
 
@@ -81,7 +83,9 @@ The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p
 
 ### Records
 
-`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 71.6 degrees (ff_hot), with one 0 dB crossing and at least 14.5 dB of gain margin everywhere. The least core loop damping is 0.60 (ss_cold_rlow). The trimmed error reaches -0.80 and +0.83 °C (sf, at 1.98 and 1.62 V). The offset range keeps at least 46.6 % of margin (sf_hot), and offset and gain steps stay within 0.195 to 0.211 °C and 0.993 to 0.999 %. The supply current 30 µs after the start of the ramp is within -0.42 to +0.69 % of the running macro's at every corner and crossing. The offset string's VOFS at code 0 drifts by 2.2 to 3.1 mV from -20 to 100 °C, and a trim through 25 and 85 °C leaves up to 0.43 °C of it at code 0 (ff_hot_rhigh) and under 0.01 °C at code 511. `records/sweeps/` keeps the trimmed sweep of VOUT at each corner.
+`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 71.6 degrees (ff_hot), with one 0 dB crossing and at least 14.5 dB of gain margin everywhere. The least core loop damping is 0.60 (ss_cold_rlow). The trimmed error reaches -0.80 and +0.83 °C (sf, at 1.98 and 1.62 V). The offset range keeps at least 46.6 % of margin (sf_hot), and offset and gain steps stay within 0.195 to 0.211 °C and 0.993 to 0.999 %. The supply current 30 µs after the start of the ramp is within -0.42 to +0.69 % of the running macro's at every corner and crossing. The offset string's VOFS at code 0 drifts by 2.2 to 3.1 mV from -20 to 100 °C, and a trim through 25 and 85 °C leaves up to 0.43 °C of it at code 0 (ff_hot_rhigh) and under 0.01 °C at code 511. `records/sweeps/` keeps the trimmed sweep of VOUT at each corner, after both trims.
+
+Trimmed at one insertion from the same readings, every corner and crossing stays within -0.80 and +0.83 °C (sf_hot and sf_cold). The single-insertion codes equal the two-point codes at 13 of the 18 conditions at their own supply; at ff_hot the search takes 129/11 against 130/12 (-0.67 to +0.60 °C against -0.61 to +0.54 °C). `make monitor` (`records/monitor.md`) fits the monitor table on eight crossings with residuals within ±0.135 %, and a process left out of the cubic fit is predicted within 0.175 %.
 
 The core's cascodes keep at least 50 mV above saturation from -20 to 100 °C at both supply ends at the skews (core_op on the schematic, least margin of mc0a to mc9 and m2c at each supply):
 
@@ -94,7 +98,7 @@ The output cascodes mc1 to mc9 set the figure at fs and 1.62 V, and the follower
 
 `make startup-fault` (`records/startup_fault.md`) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.18 to +0.69 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +28.2 %). At tt and 100 °C that stopped part's output rests 0.502 °C from the running reading, just past the startup row's 0.5 °C, so the output alone hardly tells it from a running part there.
 
-`make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.14 °C, 3 sigma 3.41 °C (stretch 4 °C met). On the schematic the core carries 62 % of the variance (0.88 °C), the OTA 27 % (0.58 °C), the offset trim 1 % (0.13 °C) and the gain trim under 1 % (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.58 °C and 30 at sf_cold within +1.005 °C. One sample at sf_cold (+1.005 °C) misses the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. The core's smallest saturation margin has a mean of 27.7 mV and a sigma of 0.38 mV at fs_cold (least 26.9 mV), and 29.3 and 0.38 mV at ss_cold_rlow (least 28.5 mV), so it stays positive at 3 sigma.
+`make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.14 °C, 3 sigma 3.41 °C (stretch 4 °C met). On the schematic the core carries 62 % of the variance (0.88 °C), the OTA 27 % (0.58 °C), the offset trim 1 % (0.13 °C) and the gain trim under 1 % (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.58 °C and 30 at sf_cold within +1.005 °C. One sample at sf_cold (+1.005 °C) misses the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. Trimmed at one insertion, the 30 samples at tt keep their two-point codes and stay within -0.60 and +0.58 °C. At sf_cold the monitor's slope differs from the measured one by -0.36 to +0.23 % (sigma 0.16 %), 9 of the 30 samples take the neighbouring gain code, every sample stays within ±1.5 °C (worst +1.10 °C) and 28 within ±1.0 °C. The 1,000 model parts a corner of `make model` put 0.5 % outside ±1.5 °C and 18.7 % outside ±1.0 °C at sf_cold after a single insertion, and none outside ±1.5 °C at the other corners. The core's smallest saturation margin has a mean of 27.7 mV and a sigma of 0.38 mV at fs_cold (least 26.9 mV), and 29.3 and 0.38 mV at ss_cold_rlow (least 28.5 mV), so it stays positive at 3 sigma.
 
 The gain steps of the same 30 samples exceed the gain_step row's 1.0 % in every part, although each corner's own step is 0.995 %: the largest step lies between 1.014 and 1.051 % at tt and between 1.013 and 1.050 % at sf_cold (sigma 0.009 %), and the smallest between 0.949 and 0.981 %. Each tap section is a short 0.35 µm device, so its mismatch shows in every step, and the largest of 31 steps lies well above their mean. After trim a step leaves at most half of itself as slope error, 0.53 % for the largest recorded step against 0.50 % for a 1.0 % step, which costs 0.015 °C more at -20 and 100 °C. Cutting the step's sigma enough would take about 25 times the taps' area (the design review, RV-27), so the design keeps the taps and states the steps in the datasheet.
 
@@ -102,26 +106,26 @@ The core's operating-point table (`bench/core_op.sp`, every device's margin abov
 
 ### CPU time
 
-`.ci/run` ran on clean clones of commit c6f0cdf and of commit 6927f5a, one after the other on this 8-core machine with nothing else running, each with an empty HOME. c6f0cdf took 2,873 CPU-seconds (2,676 user and 197 system) and 458 s of wall time; 6927f5a took 2,975 CPU-seconds (2,785 user and 190 system) and 478 s. The new CPU time is 1.035 of the old. The same machine then slowed and varied by about 20 % from run to run, so two more pairs were run on clean clones of c6f0cdf and of commit 661be3f, whose circuits, testbenches and scripts are those of 6927f5a: c6f0cdf first, 3,522 against 4,112 CPU-seconds (1.168), and 661be3f first, 4,472 against 4,118 (1.086). The three pairs average 1.096. A count that does not depend on the machine shows what the change costs: the first DC run of the VREF testbench at ss_cold takes 1,177 Newton iterations against 1,121 (5.0 % more, ngspice's `rusage totiter`), and the extracted core holds 132 devices against 120. The commits between them add the startup_current row, which reads the start-up testbench's own runs, and the nfet_01v8 follower, whose 16 fingers add 12 devices to the extracted core.
+`.ci/run` ran on clean clones of commit 505b300 and of commit 63808ee, in that order, one after the other on this 8-core machine with nothing else running, each with an empty HOME. 505b300 took 3,985 CPU-seconds (3,767 user and 218 system) and 630 s of wall time; 63808ee took 3,959 CPU-seconds (3,739 user and 220 system) and 625 s. The new CPU time is 1.007 of the old. An earlier pair on the same machine, 63808ee first and then commit ce87d10, whose trim testbench ran the single-insertion search without its hedge, gave 4,221 and 3,821 CPU-seconds (0.905). The trim testbench trims each corner both ways from the same readings and sweeps the single-insertion codes in the same run as the two-point codes. Where both pairs are the same it sweeps once, so it costs more only at ff_hot, where the codes differ (241 against 145 CPU-seconds, both supplies).
 
-Seconds of each testbench at each corner in the run of 6927f5a. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of c6f0cdf. The testbench seconds add up to 2,769 against 2,675; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 199 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner.
+Seconds of each testbench at each corner in the run of 505b300. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of 63808ee. The testbench seconds add up to 3,714 against 3,708; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 285 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner.
 
-| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | c6f0cdf, all corners |
+| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | 63808ee, all corners |
 |---|---|---|---|---|---|---|---|---|
-| offset | CPU | 100 | 199 | 107 | 123 | 141 | 669 | 641 |
-| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 115 | 84 | 126 | 63 | 69 | 457 | 456 |
-| function | CPU | 64 | 78 | 66 | 75 | 80 | 364 | 342 |
-| startup (-20 and 100 °C) | wall | 68 | 76 | 69 | 69 | 65 | 347 | 325 |
-| model | CPU | 49 | 70 | 48 | 53 | 62 | 282 | 280 |
-| untrimmed (30 samples at tt) | wall | 214 |  |  |  |  | 214 | 208 |
-| vref | CPU | 24 | 33 | 24 | 36 | 36 | 152 | 143 |
-| supply (-20 and 100 °C) | wall | 27 | 30 | 27 | 25 | 21 | 129 | 123 |
-| pm | wall | 16 | 13 | 17 | 14 | 13 | 73 | 74 |
-| core_loop | wall | 8 | 8 | 8 | 8 | 8 | 41 | 40 |
-| gain | CPU | 5 | 5 | 5 | 5 | 5 | 25 | 23 |
-| current | wall | 16 |  |  |  |  | 16 | 17 |
+| offset | CPU | 137 | 285 | 140 | 169 | 186 | 917 | 980 |
+| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 138 | 110 | 241 | 80 | 84 | 653 | 542 |
+| function | CPU | 94 | 106 | 95 | 104 | 106 | 504 | 461 |
+| startup (-20 and 100 °C) | wall | 87 | 100 | 96 | 96 | 93 | 471 | 502 |
+| model | CPU | 65 | 88 | 58 | 73 | 81 | 363 | 377 |
+| untrimmed (30 samples at tt) | wall | 260 |  |  |  |  | 260 | 264 |
+| vref | CPU | 34 | 42 | 30 | 46 | 45 | 198 | 186 |
+| supply (-20 and 100 °C) | wall | 32 | 36 | 33 | 32 | 26 | 158 | 194 |
+| pm | wall | 19 | 16 | 19 | 16 | 15 | 85 | 91 |
+| core_loop | wall | 10 | 10 | 11 | 11 | 10 | 51 | 52 |
+| gain | CPU | 6 | 6 | 6 | 7 | 7 | 32 | 35 |
+| current | wall | 23 |  |  |  |  | 23 | 24 |
 
-Each command testbench's first DC run in a run folder also solves its own corner's operating point, and its later runs in the same process start from that instead of from the typical nodeset, so a temperature sweep does not fall back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The record targets cost far more than CI: `make corners` took 138 CPU-minutes at three runs at once, `make mismatch` 146 CPU-minutes at four, `make startup-fault` 18 CPU-minutes (1,056 CPU-seconds of start-up runs) and `make model` 5.4 CPU-minutes of model testbenches at the five corners.
+Each command testbench's first DC run in a run folder also solves its own corner's operating point, and its later runs in the same process start from that instead of from the typical nodeset, so a temperature sweep does not fall back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The record targets cost far more than CI: `make corners` took 163 CPU-minutes at three runs at once, `make mismatch` 175 CPU-minutes at three, `make startup-fault` 18 CPU-minutes (1,056 CPU-seconds of start-up runs), `make model` 7.5 CPU-minutes of model testbenches at the five corners and `make monitor` 3.2 CPU-minutes at the eight crossings.
 
 ## Use
 
@@ -167,6 +171,18 @@ The error after trim is judged at each corner with the extracted core and start-
 | total | 1.425 °C against 1.5 °C |
 
 The trim script uses the temperatures written in the measurement file, so an insertion need not sit at exactly 25 or 85 °C, but the die temperature that the tester logs must be right. Errors e1 and e2 of the logged die temperature (logged less true) at the two insertions move the reading after trim by e1 + (e2 - e1)(T - 25 °C)/60 °C, which reaches 2.5 times the error at each insertion at -20 °C and 1.5 times at 100 °C. The budget assumes ±0.12 °C at each insertion, chuck setting and gradient to the die included. A tester that knows the die temperature within ±0.5 °C would cost 1.25 °C on its own. The total leaves 0.075 °C against the limit. It does not meet the stretch row's 1.0 °C: the trimmed transfer alone exceeds it in 1 of the 30 samples at sf_cold (+1.005 °C).
+
+A single insertion has its own budget. The monitor's error is in the transfer line, since the mismatch samples are trimmed by the monitor's codes. The measured VREF moves the monitor by 1.14 gain codes per % at sf_cold (0.65 at tt), so a VREF known within ±0.1 % costs about 0.11 code, 0.09 °C at the ends of the range. The tester's error at the one insertion moves the offset alone, so it is carried once.
+
+| Contributor | Allowance |
+|---|---|
+| transfer after a single-insertion trim at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`, with the monitor's error; 0.83 °C without mismatch) | 1.10 °C |
+| measured VREF within ±0.1 % | 0.09 °C |
+| VREF change between trim and use, at most ±0.2 mV | 0.12 °C |
+| tester's die temperature, known within ±0.12 °C at the insertion | 0.12 °C |
+| total | 1.43 °C against 1.5 °C |
+
+The stretch row's 1.0 °C is not met after a single insertion: 2 of the 30 samples at sf_cold exceed it (+1.005 and +1.097 °C), and the model's population puts 18.7 % of sf_cold parts outside it.
 
 The offset trim, the gain trim, the OTA and the sampler are not drawn yet; their netlists carry estimated wire loads, and their extraction is not in these figures.
 
