@@ -16,9 +16,13 @@ vofs vofs_src 0 {vofs_level}
 rofs vofs_src vofs 700k
 cofs vofs 0 20f
 
+* power-down buffers with PD low, as in the macro
+vpowerdown pd 0 0
+xpdbuf vdd 0 pd pdi pdb rt_pdbuf
+
 * core, start-up and gain block as transistors
-xcore vdd 0 vsense pbias pcas su rt_core
-xstartup vdd 0 su rt_startup
+xcore vdd 0 vsense pbias pcas su nb pdi pdb rt_core
+xstartup vdd 0 su nb pdi rt_startup
 xgain vdd 0 vsense vout gain0 gain1 gain2 gain3 gain4 vfb rt_gain_trim
 
 .include sampler_tracking.spice

@@ -5,7 +5,12 @@ rt_core supply headroom
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 2
 
-x1 vdd 0 vsense pbias pcas su rt_core
+* power-down inputs as the macro's PD buffers give them when running, through their output
+* resistance: PDI low, PDB at VDD
+vpowerdown pd_src 0 0
+rpowerdown pd_src pdi 2k
+rpowerup vdd pdb 2k
+x1 vdd 0 vsense pbias pcas su nb pdi pdb rt_core
 
 * gain chain, buffer input and the OTA's gates
 rchain vsense vchain 4meg

@@ -4,7 +4,7 @@ romtherm_trim core loop ringing after a current step at PBIAS
 * second extremum of VSENSE, read as the damping ratio of a second-order loop.
 
 .include block.spice
-xota vdd 0 vofs vfb vout pbias pcas rt_ota
+xota vdd 0 vofs vfb vout pbias pcas pdi pdb rt_ota
 
 ikick pbias 0 pulse(0 100n 5u 10n 10n 1 2)
 

@@ -3,8 +3,11 @@ core operating point
 
 vcore vddc 0 {vdd}
 vstart vdds 0 {vdd}
-x1 vddc 0 vsense pbias pcas su rt_core
-x2 vdds 0 sustart rt_startup
+* power-down buffers with PD low, as in the macro
+vpowerdown pd 0 0
+xpdbuf vddc 0 pd pdi pdb rt_pdbuf
+x1 vddc 0 vsense pbias pcas su nb pdi pdb rt_core
+x2 vdds 0 sustart nb pdi rt_startup
 * sense of the start-up's current into the loop
 vsu su sustart 0
 

@@ -3,7 +3,7 @@ romtherm_trim output amplifier loop gain into the sampling load
 .param ofs_code=256 gain_code=0
 
 * loop broken at the inverting input by double injection
-xota vdd 0 vofs inn vout pbias pcas rt_ota
+xota vdd 0 vofs inn vout pbias pcas pdi pdb rt_ota
 vprobe vfb inn dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 

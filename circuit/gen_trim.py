@@ -56,7 +56,12 @@ TG_WIDTH = 0.42
 TG_LENGTH = 0.15
 GAIN_TG_NWIDTH = 1.0
 GAIN_TG_PWIDTH = 2.0
+# the code pins are static, so the select inverters are long: at 0.15 um each off device drew
+# 0.06 to 0.16 uA at ff_hot, most of the macro's current in power-down
+SELECT_LENGTH = 0.5
 DIFFUSION = 0.29
+PD_SWITCH_WIDTH = 10.0
+PD_SWITCH_LENGTH = 1.0
 
 # wire-load estimates
 TREE_NODE_LOAD = 2e-15
@@ -114,8 +119,8 @@ def mos(name, drain, gate, source, bulk, model, width, length):
 
 
 def inverter(name, source, drain, wn, wp):
-    return [mos(f"xmn_{name}", drain, source, "VSS", "VSS", NFET, wn, TG_LENGTH),
-            mos(f"xmp_{name}", drain, source, "VDD", "VDD", PFET, wp, TG_LENGTH)]
+    return [mos(f"xmn_{name}", drain, source, "VSS", "VSS", NFET, wn, SELECT_LENGTH),
+            mos(f"xmp_{name}", drain, source, "VDD", "VDD", PFET, wp, SELECT_LENGTH)]
 
 
 def select_inverter_width(fanout):
@@ -220,13 +225,18 @@ def mim_side(cap):
 def offset_netlist(length, lower, upper):
     pins = [f"OFS{k}" for k in range(OFFSET_BITS)]
     lines = [f"* {HEADER}",
-             f".subckt rt_offset_trim VDD VSS VREF {' '.join(pins)} VOFS",
+             f".subckt rt_offset_trim VDD VSS VREF {' '.join(pins)} VOFS PDB",
+             "",
+             "* power-down switch",
+             "* at the VSS end, because a switch near VREF is not on at sf_cold. about 0.4 kohm against",
+             "* the string's 1.2 Mohm",
+             mos("xmpd", "nsw", "PDB", "VSS", "VSS", NFET, PD_SWITCH_WIDTH, PD_SWITCH_LENGTH),
              "",
              "* lower section, untapped",
              f"* {lower[0]} long devices at {SECTION_WIDTH:g} um. only their ratio to the whole string counts, so they",
              "* are narrow for area. their heads are about 1 % of the section against 35 % in a unit, which",
              "* gives VOFS a small temperature slope that the gain trim takes out.",
-             *section_lines("lower", SECTION_WIDTH, *lower, "VSS", "s0"),
+             *section_lines("lower", SECTION_WIDTH, *lower, "nsw", "s0"),
              "",
              f"* tapped window, {WINDOW_UNITS} identical units",
              f"* wide units keep each step's mismatch small, so the {2 ** OFFSET_BITS} codes stay monotonic",

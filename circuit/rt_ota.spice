@@ -1,4 +1,4 @@
-.subckt rt_ota VDD VSS INP INN OUT PBIAS PCAS
+.subckt rt_ota VDD VSS INP INN OUT PBIAS PCAS PD PDB
 
 * nmos bias from one unit copy
 xpb VDD PBIAS pbm VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -87,6 +87,14 @@ xcc zero OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=50
 * follows the tail above a few hundred kHz and the pair's gain falls away near the crossover.
 * 2 pF charged too slowly through the tree at start-up at sf_cold.
 xcb INP VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* power-down
+* stage1 is clamped to VDD, because left to the Miller capacitor it falls at PD entry and the
+* output PMOS then sources hundreds of uA into the pull-down
+xpds1 stage1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdnb nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdca casa PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdo OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 cw1 folda VSS 5f

@@ -17,7 +17,7 @@ NODESET_C = TRIM_LOW_C
 # the nodes of a nodeset: the core, the amplifier and the start-up, whose loops decide where
 # Newton lands, and the nets between them (under the macro's instance, but for VOUT and SAMPLE)
 NODESET_BLOCKS = ("xcore.", "xota.", "xstartup.")
-NODESET_NETS = ("pbias", "pcas", "su", "vfb", "vofs", "vsense")
+NODESET_NETS = ("pbias", "pcas", "su", "vfb", "vofs", "vsense", "nb")
 NODESET_OUTPUTS = ("vout", "sample")
 SAMPLER_TRACKING = """
 vadc vdd_adc 0 {vdd}
@@ -83,7 +83,7 @@ def operating_point(corner, workdir):
 BLOCK_DECK = f"""
 .include block.spice
 .param ofs_code={RESET_OFS} gain_code={RESET_GAIN}
-xota vdd 0 vofs vfb vout pbias pcas rt_ota
+xota vdd 0 vofs vfb vout pbias pcas pdi pdb rt_ota
 """
 
 

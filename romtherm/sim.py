@@ -9,7 +9,7 @@ import numpy as np
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ("rt_core", "rt_startup", "rt_offset_trim", "rt_gain_trim", "rt_ota", "rt_sampler")
+LEAVES = ("rt_pdbuf", "rt_core", "rt_startup", "rt_offset_trim", "rt_gain_trim", "rt_ota", "rt_sampler")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|"
                      r"Unable to open|could not find|singular matrix|source stepping failed|Transient op", re.I | re.M)
