@@ -3,7 +3,8 @@
 Every device, tap, resistor, MIM and isolated p-well is drawn here; the device sizes come from
 the cells' netlists in circuit/. Rows of unit strips carry the matching: the mirror and cascode
 units in common-centroid rows with dummies, the m1 pairs in one strip with dummies, m6a and m6b
-side by side, and the NMOS whose bulk is not VSS in p-well holes of one deep n-well.
+side by side, and the NMOS whose bulk is not VSS in p-well holes of one deep n-well. The small
+power-down switches share the follower sink's row, and the start-up's clamp and kick its sense row.
 """
 
 import os
@@ -31,8 +32,8 @@ TRUNK_PITCH = 1.0    # met3 trunks
 # follower fingers: a shorter row would make the isolated row longer than the mirror rows
 MF_FINGERS = 16
 
-CORE_PORTS = ["VDD", "VSS", "VSENSE", "PBIAS", "PCAS", "SU"]
-STARTUP_PORTS = ["VDD", "VSS", "SU"]
+CORE_PORTS = ["VDD", "VSS", "VSENSE", "PBIAS", "PCAS", "SU", "NB", "PD", "PDB"]
+STARTUP_PORTS = ["VDD", "VSS", "SU", "NB", "PD"]
 
 
 def snap(value):
@@ -281,7 +282,9 @@ def assemble(layout, top, rows, ports, capacitor):
 
     for net, ys in ends.items():
         x = trunks[net]
-        canvas.box("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        # a port on one track alone still needs met3's minimum area of 0.24 um2
+        low, high = min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.6)
+        canvas.box("met3", x - 0.2, low, x + 0.2, high)
         if net in ports:
             label = db.Text(net, db.Trans(snap(x), snap((min(ys) + max(ys)) / 2)))
             top.shapes(layout.layer(*LAYERS["met3_label"])).insert(label)
@@ -372,7 +375,7 @@ def core():
     mirror = mirror_units("PBIAS", {"d": "VDD", "M": "VDD", "O": "VDD"},
                           {"d": "VDD", "M": "nsrc", "O": "nout"}, *size(devices, "xmp0a"))
     cascode = mirror_units("PCAS", {"d": "VDD", "M": "nsrc", "O": "nout"},
-                           {"d": "VDD", "M": "nb", "O": "VSENSE"}, *size(devices, "xmc0a"))
+                           {"d": "VDD", "M": "NB", "O": "VSENSE"}, *size(devices, "xmc0a"))
     bias = ("strip", "p", *size(devices, "xmpc"), ["PCAS", "PCAS", "VDD"])
     # the triode pair and the SU resistor sit beside the cascodes
     triode = [("tap", "p", "VSS"), *chain(devices, ["xm6a", "xm6b"], "n", 2),
@@ -389,10 +392,18 @@ def core():
     rows.append([("p", [("tap", "p", "VSS"), ("strip", "n", *size(devices, tops[0]), pairs), ("tap", "p", "VSS")])])
 
     # follower sink and cascode bias sink
+    strips = []
     for prefix in ("xms", "xmcs"):
         stack = [name for name in names if name[:-1] == prefix]
-        for item in chain(devices, stack, "n", 4):
-            rows.append([("p", [("tap", "p", "VSS"), item, ("tap", "p", "VSS")])])
+        strips += chain(devices, stack, "n", 4)
+    follower, *cascode_sink = strips
+
+    # power-down switches beside the follower sink
+    pull_downs = ("strip", "n", *size(devices, "xmpdb"), ["NB", "PD", "VSS", "PD", "SU"])
+    pull_up = [("tap", "n", "VDD"), *chain(devices, ["xmpdp"], "p", 1), ("tap", "n", "VDD")]
+    rows.append([("p", [("tap", "p", "VSS"), follower, pull_downs, ("tap", "p", "VSS")]), ("n", pull_up)])
+    for item in cascode_sink:
+        rows.append([("p", [("tap", "p", "VSS"), item, ("tap", "p", "VSS")])])
 
     # isolated wells, each tapped to its bulk net
     m2_w, m2_l = size(devices, "xm2")
@@ -400,14 +411,14 @@ def core():
     mf_w, mf_l = size(devices, "xmf")
     holes = [
         ("natt", ("strip", "n", m2_w / 4, m2_l, fingers("natt", "SU", "nd", 4))),
-        ("nd", ("strip", "n", m2c_w / 20, m2c_l, fingers("nd", "SU", "nb", 20))),
+        ("nd", ("strip", "n", m2c_w / 20, m2c_l, fingers("nd", "SU", "NB", 20))),
         ("nx", ("strip", "n", *size(devices, "xm3a"), fingers("nx", "VSENSE", "VSENSE", 4))),
-        ("PBIAS", ("strip", "n", mf_w / MF_FINGERS, mf_l, fingers("PBIAS", "nb", "VDD", MF_FINGERS))),
+        ("PBIAS", ("strip", "n", mf_w / MF_FINGERS, mf_l, fingers("PBIAS", "NB", "VDD", MF_FINGERS))),
     ]
     rows.append([("iso", [[("tap", "p", bulk), item, ("tap", "p", bulk)] for bulk, item in holes])])
 
     # the MIM lies over the sinks and wells, away from the mirror
-    return rows, (*size(devices, "xcnb"), "VSS", "nb", 3)
+    return rows, (*size(devices, "xcnb"), "VSS", "NB", 3)
 
 
 # rt_startup placement
@@ -415,8 +426,10 @@ def core():
 def startup():
     devices = read_netlist("rt_startup")
     pull_up = [("tap", "n", "VDD"), *chain(devices, ["xmpa", "xmpb", "xmpc"], "p", 3), ("tap", "n", "VDD")]
-    sense = [("tap", "p", "VSS"), *chain(devices, ["xmsn"], "n", 1), *chain(devices, ["xmj"], "n", 1),
-             ("tap", "p", "VSS")]
+    sense = [("tap", "p", "VSS")]
+    for name in ("xmsn", "xmcl", "xmj", "xmk"):
+        sense += chain(devices, [name], "n", 1)
+    sense.append(("tap", "p", "VSS"))
     return [[("n", pull_up)], [("p", sense)]], None
 
 

@@ -25,9 +25,9 @@ PATCHES = {
         "The start-up injector is taken out of the netlist and the drawn cell of rt_startup.",
     "tests/faults/startup_cascode_sink_su.patch":
         "The injector is taken out as above, and the sink of the cascode bias in rt_core is gated from SU "
-        "instead of VDD.",
+        "instead of PDB, which is at VDD when running.",
 }
-CASES = {UNPATCHED: "The tracked files as they are, with the start-up injector and the cascode-bias sink gated from VDD.",
+CASES = {UNPATCHED: "The tracked files as they are, with the start-up injector and the cascode-bias sink gated from PDB.",
          **PATCHES}
 RECORD = "records/startup_fault.md"
 BENCH = "startup"
