@@ -1,4 +1,4 @@
-"""Model bench: block runs, the fit of model/romtherm_trim.va, and the model against the whole macro."""
+"""Model bench: block runs, the fit of model/romtherm_trim.va, and the model against the whole macro, running and waking."""
 
 import json
 import sys
@@ -17,13 +17,21 @@ OTA_TEMPS = np.arange(-20.0, 100.5, 10.0)
 FAR_STEP_V = 0.1
 OPTIONS = ".option reltol=1e-7 abstol=1e-15 vntol=1e-10"
 WRITE = "set wr_singlescale\nset wr_vecnames\nset appendwrite\noption numdgt=12"
+WAKE_STEP_S = 200e-9
+WAKE_STOP_S = 20e-6
+WAKE_EDGE_S = 10e-9
+# wake_tau of the model's DC runs, which do not depend on it, until the wake-up fit
+WAKE_TAU_START_S = 2e-6
 
 CORE = f"""
 .include codes.spice
 vsupply vdd_src 0 {{vdd}}
 rsupply vdd_src vdd 2
-xcore vdd 0 vsense pbias pcas su rt_core
-xstartup vdd 0 su rt_startup
+* power-down buffers with PD low, as in the macro
+vpowerdown pd 0 0
+xpdbuf vdd 0 pd pdi pdb rt_pdbuf
+xcore vdd 0 vsense pbias pcas su nb pdi pdb rt_core
+xstartup vdd 0 su nb pdi rt_startup
 xgain vdd 0 vsense far gain0 gain1 gain2 gain3 gain4 vfb rt_gain_trim
 cfb vfb 0 140f
 
@@ -53,7 +61,10 @@ vsupply vdd_src 0 {{vdd}}
 rsupply vdd_src vdd 2
 vreference vref_src 0 {{vref}}
 rreference vref_src vref 100
-xtrim vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 vofs rt_offset_trim
+* power-down buffers with PD low, as in the macro
+vpowerdown pd 0 0
+xpdbuf vdd 0 pd pdi pdb rt_pdbuf
+xtrim vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 vofs pdb rt_offset_trim
 cgate vofs 0 50f
 {OPTIONS}
 * the first point of the temperature sweep fails gmin stepping at the default gmin
@@ -118,18 +129,73 @@ def gain_run(corner, workdir):
     return model.GainRun(*taps, OTA_TEMPS, *ota)
 
 
+def wake_lines(corner, name):
+    """Control lines of a transient with PD high from the start and falling at time 0.
+
+    The transient runs at ngspice's default tolerances, as the wake-up testbench does, and its
+    operating point is in power-down. Device bypass is turned on, which keeps a transistor's last
+    evaluation while its terminals move by less than the tolerances. It halves the CPU time of
+    the macro's wake-up and moves wake_tau by about 0.2 % and the settled VOUT by 0.03 mV at tt.
+    """
+    return ["option reltol=1e-3 abstol=1e-12 vntol=1e-6 bypass=1",
+            f"alter @vpowerdown[pulse] = [ {corner.vdd} 0 0 {WAKE_EDGE_S} {WAKE_EDGE_S} 1 2 ]",
+            f"tran {WAKE_STEP_S} {WAKE_STOP_S}", f"wrdata {name}.dat time v(vout) i(vsupply)",
+            "let wake_points = length(time)", "print wake_points"]
+
+
+def wake_result(values, path):
+    """The wake-up run and the supply current drawn at each of its points."""
+    time, vout, supply = sim.columns(path, int(sim.one(values, "wake_points")), 3).T
+    return model.WakeRun(time, vout), -supply
+
+
 def macro_sweep(corner, ofs_code, gain_code, workdir):
-    """The whole macro at the trimmed codes: VOUT, VSENSE, VOFS, VREF and the supply current."""
-    (workdir / "macro_sweep.dat").unlink(missing_ok=True)
+    """The whole macro at the trimmed codes: VOUT, VSENSE, VOFS, VREF and the supply current, then its wake-up.
+
+    The wake-up transient shares the run of the sweeps to avoid a second setup of the netlist.
+    """
+    for name in ("macro_sweep", "macro_wake"):
+        (workdir / f"{name}.dat").unlink(missing_ok=True)
     lines, order = macro.sweep_lines(SWEEP_TEMPS, "wrdata macro_sweep.dat v(vout) v(xdut.vsense) v(xdut.vofs) v(vref) i(vsupply)")
     body = macro.fixture(ofs_code, gain_code, macro.operating_point(corner, workdir)) + f"""
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 .save v(vout) v(xdut.vsense) v(xdut.vofs) v(vref) i(vsupply)
 .control
 {WRITE}
-""" + "\n".join(lines) + "\n.endc\n"
-    sim.run(corner, body, "macro_sweep", workdir)
-    return macro.in_order(sim.columns(workdir / "macro_sweep.dat", len(SWEEP_TEMPS), 5), order).T
+""" + "\n".join(lines + wake_lines(corner, "macro_wake")) + "\n.endc\n"
+    values = sim.run(corner, body, "macro_sweep", workdir)
+    sweep = macro.in_order(sim.columns(workdir / "macro_sweep.dat", len(SWEEP_TEMPS), 5), order).T
+    return sweep, wake_result(values, workdir / "macro_wake.dat")
+
+
+def model_fixture(params, ofs_code, gain_code):
+    """The compiled model in the macro's fixture, PD driven as in bench/macro.spice."""
+    return f"""
+{params.card("romtherm_model")}
+.include codes.spice
+.param ofs_code={ofs_code} gain_code={gain_code}
+vsupply vdd_src 0 {{vdd}}
+rsupply vdd_src vdd 2
+vreference vref_src 0 {{vref}}
+rreference vref_src vref 100
+cvout vout 0 50f
+vpowerdown pd_src 0 dc 0 pulse(0 0 0 1n 1n 1 2)
+rpowerdown pd_src pd 1k
+ndut vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 gain0 gain1 gain2 gain3 gain4 vout pd romtherm_model
+.include sampler_tracking.spice
+"""
+
+
+def model_wake(corner, params, library, ofs_code, gain_code, workdir):
+    """The compiled model through the wake-up transient of the macro."""
+    (workdir / "model_wake.dat").unlink(missing_ok=True)
+    body = model_fixture(params, ofs_code, gain_code) + f"""
+.control
+pre_osdi {library}
+{WRITE}
+""" + "\n".join(wake_lines(corner, "model_wake")) + "\n.endc\n"
+    values = sim.run(corner, body, "model_wake", workdir)
+    return wake_result(values, workdir / "model_wake.dat")
 
 
 def model_points(corner, params, library, steps, name, workdir):
@@ -140,17 +206,7 @@ def model_points(corner, params, library, steps, name, workdir):
         control += [*macro.select(ofs_code, gain_code), f"dc temp {temps[0]} {temps[-1] + step / 2} {step}",
                     f"wrdata {name}.dat v(vout) v(vref)", "destroy all"]
     (workdir / f"{name}.dat").unlink(missing_ok=True)
-    body = f"""
-{params.card("romtherm_model")}
-.include codes.spice
-.param ofs_code={steps[0][0]} gain_code={steps[0][1]}
-vsupply vdd_src 0 {{vdd}}
-rsupply vdd_src vdd 2
-vreference vref_src 0 {{vref}}
-rreference vref_src vref 100
-cvout vout 0 50f
-ndut vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 gain0 gain1 gain2 gain3 gain4 vout romtherm_model
-.include sampler_tracking.spice
+    body = model_fixture(params, steps[0][0], steps[0][1]) + f"""
 .option reltol=1e-7 abstol=1e-15 vntol=1e-10
 .control
 pre_osdi {library}
@@ -184,14 +240,15 @@ def main():
     line, shifted, other_supply = core_runs(corner, workdir)
     offset = offset_run(corner, workdir)
     gain = gain_run(corner, workdir)
-    params = model.fit(line, shifted, other_supply, offset, gain, 0.0)
+    params = model.fit(line, shifted, other_supply, offset, gain, 0.0, WAKE_TAU_START_S)
     gains, residual = model.fit_gain(gain)[1:]
 
     # codes from the trim script on the model's readings, then the whole macro at those codes
     library = model.compile_library(workdir / "romtherm_trim.osdi")
     result = model_trim(corner, params, library, workdir)
-    vout, vsense, vofs, vref, supply = macro_sweep(corner, result.ofs_code, result.gain_code, workdir)
+    (vout, vsense, vofs, vref, supply), (wake, wake_supply) = macro_sweep(corner, result.ofs_code, result.gain_code, workdir)
     params.supply_current = float(np.interp(model.REFERENCE_C, SWEEP_TEMPS, -supply))
+    params.wake_tau = model.fit_wake(wake)
     (workdir / "model_params.json").write_text(json.dumps(
         {"corner": corner.name, "ofs_code": result.ofs_code, "gain_code": result.gain_code, "params": asdict(params)}, indent=1))
 
@@ -202,6 +259,11 @@ def main():
     vsense_model = params.vsense_pin(SWEEP_TEMPS, vout_model, corner.vdd)
     vofs_model = params.vofs(result.ofs_code, vref_model, SWEEP_TEMPS)
     error = model.error_c(vout_model, vout)
+
+    # the compiled model through the same wake-up, and both in power-down at its start
+    wake_model, wake_model_supply = model_wake(corner, params, library, result.ofs_code, result.gain_code, workdir)
+    woken_model = float(np.interp(WAKE_STOP_S, wake_model.time, wake_model.vout))
+    woken_macro = float(np.interp(WAKE_STOP_S, wake.time, wake.vout))
 
     print(f"ofs_code = {result.ofs_code}")
     print(f"gain_code = {result.gain_code}")
@@ -229,6 +291,15 @@ def main():
     print(f"ota_gain = {params.ota_gain:.1f}")
     print(f"ota_offset_uv = {1e6 * params.ota_offset:.2f}")
     print(f"supply_current_ua = {1e6 * params.supply_current:.3f}")
+    print(f"wake_tau_us = {1e6 * params.wake_tau:.4f}")
+    print(f"wake_vout_model_v = {woken_model:.6f}")
+    print(f"wake_vout_macro_v = {woken_macro:.6f}")
+    print(f"wake_error_mv = {1e3 * (woken_model - woken_macro):+.4f}")
+    print(f"wake_error_signed_c = {float(model.error_c([woken_model], [woken_macro])[0]):+.5f}")
+    print(f"powerdown_supply_model_na = {round(1e9 * wake_model_supply[0], 4) + 0.0:.4f}")
+    print(f"powerdown_supply_macro_na = {1e9 * wake_supply[0]:.4f}")
+    print(f"powerdown_vout_model_uv = {round(1e6 * wake_model.vout[0], 3) + 0.0:.3f}")
+    print(f"powerdown_vout_macro_uv = {round(1e6 * wake.vout[0], 3) + 0.0:.3f}")
 
 
 if __name__ == "__main__":

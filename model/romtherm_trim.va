@@ -1,15 +1,15 @@
-// romtherm_trim behavioural model, DC transfer with the loading of the core by the gain chain
+// romtherm_trim behavioural model, DC transfer with the loading of the core by the gain chain, power-down and wake-up
 
 `include "constants.vams"
 `include "disciplines.vams"
 
 module romtherm_trim(VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, OFS7, OFS8,
-                     GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT);
+                     GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT, PD);
     inout VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, OFS7, OFS8;
-    inout GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT;
+    inout GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT, PD;
     electrical VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, OFS7, OFS8;
-    electrical GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT;
-    electrical vsense;
+    electrical GAIN0, GAIN1, GAIN2, GAIN3, GAIN4, VOUT, PD;
+    electrical vsense, settle;
 
     // core: open-circuit VSENSE, a cubic in t = T - 27 C, plus its supply term
     parameter real vdd_fit = 1.8;
@@ -50,8 +50,15 @@ module romtherm_trim(VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, O
 
     parameter real supply_current = 45e-6;
 
-    real t, half, vs_open, rout, rchain, gain, tap, vofs, vos;
-    integer ofs_code, gain_code;
+    // wake-up after PD falls, one pole
+    parameter real wake_tau = 2e-6 from (0:inf);
+
+    // VOUT's pull-down in power-down, about the NMOS's on-resistance at tt
+    localparam real pulldown_res = 1e3;
+    localparam real settle_res = 1e3;
+
+    real t, half, vs_open, rout, rchain, share, gain, tap, vofs, vos, vout_dc;
+    integer ofs_code, gain_code, powered_down;
 
     analog begin
         t = $temperature - `P_CELSIUS0 - 27.0;
@@ -63,10 +70,13 @@ module romtherm_trim(VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, O
                  + 64 * (V(OFS6, VSS) > half) + 128 * (V(OFS7, VSS) > half) + 256 * (V(OFS8, VSS) > half);
         gain_code = (V(GAIN0, VSS) > half) + 2 * (V(GAIN1, VSS) > half) + 4 * (V(GAIN2, VSS) > half)
                   + 8 * (V(GAIN3, VSS) > half) + 16 * (V(GAIN4, VSS) > half);
+        powered_down = V(PD, VSS) > half;
 
         // core behind its output resistance
         vs_open = vsense_27 + t * (vsense_tc1 + t * (vsense_tc2 + t * vsense_tc3))
                 + (vsense_psr + vsense_psr_tc1 * t) * (V(VDD, VSS) - vdd_fit);
+        if (powered_down)
+            vs_open = 0.0;
         rout = rout_27 * exp(t * (rout_tc1 + t * rout_tc2));
         I(vsense, VSS) <+ (V(vsense, VSS) - vs_open) / rout;
 
@@ -79,12 +89,30 @@ module romtherm_trim(VDD, VSS, VREF, OFS0, OFS1, OFS2, OFS3, OFS4, OFS5, OFS6, O
         // offset string
         vofs = V(VREF, VSS) * (ofs_ratio_0 + t * (ofs_ratio_0_tc1 + t * ofs_ratio_0_tc2)
                               + (ofs_ratio_step + t * (ofs_ratio_step_tc1 + t * ofs_ratio_step_tc2)) * ofs_code);
-        I(VREF, VSS) <+ V(VREF, VSS) / string_res;
+        if (!powered_down)
+            I(VREF, VSS) <+ V(VREF, VSS) / string_res;
 
         // difference amplifier: VOUT = A (VOFS + Vos - VFB), VFB = VSENSE + tap (VOUT - VSENSE)
+        // The settling node follows the loop's solution in closed form rather than the pin VSENSE,
+        // so that the chain's feedback from VOUT does not shorten the wake-up pole.
         vos = ota_offset + t * (ota_offset_tc1 + t * (ota_offset_tc2 + t * ota_offset_tc3));
-        V(VOUT, VSS) <+ ota_gain * (vofs + vos - (1.0 - tap) * V(vsense, VSS)) / (1.0 + ota_gain * tap);
+        share = rout / (rchain + rout);
+        vout_dc = ota_gain * (vofs + vos - (1.0 - tap) * vs_open * (1.0 - share))
+                / (1.0 + ota_gain * tap + ota_gain * (1.0 - tap) * share);
+        if (powered_down)
+            vout_dc = 0.0;
 
-        I(VDD, VSS) <+ supply_current;
+        // wake-up pole, unconditional because OpenVAF rejects ddt under a condition on a voltage
+        I(settle, VSS) <+ (V(settle, VSS) - vout_dc) / settle_res;
+        I(settle, VSS) <+ wake_tau / settle_res * ddt(V(settle, VSS));
+
+        // output, pulled down in power-down
+        if (powered_down)
+            I(VOUT, VSS) <+ V(VOUT, VSS) / pulldown_res;
+        else
+            V(VOUT, VSS) <+ V(settle, VSS);
+
+        if (!powered_down)
+            I(VDD, VSS) <+ supply_current;
     end
 endmodule

@@ -1,4 +1,4 @@
-"""Parameters of model/romtherm_trim.va, their fit from block simulations, and the model's equations."""
+"""Parameters of model/romtherm_trim.va, their fit from block and wake-up simulations, and the model's equations."""
 
 import math
 import subprocess
@@ -15,6 +15,9 @@ GAIN_MIDDLE = 15.5
 GAIN_RESET = macro.RESET_GAIN
 SOURCE = Path(__file__).resolve().parent.parent / "model" / "romtherm_trim.va"
 OFS_LAST = 511
+# as pulldown_res in model/romtherm_trim.va
+PULLDOWN_OHM = 1e3
+WAKE_LEVEL = 1 - math.exp(-1)
 
 
 class FitError(Exception):
@@ -51,6 +54,7 @@ class Params:
     ota_offset_tc2: float
     ota_offset_tc3: float
     supply_current: float
+    wake_tau: float
 
     def card(self, name):
         """A .model line for ngspice's OSDI device of the Verilog-A module."""
@@ -98,8 +102,13 @@ class Params:
         rout, rchain = self.rout(temp_c), self.chain_res(temp_c)
         return (self.vsense_open(temp_c, vdd) * rchain + vout * rout) / (rchain + rout)
 
-    def vout(self, temp_c, ofs_code, gain_code, vdd, vref):
-        """VOUT solved with the loading of VSENSE; vref is the VREF pin's voltage."""
+    def vout(self, temp_c, ofs_code, gain_code, vdd, vref, powered_down=False):
+        """VOUT solved with the loading of VSENSE; vref is the VREF pin's voltage.
+
+        In power-down the pin is pulled to VSS through PULLDOWN_OHM, so it reads 0 V unloaded.
+        """
+        if powered_down:
+            return np.zeros(np.broadcast(np.asarray(temp_c, float), np.asarray(vref, float)).shape)
         tap = 1 / (1 + self.gain(gain_code))
         drive = self.vofs(ofs_code, vref, temp_c) + self.ota_offset_at(temp_c)
         rout, rchain = self.rout(temp_c), self.chain_res(temp_c)
@@ -109,6 +118,23 @@ class Params:
         # VOUT (1 + A tap) = A (drive - (1 - tap) (open_part + share VOUT))
         a = self.ota_gain
         return a * (drive - (1 - tap) * open_part) / (1 + a * tap + a * (1 - tap) * share)
+
+    def vout_wake(self, time, temp_c, ofs_code, gain_code, vdd, vref):
+        """VOUT at time after PD falls, from VSS towards its DC value with one pole."""
+        time = np.asarray(time, float)
+        rise = np.where(time > 0, -np.expm1(-np.maximum(time, 0) / self.wake_tau), 0.0)
+        return rise * self.vout(temp_c, ofs_code, gain_code, vdd, vref)
+
+    def powered_down_res(self, temp_c):
+        """VOUT's resistance to VSS in power-down: the pull-down beside the chain into the idle core."""
+        return 1 / (1 / PULLDOWN_OHM + 1 / (self.chain_res(temp_c) + self.rout(temp_c)))
+
+    def supply(self, powered_down=False):
+        return 0.0 if powered_down else self.supply_current
+
+    def vref_current(self, vref, powered_down=False):
+        vref = np.asarray(vref, float)
+        return np.zeros(vref.shape) if powered_down else vref / self.string_res
 
 
 @dataclass
@@ -133,6 +159,13 @@ class GainRun:
     ota_vsense: np.ndarray
     ota_vfb: np.ndarray
     ota_vout: np.ndarray
+
+
+@dataclass
+class WakeRun:
+    """VOUT of the whole macro from the fall of PD (time 0), which must start in power-down."""
+    time: np.ndarray
+    vout: np.ndarray
 
 
 @dataclass
@@ -247,11 +280,46 @@ def fit_gain(run):
                 ota_offset_tc1=offset[1], ota_offset_tc2=offset[2], ota_offset_tc3=offset[3]), gain, residual
 
 
-def fit(line, shifted, other_supply, offset, gain, supply_current):
+def fit_wake(run, settled=0.25):
+    """The wake-up's time constant: the time at which VOUT first reaches 63.2 % of its final value.
+
+    The final value is the mean of the last settled share of the run. The macro's output waits
+    for the core's start-up (about 2 us at tt) and then overshoots, so a least-squares fit of
+    ln|VOUT - final| follows only the ringing after the peak. The 63 % time tracks the whole
+    trajectory better and gives the time at which the output becomes usable.
+    """
+    time, vout = _array(run.time, "time"), _array(run.vout, "vout")
+    if time.ndim != 1 or time.shape != vout.shape or time.size < 10:
+        raise FitError("the wake-up run needs ten points or more, one VOUT a time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
+        raise FitError("the wake-up run holds a value that is not a number")
+    if np.any(np.diff(time) <= 0) or time[0] > 0:
+        raise FitError("the wake-up run must start at the fall of PD and rise in time")
+    tail = time >= time[-1] - settled * (time[-1] - time[0])
+    final = float(np.mean(vout[tail]))
+    if final <= 0:
+        raise FitError(f"VOUT settles at {final:.4g} V, not above VSS")
+    if np.ptp(vout[tail]) > 0.02 * final:
+        raise FitError(f"VOUT has not settled by the end of the run ({np.ptp(vout[tail]):.3g} V in its last part)")
+    if vout[0] > 0.1 * final:
+        raise FitError(f"VOUT starts at {vout[0]:.4g} V, not in power-down")
+    level = WAKE_LEVEL * final
+    above = np.flatnonzero(vout >= level)
+    if above.size == 0 or above[0] == 0:
+        raise FitError("VOUT does not cross 63 % of its final value")
+    k = above[0]
+    tau = float(time[k - 1] + (level - vout[k - 1]) * (time[k] - time[k - 1]) / (vout[k] - vout[k - 1]))
+    if tau <= 0:
+        raise FitError(f"wake-up time constant not positive: {tau:.3g} s")
+    return tau
+
+
+def fit(line, shifted, other_supply, offset, gain, supply_current, wake_tau):
     values = fit_core(line, shifted, other_supply)
     values.update(fit_offset(offset))
     values.update(fit_gain(gain)[0])
     values["supply_current"] = supply_current
+    values["wake_tau"] = wake_tau
     return Params.from_dict(values)
 
 

@@ -13,7 +13,7 @@ KNOWN = model.Params(
     chain_tc2=3e-6, gain_centre=2.70, gain_ratio=1.00995, ofs_ratio_0=0.8292, ofs_ratio_0_tc1=1.4e-5, ofs_ratio_0_tc2=2e-9,
     ofs_ratio_step=2.76e-4, ofs_ratio_step_tc1=-2.7e-8, ofs_ratio_step_tc2=-4e-12,
     string_res=1.2e6, ota_gain=9.0e3, ota_offset=-1.5e-4, ota_offset_tc1=2e-7, ota_offset_tc2=-1e-9, ota_offset_tc3=3e-11,
-    supply_current=45.7e-6)
+    supply_current=45.7e-6, wake_tau=2.4e-6)
 TEMPS = np.arange(-20.0, 100.5, 15.0)
 
 
@@ -45,7 +45,14 @@ def gain_run(params):
 
 def fit(params):
     return model.fit(core_run(params, 1.8), core_run(params, 1.8, 0.1), core_run(params, 1.62), offset_run(params),
-                     gain_run(params), params.supply_current)
+                     gain_run(params), params.supply_current, params.wake_tau)
+
+
+def wake_run(params, stop=20e-6, delay=0.0, seed=3):
+    """A wake-up at uneven time steps, as a transient writes it, with the output held at VSS for delay."""
+    rng = np.random.default_rng(seed)
+    time = np.concatenate([[0.0], np.sort(rng.uniform(0, stop, 300)), [stop]])
+    return model.WakeRun(time, params.vout_wake(time - delay, 27.0, 228, 14, 1.8, 1.1999))
 
 
 def test_synthetic_sensor_gives_its_parameters_back():
@@ -112,29 +119,89 @@ def test_garbled_block_results_fail():
         model.Params.from_dict({"vdd_fit": 1.8})
 
 
-def test_compiled_model_follows_its_equations(tmp_path):
+def test_wake_trajectory_gives_its_time_constant_back():
+    assert model.fit_wake(wake_run(KNOWN)) == pytest.approx(KNOWN.wake_tau, rel=2e-3)
+    slower = dataclasses.replace(KNOWN, wake_tau=4.1e-6)
+    assert model.fit_wake(wake_run(slower, stop=40e-6)) == pytest.approx(slower.wake_tau, rel=2e-3)
+
+
+def test_wake_fit_keeps_the_start_up_delay():
+    found = model.fit_wake(wake_run(KNOWN, delay=2e-6))
+    assert found == pytest.approx(KNOWN.wake_tau + 2e-6, rel=2e-3)
+
+
+def test_garbled_wake_runs_fail():
+    run = wake_run(KNOWN)
+    with pytest.raises(model.FitError):
+        model.fit_wake(wake_run(KNOWN, stop=3e-6))
+    with pytest.raises(model.FitError):
+        model.fit_wake(dataclasses.replace(run, vout=run.vout + 0.5))
+    with pytest.raises(model.FitError):
+        model.fit_wake(dataclasses.replace(run, vout=-run.vout))
+    with pytest.raises(model.FitError):
+        model.fit_wake(dataclasses.replace(run, time=run.time[::-1]))
+    broken = run.vout.copy()
+    broken[40] = math.nan
+    with pytest.raises(model.FitError):
+        model.fit_wake(dataclasses.replace(run, vout=broken))
+    with pytest.raises(model.FitError):
+        model.fit_wake(dataclasses.replace(run, vout=run.vout[:-1]))
+
+
+def test_power_down_holds_the_output_low_and_draws_nothing():
+    temps = np.array([-20.0, 25.0, 100.0])
+    assert np.all(KNOWN.vout(temps, 228, 14, 1.8, 1.2, powered_down=True) == 0)
+    assert np.all(KNOWN.vout(temps, 228, 14, 1.8, 1.2) > 0.5)
+    assert KNOWN.supply(powered_down=True) == 0
+    assert KNOWN.supply() == KNOWN.supply_current
+    assert KNOWN.vref_current(1.2, powered_down=True) == 0
+    assert KNOWN.vref_current(1.2) == pytest.approx(1.2 / KNOWN.string_res)
+    assert np.all(KNOWN.vout_wake(np.array([-1e-6, 0.0]), 25.0, 228, 14, 1.8, 1.2) == 0)
+
+
+def run_deck(tmp_path, body, control):
     library = model.compile_library(tmp_path / "romtherm_trim.osdi")
+    deck = tmp_path / "model.sp"
+    deck.write_text(f"* compiled model against its equations\n{KNOWN.card('sensor')}\n{body}\n"
+                    f".control\npre_osdi {library}\n{control}\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    return [line.split() for line in done.stdout.splitlines() if line[:1].isdigit()], done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("powered_down", [False, True])
+def test_compiled_model_follows_its_equations(tmp_path, powered_down):
     ofs_code, gain_code = 300, 9
     pins = [f"{'h' if (ofs_code >> k) & 1 else '0'}" for k in range(9)]
     pins += [f"{'h' if (gain_code >> k) & 1 else '0'}" for k in range(5)]
-    deck = tmp_path / "model.sp"
-    deck.write_text(f"""* compiled model against its equations
-{KNOWN.card("sensor")}
-vdd h 0 1.8
+    load = 1e-6
+    rows, log = run_deck(tmp_path, f"""vdd h 0 1.8
 vref ref 0 1.2
-nsensor h 0 ref {' '.join(pins)} out sensor
-.control
-pre_osdi {library}
-dc temp -20 100 60
-print v(out) i(vref) i(vdd)
-.endc
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    rows = [line.split() for line in done.stdout.splitlines() if line[:1].isdigit()]
-    assert len(rows) == 3, done.stdout + done.stderr
+iload 0 out {load}
+nsensor h 0 ref {' '.join(pins)} out {'h' if powered_down else '0'} sensor""",
+                         "dc temp -20 100 60\nprint v(out) i(vref) i(vdd)")
+    assert len(rows) == 3, log
     found = np.array([[float(word) for word in row[2:5]] for row in rows])
-    want = KNOWN.vout(np.array([-20.0, 40.0, 100.0]), ofs_code, gain_code, 1.8, 1.2)
+    temps = np.array([-20.0, 40.0, 100.0])
+    want = KNOWN.vout(temps, ofs_code, gain_code, 1.8, 1.2, powered_down)
+    if powered_down:
+        want = want + load * KNOWN.powered_down_res(temps)
     assert np.allclose(found[:, 0], want, atol=1e-9)
-    assert np.allclose(-found[:, 1], 1.2 / KNOWN.string_res, rtol=1e-9)
-    assert np.allclose(-found[:, 2], KNOWN.supply_current, rtol=1e-9)
+    assert np.allclose(-found[:, 1], KNOWN.vref_current(1.2, powered_down), rtol=1e-9, atol=1e-18)
+    assert np.allclose(-found[:, 2], KNOWN.supply(powered_down), rtol=1e-9, atol=1e-18)
+
+
+def test_compiled_model_wakes_as_its_equations(tmp_path):
+    ofs_code, gain_code = 228, 14
+    pins = [f"{'h' if (ofs_code >> k) & 1 else '0'}" for k in range(9)]
+    pins += [f"{'h' if (gain_code >> k) & 1 else '0'}" for k in range(5)]
+    # PD falls through half of VDD at 0.5 ns
+    rows, log = run_deck(tmp_path, f"""vdd h 0 1.8
+vref ref 0 1.2
+vpd pd 0 dc 0 pulse(1.8 0 0 1n 1n 1 2)
+nsensor h 0 ref {' '.join(pins)} out pd sensor
+.option reltol=1e-6""", "tran 20n 10u\nprint v(out)")
+    assert len(rows) > 100, log
+    found = np.array([[float(word) for word in row[1:3]] for row in rows])
+    want = KNOWN.vout_wake(found[:, 0] - 0.5e-9, 27.0, ofs_code, gain_code, 1.8, 1.2)
+    assert found[0, 1] == pytest.approx(0, abs=1e-12)
+    assert np.allclose(found[:, 1], want, atol=1e-5)
