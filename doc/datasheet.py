@@ -357,6 +357,12 @@ def offset_steps(folder):
     return steps, one(values, "iref_ua", log)
 
 
+def powerdown_figures(path):
+    values = log_values(path)
+    return {name: one(values, name, path) for name in
+            ("idd_na", "iref_na", "vout_mv", "idd_peak_ua", "stage1_min", "held_change_c", "after_pd_change_c")}
+
+
 def model_current(folder):
     """Supply current of the trimmed macro at 27 C, from the model testbench's DC sweep."""
     log = folder / "command.log"
@@ -896,6 +902,7 @@ def write(args):
     gains = {corner: gain_steps(spec / "gain" / corner) for corner in corners}
     loops = {corner: crossovers(spec / "pm" / corner / "run.log") for corner in corners}
     currents = {corner: model_current(spec / "model" / corner) for corner in corners}
+    powerdowns = {corner: powerdown_figures(spec / "powerdown" / corner / "run.log") for corner in corners}
 
     # records and the new testbenches
     sweeps = sorted((ROOT / "records" / "sweeps").glob("*.csv"))
@@ -933,6 +940,7 @@ def write(args):
                             pending=pending, corners=corners, cell_verdicts=cell_verdicts, trims=trims, offsets=offsets,
                             gains=gains, gain_spread=gain_spread, gain_limit=gain_limit, single_spread=single_spread,
                             vref_codes=vref_codes, single_crossings=single_crossings, loops=loops, currents=currents,
+                            powerdowns=powerdowns,
                             benches=benches, blocks=blocks, areas=areas, bends=bends,
                             typical=typical, circuits=f"`circuit/` of {commit if checkout else 'this checkout'}",
                             command=recorded_command(args))
@@ -983,9 +991,11 @@ def compose(d):
             ["OFS[8:0]", "input", "CMOS", "offset code, reset value 256, a higher code gives a higher VOUT"],
             ["GAIN[4:0]", "input", "CMOS", "gain code, reset value 16, a higher code gives a steeper VOUT"],
             ["VOUT", "output", "0.3 to 1.3 V", "buffered temperature voltage into the ADC's switch and 2 pF"],
+            ["PD", "input", "CMOS", "power-down, high stops every current of the macro and pulls VOUT to VSS"],
         ]),
         "",
-        "Code pins are static levels. Nothing in the macro is clocked.",
+        "Code pins are static levels. Nothing in the macro is clocked. PD may rise only after the ADC's conversion "
+        "has ended (see Power-down).",
         "",
         "## Transfer function",
         "",
@@ -1166,6 +1176,8 @@ def compose(d):
         "",
     ]
 
+    lines += powerdown_lines(d)
+
     # code steps
     offset_rows = [[corner, fmt(offsets[corner][0].max()), fmt(offsets[corner][0].min()), fmt(gains[corner].max()),
                     fmt(gains[corner].min())] for corner in corners]
@@ -1314,6 +1326,47 @@ def single_lines(d):
         "",
     ]
     return lines
+
+
+def powerdown_lines(d):
+    values, corners, pd = d.values, d.corners, d.powerdowns
+    rows = []
+    for corner in corners:
+        wake = [max(per_corner(values, "wakeup", corner, ("temp", temp))) for temp in ("-20", "100")]
+        wake_current = [max(per_corner(values, "wakeup_current", corner, ("temp", temp)), key=abs)
+                        for temp in ("-20", "100")]
+        rows.append([corner, fmt(pd[corner]["idd_na"]), fmt(pd[corner]["iref_na"]), fmt(pd[corner]["vout_mv"]),
+                     fmt(pd[corner]["idd_peak_ua"]), fmt(wake[0]), fmt(wake[1]), fmt(wake_current[0]),
+                     fmt(wake_current[1])])
+    held = max(pd[corner]["held_change_c"] for corner in corners)
+    emptied = min(pd[corner]["after_pd_change_c"] for corner in corners)
+    return [
+        "## Power-down",
+        "",
+        "PD high stops every branch of the macro. The core's mirror gate PBIAS is pulled to VDD, its attenuator "
+        "input SU and the mirror master's drain NB to VSS, and its two sinks are gated off. The start-up's pull-up "
+        "stack is cut and its sense node held low. The OTA's stage1 is clamped to VDD, its bias and branch mirror "
+        "are pulled to VSS, and VOUT is pulled to VSS. An NMOS at the VSS end of the offset string stops VREF's "
+        "current. Two inverters inside the macro buffer PD.",
+        "",
+        f"The figures come from {d.run_name}. Power-down is entered in a transient from the running macro at offset "
+        "code 511 and gain code 31, its highest output, and the currents and VOUT are read 12 to 17 µs later, at "
+        "the corner's temperature. The peak is the largest supply current at the entry. A wake-up is read 20 µs "
+        "after PD falls against the running macro, at -20 and 100 °C. Each figure is the worse of two wake-ups, "
+        "the first after 4 µs in power-down and the second with NB preset at VDD for the last 3 µs of its stay, "
+        "the state a floating master drain could take. Releasing PD starts the loop as a supply ramp does.",
+        "",
+        *table(["Corner", "Supply current (nA)", "VREF current (nA)", "VOUT (mV)", "Peak at entry (µA)",
+                "Wake-up error at -20 °C (°C)", "at 100 °C (°C)", "Wake-up current at -20 °C (%)", "at 100 °C (%)"],
+               rows),
+        "",
+        "The ADC's sampler holds its sample against VOUT, and its PMOS well sits on VOUT, so a VOUT pulled low "
+        "during the hold forward-biases that junction and empties the sample. PD may therefore rise only after "
+        "the ADC's conversion has ended. The power-down testbench holds a sample for 2 µs of conversion and "
+        f"raises PD when it ends: the held sample moves by at most {held:.2g} °C during the conversion at any "
+        f"corner, and by at least {emptied:.3g} °C within 2 µs after PD rises.",
+        "",
+    ]
 
 
 def gain_mismatch_lines(spread, limit):

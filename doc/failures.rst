@@ -158,6 +158,21 @@ Single-insertion trim
 A single-insertion search that trusted the monitor
    The first single-insertion trim searched its codes as the two-point trim does, with the monitor's predicted slope taken as exact. At sf a part's slope sits near the middle of gain codes 9 and 10, and the monitor's error over the 30 mismatch samples at sf_cold (-0.36 to +0.23 % of slope, sigma 0.16 %) was enough to tip the choice: 8 of the 30 samples took a gain code other than the two-point one, sample 29 read +1.247 C at 100 C with code 10 where the two-point trim took 9, 6 of the 30 were outside 1.0 C, and the single-insertion error budget summed to 1.58 C against 1.5 C (``make mismatch`` on commit ce87d10). The search now judges each pair by the larger of its predicted peaks for the predicted slope 0.2 % lower and higher (``MONITOR_ERROR`` in romtherm/trim.py). Run on the same 30 samples outside the records (a copy of the trim testbench with the hedged search, ``signoff sim`` with samples at sf_cold), the worst became +1.097 C (sample 10, whose codes did not change) and 28 of the 30 stayed within 1.0 C. On 30 held-out samples at sf_cold (seed 1, both searches from the same readings in one run) the hedge changed the codes of 7 parts, lowered the peak of one from 0.956 to 0.710 C and raised five others by 0.01 to 0.07 C, and both searches kept the worst at 1.047 C and 27 of 30 within 1.0 C. The hedge thus costs a few hundredths in parts whose monitor reads well and removes the largest errors where it reads badly; the records were made again with it.
 
+Power-down
+----------
+
+Select inverters drew the power-down current
+   With every branch switched off, the first power-down netlist still drew 1.45 uA at ff_hot (DC operating point in power-down, schematic). Listing each device's drain current showed the offset and gain trims' 14 select inverters and the PD buffers at 0.06 to 0.16 uA each: minimum-length devices whose off transistor sees the whole supply. The code pins are static, so the select inverters and the PD buffers are now 0.5 um long, and the current at ff_hot fell to 4.8 nA.
+
+A wake-up from nb at VDD
+   With only the power-down switches in place, a wake-up that starts with nb at VDD, as a floating master drain could be left, read 19.7 C from the running output 20 us after PD fell at sf_cold and -20 C. At nb near VDD the follower holds PBIAS up and the mirror off, and only the attenuator's small current pulls nb down. The start-up now also pulls nb low through a 1/1 NMOS on its sense node while the loop is off (xmk in rt_startup), and the same wake-up read 0.0005 C. nb is also held at VSS in power-down, so this start is a check of the worst state and not the normal one.
+
+Ringing of the supply current after a PD edge
+   The first wake-up testbench read the supply current at one time point 20 us after PD fell and found -8.3 % at ss_cold, while every node had settled within a millivolt. The trapezoidal rule leaves a point-to-point ripple in the supply current after a sharp edge at the default tolerances. Gear integration removed it but took a third more CPU time, so the testbench keeps the trapezoidal rule and averages the supply current over the last 1 us before each reading, which gave -0.0005 % at the same corner.
+
+A port trunk of one track
+   Drawn with its new port NB, rt_startup failed DRC in Magic and in the KLayout deck: a port reached by one met2 track left a 0.16 um2 piece of met3 for its trunk, below the 0.24 um2 minimum area. The layout script now extends such a trunk to meet the rule.
+
 Model
 -----
 

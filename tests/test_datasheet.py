@@ -272,6 +272,10 @@ PSRR = {"vout_v": 0.7255, "psrr_1khz_db": 49.5, "psrr_1mhz_db": 29.1,
         "ripple_1khz_c": 0.1 * 10 ** (-49.5 / 20) / 6e-3, "ripple_1mhz_c": 0.1 * 10 ** (-29.1 / 20) / 6e-3}
 
 
+POWERDOWN = {"idd_na": 3.1, "iref_na": 1.1, "vout_mv": 0.04, "idd_peak_ua": 163.0, "stage1_min": 0.79,
+             "held_change_c": 0.0003, "after_pd_change_c": 82.6}
+
+
 def composed(argv):
     def value(name, number, where="tt"):
         return datasheet.Value(where, number, "", "schematic")
@@ -279,7 +283,7 @@ def composed(argv):
     values = {name: [value(name, number)] for name, number in (
         ("output_low", 0.438), ("output_high", 1.162), ("function", 0.17), ("vref_sensitivity", 0.54),
         ("phase_margin", 115.0), ("supply_current", 45.7))}
-    for name in ("supply_shift", "startup", "startup_current"):
+    for name in ("supply_shift", "startup", "startup_current", "wakeup", "wakeup_current"):
         values[name] = [value(name, 0.1, f"tt temp={temp}") for temp in ("-20", "100")]
     temps = np.array([-20.0, 25.0, 100.0])
     block = {"mos": [1, 10.0], "res": [1, 10.0], "mim": [1, 10.0], "devices": 20.0, "placed": 60.0}
@@ -294,7 +298,7 @@ def composed(argv):
         single_spread=datasheet.read_single_mismatch(CASES / "mismatch.md"), vref_codes={"tt": -0.71}, single_crossings=[],
         offsets={"tt": (np.full(511, 0.204), 1.0)}, gains={"tt": np.full(31, 0.993)},
         gain_spread=datasheet.read_gain_mismatch(CASES / "mismatch.md"), gain_limit=1.0, loops={"tt": (0.9e6, 1.1e6)},
-        currents={"tt": 45.7}, benches={"psrr": bench | {"figures": PSRR}, "noise": bench | {"figures": {
+        currents={"tt": 45.7}, powerdowns={"tt": POWERDOWN}, benches={"psrr": bench | {"figures": PSRR}, "noise": bench | {"figures": {
             "noise_uv_rms": 480, "noise_c_rms": 0.08, "density_hz": 1e3, "density_nv_per_rthz": 942}}},
         blocks={name: block for name in datasheet.DRAWN + datasheet.UNDRAWN},
         areas={"rt_core": 9743.9, "rt_startup": 1030.3}, bends=[(1.1, 0.4)], typical={"name": "tt", "temp": 27},
@@ -474,3 +478,19 @@ def test_datasheet_states_the_single_insertion():
     assert "| tt | 228/14 | 229/13 | 1.2066 | -0.01 | -0.40 to +0.60 | -0.71 |" in text
     assert "must be known within ±0.1 % (1.2 mV at 1.2 V)" in text and "up to 0.71 gain codes per 1 % of VREF" in text
     assert "| sf_cold | 3 | -0.22 to +0.53 | 1 of 3 | -0.80 to +1.62 | 2 of 3 (" in text
+
+
+def test_power_down_states_its_currents_and_the_pd_rule(tmp_path):
+    text = composed(["--run", str(tmp_path), "--out", str(tmp_path / "datasheet.md"), "--reuse"])
+    section = text.split("## Power-down", 1)[1].split("\n## ", 1)[0]
+    assert "| tt | 3.10 | 1.10 | 0.0400 | 163 | 0.100 | 0.100 | 0.100 | 0.100 |" in section
+    assert "PD may therefore rise only after the ADC's conversion has ended" in section
+    assert "at most 0.0003 °C during the conversion" in section and "at least 82.6 °C" in section
+    assert "| PD | input | CMOS |" in text
+
+
+def test_power_down_figures_must_all_be_printed(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("idd_na = 3.1\niref_na = 1.1\nvout_mv = 0.04\n")
+    with pytest.raises(datasheet.DatasheetError, match="no idd_peak_ua"):
+        datasheet.powerdown_figures(log)

@@ -31,6 +31,9 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 | rt_gain_trim | 4.0 MΩ res_high_po chain from VSENSE to VOUT, every device 0.35 µm wide: ten long devices below the taps, 31 tap sections, 28 long devices above; 32 taps with G from 2.316 to 3.148 in steps of 0.995 %, 5-level TG tree with PMOS wells tied to the tap side, 200 fF from VOUT and 140 fF to VSENSE at VFB; 69 resistors |
 | rt_ota | NMOS-input folded cascode, PMOS second stage, 4 pF Miller MIM with a 30 kΩ nulling res_high_po, 1 pF MIM holding the noninverting input against the offset tree's impedance; about 26 I_U |
 | rt_sampler | testbench ADC stand-in: TG switch with its PMOS well on the input, 2 pF MIM, reset NMOS, clock inverter |
+| rt_pdbuf | two inverters that give every block PD and its complement |
+
+In power-down the core's mirror gate PBIAS is pulled to VDD, its attenuator input SU and the mirror master's drain NB to VSS, and its two sinks are gated off. The start-up's pull-up stack is cut and its sense node held low; while the loop is off that sense node also pulls NB low, so a wake-up starts the mirror from any level that NB was left at. The OTA's stage1 is clamped to VDD, because left to the Miller capacitor it falls at PD entry and the output PMOS then sources hundreds of µA into the pull-down, and its bias, branch mirror and VOUT are pulled to VSS. An NMOS at the VSS end of the offset string stops VREF's current; a switch near VREF would not turn on at sf_cold. The select inverters of both trees are 0.5 µm long, because at 0.15 µm their off devices drew most of the power-down current at ff_hot (about 1.4 µA).
 
 ## Results
 
@@ -153,9 +156,12 @@ The project needs `signoff`, the sign-off command of this flow (`signoff help`),
 | VREF | input | 1.20 V | reference for the offset string, about 1 µA (at most 1.5 µA at every corner) |
 | OFS[8:0] | input | CMOS | offset code, reset value 256, higher code gives higher VOUT |
 | GAIN[4:0] | input | CMOS | gain code, reset value 16, higher code gives a steeper VOUT |
-| VOUT | output | 0.3 to 1.3 V | buffered temperature voltage, drives the ADC's switch and 2 pF |
+| VOUT | output | 0.3 to 1.3 V | buffered temperature voltage, drives the ADC's switch and 2 pF; pulled to VSS in power-down |
+| PD | input | CMOS | power-down, high stops every current of the macro |
 
 The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.56 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.56 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.2 mV, drift and source resistance included, and that change is carried as 0.12 °C in the error budget below (0.60 °C/mV at fs_cold, the steepest corner). A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C.
+
+PD may rise only after the ADC's conversion has ended. The ADC's switch holds its sample against VOUT with its PMOS well on VOUT, so a VOUT pulled low during the hold forward-biases that junction and empties the sample. After PD falls the macro starts as it does at power-up, and its output is within 0.5 °C of the running reading 20 µs later.
 
 Code pins are static levels. The macro contains no synthesised logic and nothing in it is clocked, so the specification's logic checks (a self-checking bench, a reset test in Icarus, the OpenROAD flow and its slack) and its planted logic fault have nothing to judge here, and none is configured.
 
@@ -203,7 +209,7 @@ A single insertion has no second temperature, so the slope comes from a process 
     VOFS = VREF (k0 + k1 OFS)                  k0, k1 quadratic in t
     VOUT = A (VOFS + Vos(t) - VSENSE - tap (VOUT - VSENSE))     Vos cubic in t
 
-The code pins are read as logic levels against half of VDD, VREF draws VREF / Rstring and VDD draws a constant current. The model has no dynamics. `model/corners.spice` holds the fitted parameters of every corner as model cards, written by `make model`.
+The code pins and PD are read as logic levels against half of VDD, VREF draws VREF / Rstring and VDD draws a constant current. With PD high VOUT is pulled to VSS through 1 kΩ and both currents are zero. The only dynamics is the wake-up: VOUT follows its DC value through one pole of time constant wake_tau, which the model testbench fits as the time at which the whole macro's output, woken from power-down, reaches 63 % of its final value (2.27 µs at tt). The macro waits about 2 µs for the core to start and then overshoots, so the pole gives the settling time, not the waveform. `model/corners.spice` holds the fitted parameters of every corner as model cards, written by `make model`.
 
 The model testbench (`bench/model_run.py`, testbench `model` of the macro's configuration) fits the parameters at its corner from three block runs and then compares the model with the whole macro.
 
@@ -215,7 +221,7 @@ The model testbench (`bench/model_run.py`, testbench `model` of the macro's conf
 
 The trim script then gives the codes from the model's own three readings, the whole macro with its extracted core and the compiled model are swept from -20 to 100 °C in 10 °C steps at those codes, and the largest difference of their readings is `model.error_c`. VSENSE and VOFS of model and macro are printed beside it, and so are the gain fit's largest residual and its code, the figure that the planted gain fault (`tests/faults/gain_tap_slip.patch`, the gate of code 20 on the tap of code 21) moves from 0.002 to 0.96 % while model_error stays at 0.068 °C (`signoff sim` at tt on a patched copy, run before the core's follower became an nfet_01v8 and not repeated since). That fault is judged on gain_step, which it fails with a step of 2.0 % (the clean-clone run of 6927f5a).
 
-`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there, made on the present circuits, the model's largest error was 0.066, 0.084, 0.047, 0.064 and 0.104 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
+`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there, made before power-down was added, the model's largest error was 0.066, 0.084, 0.047, 0.064 and 0.104 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
 
 ## Layout of the project
 
