@@ -170,6 +170,9 @@ A wake-up from nb at VDD
 Ringing of the supply current after a PD edge
    The first wake-up testbench read the supply current at one time point 20 us after PD fell and found -8.3 % at ss_cold, while every node had settled within a millivolt. The trapezoidal rule leaves a point-to-point ripple in the supply current after a sharp edge at the default tolerances. Gear integration removed it but took a third more CPU time, so the testbench keeps the trapezoidal rule and averages the supply current over the last 1 us before each reading, which gave -0.0005 % at the same corner.
 
+Weak power-down buffers slowed every start-up
+   The first clean-clone CI with power-down took 9,095 CPU-seconds against 3,985 before it, although every row was met. The start-up testbench at 100 C took about 800 s a run at tt, ss_cold and fs_cold against 50 s, and the function testbench 610 CPU-s at tt. The same extracted deck at tt and 100 C took 965 CPU-s as it was, 1,114 with gear integration, 1,094 without the start-up's kick and 792 at the default reltol, but 165 with the PD buffers replaced by ideal sources, 164 with buffers four times as wide and 170 with 1 pF from PDB to VDD. PDB drives the long gates of the core's sinks, about 1.7 pF, and a 2/0.5 PMOS let their coupling from PBIAS and PCAS move it. Both buffer stages are now 8/0.5 and 4/0.5.
+
 A port trunk of one track
    Drawn with its new port NB, rt_startup failed DRC in Magic and in the KLayout deck: a port reached by one met2 track left a 0.16 um2 piece of met3 for its trunk, below the 0.24 um2 minimum area. The layout script now extends such a trunk to meet the rule.
 
