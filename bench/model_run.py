@@ -61,9 +61,8 @@ vsupply vdd_src 0 {{vdd}}
 rsupply vdd_src vdd 2
 vreference vref_src 0 {{vref}}
 rreference vref_src vref 100
-* power-down buffers with PD low, as in the macro
-vpowerdown pd 0 0
-xpdbuf vdd 0 pd pdi pdb rt_pdbuf
+* PDB at VDD, as the macro's PD buffer gives it when running, through its output resistance
+rpowerup vdd pdb 1k
 xtrim vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 vofs pdb rt_offset_trim
 cgate vofs 0 50f
 {OPTIONS}

@@ -17,9 +17,8 @@ rreference vref_src vref 100
 vcode code 0 0
 """ + "".join(f"bbit{k} bit{k} 0 v = {{vdd}} * (floor((v(code) + 0.5) / {2 ** k}) - 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))\n"
               f"rbit{k} bit{k} ofs{k} 1k\n" for k in range(9)) + """
-* power-down buffers with PD low, as in the macro
-vpowerdown pd 0 0
-xpdbuf vdd 0 pd pdi pdb rt_pdbuf
+* PDB at VDD, as the macro's PD buffer gives it when running, through its output resistance
+rpowerup vdd pdb 1k
 xtrim vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 vofs pdb rt_offset_trim
 cgate vofs 0 50f
 .option reltol=1e-7 abstol=1e-15 vntol=1e-10

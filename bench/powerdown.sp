@@ -25,17 +25,17 @@ op
 let vout_running = v(vout)
 
 alter @vpowerdown[pulse] = [ 0 $&supply 3u 10n 10n 1 2 ]
-tran 100n 20u
+tran 100n 14u
 meas tran sample_held find v(sample) at=1.1u
 meas tran sample_end find v(sample) at=3u
 meas tran sample_after find v(sample) at=5u
-meas tran stage1_min min v(xdut.xota.stage1) from=3u to=20u
-meas tran idd_peak min i(vsupply) from=3u to=20u
-meas tran idd_avg avg i(vsupply) from=15u to=20u
-meas tran iref_avg avg i(vreference) from=15u to=20u
-meas tran vout_max max v(vout) from=15u to=20u
+meas tran stage1_min min v(xdut.xota.stage1) from=3u to=14u
+meas tran idd_peak min i(vsupply) from=3u to=14u
+meas tran idd_avg avg i(vsupply) from=9u to=14u
+meas tran iref_avg avg i(vreference) from=9u to=14u
+meas tran vout_max max v(vout) from=9u to=14u
 
-* currents drawn from the supply and from VREF in the last 5 us; the sample's changes in C
+* currents drawn from the supply and from VREF 6 to 11 us after PD rises; the sample's changes in C
 let vout_running_v = op1.vout_running
 let idd_na = -idd_avg * 1e9
 let iref_na = -iref_avg * 1e9

@@ -1339,7 +1339,7 @@ def powerdown_lines(d):
                      fmt(pd[corner]["idd_peak_ua"]), fmt(wake[0]), fmt(wake[1]), fmt(wake_current[0]),
                      fmt(wake_current[1])])
     held = max(pd[corner]["held_change_c"] for corner in corners)
-    emptied = min(pd[corner]["after_pd_change_c"] for corner in corners)
+    emptied = [pd[corner]["after_pd_change_c"] for corner in corners]
     return [
         "## Power-down",
         "",
@@ -1350,7 +1350,7 @@ def powerdown_lines(d):
         "current. Two inverters inside the macro buffer PD.",
         "",
         f"The figures come from {d.run_name}. Power-down is entered in a transient from the running macro at offset "
-        "code 511 and gain code 31, its highest output, and the currents and VOUT are read 12 to 17 µs later, at "
+        "code 511 and gain code 31, its highest output, and the currents and VOUT are read 6 to 11 µs later, at "
         "the corner's temperature. The peak is the largest supply current at the entry. A wake-up is read 20 µs "
         "after PD falls against the running macro, at -20 and 100 °C. Each figure is the worse of two wake-ups, "
         "the first after 4 µs in power-down and the second with NB preset at VDD for the last 3 µs of its stay, "
@@ -1364,7 +1364,8 @@ def powerdown_lines(d):
         "during the hold forward-biases that junction and empties the sample. PD may therefore rise only after "
         "the ADC's conversion has ended. The power-down testbench holds a sample for 2 µs of conversion and "
         f"raises PD when it ends: the held sample moves by at most {held:.2g} °C during the conversion at any "
-        f"corner, and by at least {emptied:.3g} °C within 2 µs after PD rises.",
+        f"corner, and by {min(emptied):.3g} to {max(emptied):.3g} °C within 2 µs after PD rises, most where the held "
+        "sample is highest.",
         "",
     ]
 

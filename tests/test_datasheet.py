@@ -485,7 +485,7 @@ def test_power_down_states_its_currents_and_the_pd_rule(tmp_path):
     section = text.split("## Power-down", 1)[1].split("\n## ", 1)[0]
     assert "| tt | 3.10 | 1.10 | 0.0400 | 163 | 0.100 | 0.100 | 0.100 | 0.100 |" in section
     assert "PD may therefore rise only after the ADC's conversion has ended" in section
-    assert "at most 0.0003 °C during the conversion" in section and "at least 82.6 °C" in section
+    assert "at most 0.0003 °C during the conversion" in section and "by 82.6 to 82.6 °C within 2 µs" in section
     assert "| PD | input | CMOS |" in text
 
 
