@@ -56,9 +56,10 @@ TG_WIDTH = 0.42
 TG_LENGTH = 0.15
 GAIN_TG_NWIDTH = 1.0
 GAIN_TG_PWIDTH = 2.0
-# the code pins are static, so the select inverters are long: at 0.15 um each off device drew
-# 0.06 to 0.16 uA at ff_hot, most of the macro's current in power-down
-SELECT_LENGTH = 0.5
+# 0.5 um select inverters cut the power-down current at ff_hot from 1.45 uA to 5 nA, but the
+# offset block's DC operating point then failed to converge at ss_cold and fs_cold, so they stay
+# at the tree's 0.15 um
+SELECT_LENGTH = TG_LENGTH
 DIFFUSION = 0.29
 PD_SWITCH_WIDTH = 10.0
 PD_SWITCH_LENGTH = 1.0

@@ -162,7 +162,7 @@ Power-down
 ----------
 
 Select inverters drew the power-down current
-   With every branch switched off, the first power-down netlist still drew 1.45 uA at ff_hot (DC operating point in power-down, schematic). Listing each device's drain current showed the offset and gain trims' 14 select inverters and the PD buffers at 0.06 to 0.16 uA each: minimum-length devices whose off transistor sees the whole supply. The code pins are static, so the select inverters and the PD buffers are now 0.5 um long, and the current at ff_hot fell to 4.8 nA.
+   With every branch switched off, the first power-down netlist still drew 1.45 uA at ff_hot (DC operating point in power-down, schematic). Listing each device's drain current showed the offset and gain trims' 14 select inverters and the PD buffers at 0.06 to 0.16 uA each: minimum-length devices whose off transistor sees the whole supply. At 0.5 um the current at ff_hot fell to 4.8 nA, but the model testbench's DC sweep of the offset block then failed to converge at its first point at ss_cold and fs_cold (gmin stepping and source stepping failed with the testbench's gmin of 1e-15 S, and only ngspice's transient operating point found a solution, which the testbench rejects). The same deck with the select inverters at 0.15 um converged, so they are back at 0.15 um, and the power-down current at ff_hot is 1.29 uA against the row's 2 uA. The PD buffers keep 0.5 um.
 
 A wake-up from nb at VDD
    With only the power-down switches in place, a wake-up that starts with nb at VDD, as a floating master drain could be left, read 19.7 C from the running output 20 us after PD fell at sf_cold and -20 C. At nb near VDD the follower holds PBIAS up and the mirror off, and only the attenuator's small current pulls nb down. The start-up now also pulls nb low through a 1/1 NMOS on its sense node while the loop is off (xmk in rt_startup), and the same wake-up read 0.0005 C. nb is also held at VSS in power-down, so this start is a check of the worst state and not the normal one.

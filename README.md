@@ -33,7 +33,7 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 | rt_sampler | testbench ADC stand-in: TG switch with its PMOS well on the input, 2 pF MIM, reset NMOS, clock inverter |
 | rt_pdbuf | two inverters that give every block PD and its complement |
 
-In power-down the core's mirror gate PBIAS is pulled to VDD, its attenuator input SU and the mirror master's drain NB to VSS, and its two sinks are gated off. The start-up's pull-up stack is cut and its sense node held low; while the loop is off that sense node also pulls NB low, so a wake-up starts the mirror from any level that NB was left at. The OTA's stage1 is clamped to VDD, because left to the Miller capacitor it falls at PD entry and the output PMOS then sources hundreds of µA into the pull-down, and its bias, branch mirror and VOUT are pulled to VSS. An NMOS at the VSS end of the offset string stops VREF's current; a switch near VREF would not turn on at sf_cold. The select inverters of both trees are 0.5 µm long, because at 0.15 µm their off devices drew most of the power-down current at ff_hot (about 1.4 µA).
+In power-down the core's mirror gate PBIAS is pulled to VDD, its attenuator input SU and the mirror master's drain NB to VSS, and its two sinks are gated off. The start-up's pull-up stack is cut and its sense node held low; while the loop is off that sense node also pulls NB low, so a wake-up starts the mirror from any level that NB was left at. The OTA's stage1 is clamped to VDD, because left to the Miller capacitor it falls at PD entry and the output PMOS then sources hundreds of µA into the pull-down, and its bias, branch mirror and VOUT are pulled to VSS. An NMOS at the VSS end of the offset string stops VREF's current; a switch near VREF would not turn on at sf_cold. The select inverters of both trees keep their minimum length, and their off devices draw most of the power-down current at ff_hot (1.29 µA against the row's 2 µA).
 
 ## Results
 
