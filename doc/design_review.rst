@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27, and a review of the plan's revised part beyond the specification RV-28 to RV-33. RV-29 to RV-31 concern the single-insertion trim, which is built; RV-28, RV-32 and RV-33 concern power-down and the drawn macro, so they are covered by the work that builds them, and the table says so.
+The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27, and a review of the plan's revised part beyond the specification RV-28 to RV-33. RV-29 to RV-31 concern the single-insertion trim and RV-19 to RV-21 and RV-32 power-down, which are built; RV-28 and RV-33 concern the drawn macro, so they are covered by the work that builds it, and the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -190,18 +190,18 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - RV-19
      - In power-down as planned the OTA's stage1 floats and its output device sources hundreds of uA, and the start-up's pull-up stack stays on.
      - serious
-     - Not built yet. Power-down will clamp stage1, pull nbias and casa to VSS and cut the pull-up stack.
-     - The power-down rows, when power-down is built.
+     - stage1 is clamped to VDD by a PMOS on PDB, nbias, casa and VOUT are pulled to VSS, and the start-up's stack is cut at its top gate with its sense node held low. The PD buffers are 0.5 um long; the select inverters of both trees keep 0.15 um (their leakage sets the power-down current at ff_hot), because at 0.5 um the offset block's DC point no longer converged at ss_cold and fs_cold.
+     - powerdown_current_tt, powerdown_current, powerdown_vref_current and powerdown_vout at the five corners, entered in a transient from the running macro at codes 511/31 (CI on 2b9fbd3: 5.9 to 9.1 nA from the supply at four corners and 1,292 nA at ff_hot, 0.69 to 1.28 nA from VREF); the planted fault ``tests/faults/ota_stage1_unclamped.patch`` leaves stage1 unclamped and fails powerdown_current_tt (CI on 2b9fbd3: 361,747 nA at tt).
    * - RV-20
      - Power-down during the ADC's hold forward-biases the sampler's well and empties the held sample.
      - serious
-     - Not built yet. The pin table will let PD rise only after the conversion ends.
-     - The power-down testbench that asserts PD at that moment, when power-down is built.
+     - The pin tables of the README and the datasheet let PD rise only after the conversion ends.
+     - ``bench/powerdown.sp`` holds a sample for 2 us of conversion and raises PD when it ends: the sample moves by at most 0.033 C during the conversion and by 0.24 to 221 C within 2 us after PD rises (CI on 2b9fbd3).
    * - RV-21
      - A string switch near VREF is not on at sf_cold.
      - minor
-     - Not built yet. The power-down switch will be an NMOS at the VSS end of the lower untapped section.
-     - trim_error at every corner with the switch in place, when power-down is built.
+     - A 10/1 NMOS on PDB at the VSS end of the lower untapped section, about 0.4 kOhm against the string's 1.2 MOhm.
+     - trim_error, offset_range and offset_step at the five corners with the switch in place (CI on 2b9fbd3: trim_error -0.72 to +0.87 C, worst at sf_cold, against -0.76 to +0.83 C before power-down).
    * - RV-22
      - The plan's cost figures added overlapping ngspice timers.
      - minor
@@ -255,10 +255,10 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - RV-32
      - Power-down as planned leaves nb floating on its 3.5 pF MIM, and a wake-up from nb at VDD reaches its final VSENSE only at about 17 us at sf and ss, -20 C and 1.62 V.
      - minor
-     - Not built yet. An NMOS will hold nb at VSS in power-down, and the wake-up testbench will also start with nb preset at VDD.
-     - The wake-up rows, when power-down is built.
+     - An NMOS on PD holds NB at VSS in power-down. Before the start-up also pulled NB low, a wake-up from NB at VDD read 19.7 C from the running output 20 us after PD fell at sf_cold and -20 C; the start-up's sense node now also drives a 1/1 NMOS on NB while the loop is off.
+     - wakeup and wakeup_current at the five corners at -20 and 100 C, each the worse of a wake-up after 4 us in power-down and one with NB preset at VDD (CI on 2b9fbd3: within 0.07 C and 0.01 % of the running macro at every corner and temperature).
    * - RV-33
      - Drawing the macro before power-down would reopen four drawn blocks and the top cell's LEF, and the monitor table would be written on the drawn macro before those changes.
      - minor
-     - Not built yet. Power-down goes into the netlists, with rt_core and rt_startup drawn again, before the remaining blocks and the top cell are drawn; the monitor table is written again when the macro is drawn.
-     - The order of that work, and ``make monitor`` on the drawn macro.
+     - Power-down is in the netlists, and rt_core (12,447 um2) and rt_startup (1,188.5 um2) are drawn again with their switches, DRC and LVS clean. The other blocks carry their switches in their netlists. The monitor table has not been written again; that is left for the drawn macro.
+     - The order of that work, and ``make monitor`` on the drawn macro, not run yet.

@@ -37,7 +37,7 @@ In power-down the core's mirror gate PBIAS is pulled to VDD, its attenuator inpu
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 505b300 with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the same circuits, and their figures at the five corners equal these within their rounding. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
+The figures below come from `.ci/run` on a clean clone of commit 505b300 with an empty HOME, and the power-down rows and the drawn cells' areas from the clean-clone run of commit 2b9fbd3, which added power-down (there trim_error reached -0.72 to +0.87 °C at sf_cold and untrimmed_spread 1.16 °C over a new draw of its 30 samples), read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the same circuits, and their figures at the five corners equal these within their rounding. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
@@ -64,6 +64,12 @@ The figures below come from `.ci/run` on a clean clone of commit 505b300 with an
 | core_loop_damping (own row) | at least 0.5 | 0.92 | 0.68 | 0.91 | 0.64 | 0.72 |
 | core_headroom (mV below 1.62 V, rt_core's row) | at least 50 | 355 | 110 | 520 | 65 | 230 |
 | startup_leak (nA, rt_startup's row) | at most 1 | 2e-6 | 1e-6 | 0.002 | 1e-6 | 1e-6 |
+| powerdown_current_tt (nA, own row) | at most 50 | 9.1 | | | | |
+| powerdown_current (nA, own row) | at most 2000 | 9.1 | 6.1 | 1292 | 6.6 | 5.9 |
+| powerdown_vref_current (nA, own row) | at most 10 | 0.88 | 1.26 | 0.69 | 1.28 | 1.27 |
+| powerdown_vout (mV, own row) | at most 50 | 0.019 | 0.013 | 0.30 | 8e-4 | 0.32 |
+| wakeup (°C, -20 and 100 °C, own row) | at most 0.5 | 0.009 to 0.037 | 0.014 to 0.016 | 0.021 to 0.069 | 0.005 to 0.051 | 0.012 to 0.016 |
+| wakeup_current (%, -20 and 100 °C, own row) | -10 to 10 | 2e-4 to 7e-4 | -0.006 to 9e-4 | -0.002 to 6e-4 | -0.001 to 0.002 | -9e-4 to -6e-4 |
 | single_error (°C, own row) | -1.5 to 1.5 | -0.46 to 0.34 | -0.52 to 0.42 | -0.67 to 0.60 | -0.38 to 0.42 | -0.76 to 0.83 |
 | single_error_stretch (°C, own row) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
 
@@ -75,8 +81,8 @@ The trimmed codes at the corners were offset 225, 316, 130, 390 and 60 and gain 
 
 | Cell | Area (µm², CELL.area_um2) | Verdict | Matching |
 |---|---|---|---|
-| rt_core | 11906 | SIGNOFF PASS | mirror and cascode units in common-centroid rows with dummies, m1 pairs in one strip with dummies, m6a and m6b side by side, m2, m2c, m3 and the follower (16 fingers) in four p-well holes of one deep n-well with an n-well ring on VDD |
-| rt_startup | 1030.3 | SIGNOFF PASS | pull-up stack and sense devices in two rows |
+| rt_core | 12447 | SIGNOFF PASS | mirror and cascode units in common-centroid rows with dummies, m1 pairs in one strip with dummies, m6a and m6b side by side, m2, m2c, m3 and the follower (16 fingers) in four p-well holes of one deep n-well with an n-well ring on VDD |
+| rt_startup | 1188.5 | SIGNOFF PASS | pull-up stack and sense devices in two rows |
 
 ![rt_core](doc/rt_core.png)
 
