@@ -37,7 +37,7 @@ In power-down the core's mirror gate PBIAS is pulled to VDD, its attenuator inpu
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 505b300 with an empty HOME, and the power-down rows and the drawn cells' areas from the clean-clone run of commit 2b9fbd3, which added power-down (there trim_error reached -0.72 to +0.87 °C at sf_cold and untrimmed_spread 1.16 °C over a new draw of its 30 samples), read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the same circuits, and their figures at the five corners equal these within their rounding. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
+The figures below come from `.ci/run` on a clean clone of commit 505b300 with an empty HOME, and the power-down rows and the drawn cells' areas from the clean-clone run of commit 2b9fbd3, which added power-down (there trim_error reached -0.72 to +0.87 °C at sf_cold and untrimmed_spread 1.16 °C over a new draw of its 30 samples), read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`, `make monitor`) were made before power-down was added, on the circuits of 505b300, and their figures at the five corners equal that run's within their rounding; they have not been made again with the power-down switches, the PD buffers and the start-up's kick. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
