@@ -991,7 +991,7 @@ def compose(d):
             ["OFS[8:0]", "input", "CMOS", "offset code, reset value 256, a higher code gives a higher VOUT"],
             ["GAIN[4:0]", "input", "CMOS", "gain code, reset value 16, a higher code gives a steeper VOUT"],
             ["VOUT", "output", "0.3 to 1.3 V", "buffered temperature voltage into the ADC's switch and 2 pF"],
-            ["PD", "input", "CMOS", "power-down, high stops every current of the macro and pulls VOUT to VSS"],
+            ["PD", "input", "CMOS", "power-down, high turns every branch off and pulls VOUT to VSS"],
         ]),
         "",
         "Code pins are static levels. Nothing in the macro is clocked. PD may rise only after the ADC's conversion "
