@@ -166,7 +166,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - The start-up figure compared VOUT at 30 us with its own later average, so a loop that stays at zero current read near 0 C.
      - serious
      - The start-up testbench compares VOUT at 30 us with an operating point of the running macro at the final supply, solved from the typical running state.
-     - The startup row, and ``make startup-fault`` (``records/startup_fault.md``). Without the injector the loop still starts at every corner, because the follower sink pulls PBIAS down during the ramp, so the row passes that copy (at most 0.006 C). With the cascode-bias sink also gated from SU, the loop is still off at 30 us in 9 of 10 runs. At tt and 100 C a stopped part's VOUT happens to sit near the running value (0.06 C away with the low-Vt follower, 0.502 C with the present one), so this row hardly sees it there, and the startup_current row does (RV-25).
+     - The startup row, and ``make startup-fault`` (``records/startup_fault.md``). Without the injector the loop still starts at every corner, because the follower sink pulls PBIAS down during the ramp, so the row passes that copy (at most 0.006 C). With the cascode-bias sink also gated from SU, the loop is still off at 30 us in 9 of 10 runs. At tt and 100 C a stopped part's VOUT happens to sit near the running value (0.06 C away with the low-Vt follower, 0.412 C with the present one and the power-down switches), so this row hardly sees it there, and the startup_current row does (RV-25).
    * - RV-15
      - A two-point trim extrapolates the tester's temperature error at each insertion, up to 2.5 times at -20 C, and the error budget had no line for it.
      - serious
@@ -221,7 +221,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - With the injector out and the cascode-bias sink gated from SU, the loop is still off 30 us after the ramp starts at tt and 100 C (0.37 uA against 24.7 uA running), yet VOUT rests within 0.06 C of the running macro's, so the startup row passes a dead part there.
      - serious
      - The configuration's own row startup_current holds the supply current 30 us after the ramp starts within +/-10 % of the running macro's, at -20 and 100 C at every corner. It reads the same runs as the startup row, so it costs no simulation.
-     - startup_current at the five corners, and ``make startup-fault`` (``records/startup_fault.md``): the unpatched macro stays within -0.18 to +0.69 %, and the patched copy fails the row in all ten runs (-99.9 to +28.2 %).
+     - startup_current at the five corners, and ``make startup-fault`` (``records/startup_fault.md``): the unpatched macro stays within -0.06 to +0.72 %, and the patched copy fails the row in all ten runs (-99.9 to +14.6 %).
    * - RV-26
      - romtherm/macro.py read back any operating point that it found in the run folder, so a bench run by hand in build/runs/sim after a circuit change, or at another temperature or resistor corner, could start from a stale point and land on the core's second DC solution (VSENSE near 0.573 V).
      - minor

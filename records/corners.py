@@ -189,8 +189,12 @@ def write_record(jobs, corners, all_limits, out, command, failures, partial):
         run_rows.append(line)
     problems = [f"- {job.bench} at {job.corner['name']}, {job.status}: {job.message}" for job in jobs if job.status != "ok"]
     problems += [f"- {text}" for text in failures]
+    # signoff sim judges every row of a bench at the corner it is given; a row that names its corners holds only there
+    named = {limit.name: limit.corners for limit in all_limits if limit.corners}
     for job in jobs:
         for row, (status, text) in job.rows.items():
+            if job.corner["name"] not in named.get(row, (job.corner["name"],)):
+                continue
             if status.startswith("missed") or status.startswith("not measured"):
                 problems.append(f"- row {row} at {job.corner['name']}, {status}: {text}")
     text = [
@@ -202,7 +206,8 @@ def write_record(jobs, corners, all_limits, out, command, failures, partial):
         "A cell gives the value, or the least and greatest value, that the testbench printed at that corner. "
         "A value outside a limit of the locked specification is in bold with the row that it misses, "
         "and a run that failed or ran out of time is marked in place of its figures. "
-        "A row's limit applies to every condition of its testbench at a corner unless the row names its own conditions. "
+        "A row's limit applies to every condition of its testbench at a corner unless the row names its own conditions, "
+        "and a row that names its corners (powerdown_current_tt names tt alone) is judged only at those. "
         "The trimmed output and error over temperature at each corner, after the two-point and after the "
         "single-insertion trim, are in `sweeps/CORNER.csv`. "
         "core_op runs on the schematic, because its saturation margins come from device probes, and its cascode "

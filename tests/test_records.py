@@ -216,6 +216,22 @@ def test_folder_changes_from_run_folder_names():
     assert corners._folder_changes("ss_cold", CORNER) == {}
 
 
+def test_record_lists_a_missed_row_only_at_its_own_corners(tmp_path):
+    rows = [limit("pd_tt", "powerdown.idd_na", None, 50, corners=("tt",)), limit("pd", "powerdown.idd_na", None, 2000)]
+    tt = dict(HOT, name="tt")
+
+    def job(corner):
+        done = corners.Job("powerdown", corner, "x.toml", {"powerdown"}, [])
+        done.status, done.cpu_seconds = "ok", 6.0
+        done.rows = {"pd_tt": ("missed on the schematic", "1292 nA"), "pd": ("missed on the schematic", "2500 nA")}
+        return done
+
+    corners.write_record([job(tt), job(HOT)], [tt, HOT], rows, tmp_path, "x", [], True)
+    text = (tmp_path / "corners.md").read_text()
+    assert "row pd_tt at tt," in text and "row pd_tt at tt_hot" not in text
+    assert "row pd at tt," in text and "row pd at tt_hot," in text
+
+
 def test_figure_takes_one_value_a_sample():
     failures = []
     found = mismatch.figure({1: {"reading_c": [30.5]}, 2: {"reading_c": [1.0, 2.0]}, 3: {}}, "reading_c", "x", failures)

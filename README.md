@@ -105,7 +105,7 @@ The core's cascodes keep at least 50 mV above saturation from -20 to 100 °C at 
 
 The output cascodes mc1 to mc9 set the figure at fs and 1.62 V, and the follower does not move it. The follower sets nb, which must be low enough for mc0a and mc0b when hot and high enough for m2c when cold.
 
-`make startup-fault` (`records/startup_fault.md`) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.18 to +0.69 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +28.2 %). At tt and 100 °C that stopped part's output rests 0.502 °C from the running reading, just past the startup row's 0.5 °C, so the output alone hardly tells it from a running part there.
+`make startup-fault` (`records/startup_fault.md`, run on the power-down circuits) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.06 to +0.72 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +14.6 %). At tt and 100 °C that stopped part's output rests 0.412 °C from the running reading, inside the startup row's 0.5 °C, so the output alone does not tell it from a running part there; the startup_current row does.
 
 `make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.14 °C, 3 sigma 3.41 °C (stretch 4 °C met). On the schematic the core carries 62 % of the variance (0.88 °C), the OTA 27 % (0.58 °C), the offset trim 1 % (0.13 °C) and the gain trim under 1 % (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.58 °C and 30 at sf_cold within +1.005 °C. One sample at sf_cold (+1.005 °C) misses the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. Trimmed at one insertion, the 30 samples at tt keep their two-point codes and stay within -0.60 and +0.58 °C. At sf_cold the monitor's slope differs from the measured one by -0.36 to +0.23 % (sigma 0.16 %), 9 of the 30 samples take the neighbouring gain code, every sample stays within ±1.5 °C (worst +1.10 °C) and 28 within ±1.0 °C. The 1,000 model parts a corner of `make model` put 0.5 % outside ±1.5 °C and 18.7 % outside ±1.0 °C at sf_cold after a single insertion, and none outside ±1.5 °C at the other corners. The core's smallest saturation margin has a mean of 27.7 mV and a sigma of 0.38 mV at fs_cold (least 26.9 mV), and 29.3 and 0.38 mV at ss_cold_rlow (least 28.5 mV), so it stays positive at 3 sigma.
 
@@ -215,7 +215,7 @@ A single insertion has no second temperature, so the slope comes from a process 
     VOFS = VREF (k0 + k1 OFS)                  k0, k1 quadratic in t
     VOUT = A (VOFS + Vos(t) - VSENSE - tap (VOUT - VSENSE))     Vos cubic in t
 
-The code pins and PD are read as logic levels against half of VDD, VREF draws VREF / Rstring and VDD draws a constant current. With PD high VOUT is pulled to VSS through 1 kΩ and both currents are zero. The only dynamics is the wake-up: VOUT follows its DC value through one pole of time constant wake_tau, which the model testbench fits as the time at which the whole macro's output, woken from power-down, reaches 63 % of its final value (2.27 µs at tt). The macro waits about 2 µs for the core to start and then overshoots, so the pole gives the settling time, not the waveform. `model/corners.spice` holds the fitted parameters of every corner as model cards, written by `make model`.
+The code pins and PD are read as logic levels against half of VDD, VREF draws VREF / Rstring and VDD draws a constant current. With PD high VOUT is pulled to VSS through 1 kΩ and both currents are zero. The only dynamics is the wake-up: VOUT follows its DC value through one pole of time constant wake_tau, which the model testbench fits as the time at which the whole macro's output, woken from power-down, reaches 63 % of its final value (2.72 µs at tt, 2.58 to 3.64 µs at the five corners in `model/corners.spice` of the last `make model`). The macro waits about 2 µs for the core to start and then overshoots, so the pole gives the settling time, not the waveform. `model/corners.spice` holds the fitted parameters of every corner as model cards, written by `make model`.
 
 The model testbench (`bench/model_run.py`, testbench `model` of the macro's configuration) fits the parameters at its corner from three block runs and then compares the model with the whole macro.
 
@@ -227,7 +227,7 @@ The model testbench (`bench/model_run.py`, testbench `model` of the macro's conf
 
 The trim script then gives the codes from the model's own three readings, the whole macro with its extracted core and the compiled model are swept from -20 to 100 °C in 10 °C steps at those codes, and the largest difference of their readings is `model.error_c`. VSENSE and VOFS of model and macro are printed beside it, and so are the gain fit's largest residual and its code, the figure that the planted gain fault (`tests/faults/gain_tap_slip.patch`, the gate of code 20 on the tap of code 21) moves from 0.002 to 0.96 % while model_error stays at 0.068 °C (`signoff sim` at tt on a patched copy, run before the core's follower became an nfet_01v8 and not repeated since). That fault is judged on gain_step, which it fails with a step of 2.0 % (the clean-clone run of 6927f5a).
 
-`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there, made before power-down was added, the model's largest error was 0.066, 0.084, 0.047, 0.064 and 0.104 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
+`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there, made on the power-down circuits, the model's largest error was 0.066, 0.084, 0.046, 0.064 and 0.103 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and after two insertions no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
 
 ## Layout of the project
 
