@@ -55,7 +55,7 @@ Follower outside the specification's devices
    The 32/1 low-Vt follower put an nfet_01v8_lvt and the LVTN implant into the core, while the specification builds the circuits on nfet_01v8, pfet_01v8 and res_high_po. An nfet_01v8 follower lowers nb as well if it is wide enough to work in weak inversion at its 2 uA: its gate-source voltage then also falls faster with temperature, which gives mc0a room when hot and m2c room when cold. At L = 1 um, 256 um of width gives mc0a 81.0 mV at fs, 1.98 V and 100 C and m2c 130.3 mV at sf, 1.62 V and -20 C (core operating-point testbench, schematic). The device is drawn as 16 fingers of 16 um, which reads within 2 mV of the single device in those margins. Its 2 pF of gate oxide between nb and PBIAS lowers the core loop's least damping from 0.62 to 0.60 (ss_cold_rlow), and the drawn core grows from 9,744 to 11,906 um2.
 
 Trimmed error above 85 C at sf
-   The trimmed error at sf rises steeply above 85 C (+0.81 C at 100 C at sf_cold before the trims were rebuilt, +0.83 C now, ``make corners``). The cause is the core's own bend. The core alone on the schematic, with the chain's 4 MOhm to 0.7 V as its load, bends by +1.17 C at 100 C about its line through 25 and 85 C at sf, against +0.81 C at tt. Of that, m3's diode carries +0.75 C and m1's drain node nx +0.42 C (+0.58 and +0.23 C at tt), so both gate-source terms of VSENSE bend up hot. The bend is the same within 0.01 C at 1.62, 1.8 and 1.98 V, with every junction area set to zero, with the load removed, and with the old 8/1 follower, so neither leakage, the chain's loading nor the cascode's headroom sets it. The two-point trim corrects offset and gain, and the curvature table then centres the part's bend between its extremes, but it cannot remove it: about the best line, the bend at sf is 0.65 C against 0.40 C at tt (``make typ``). The residual is in the error budget as the trimmed transfer.
+   The trimmed error at sf rises steeply above 85 C (+0.81 C at 100 C at sf_cold before the trims were rebuilt, +0.83 C after, and +0.87 C with the power-down switches, ``make corners``). The cause is the core's own bend. The core alone on the schematic, with the chain's 4 MOhm to 0.7 V as its load, bends by +1.17 C at 100 C about its line through 25 and 85 C at sf, against +0.81 C at tt. Of that, m3's diode carries +0.75 C and m1's drain node nx +0.42 C (+0.58 and +0.23 C at tt), so both gate-source terms of VSENSE bend up hot. The bend is the same within 0.01 C at 1.62, 1.8 and 1.98 V, with every junction area set to zero, with the load removed, and with the old 8/1 follower, so neither leakage, the chain's loading nor the cascode's headroom sets it. The two-point trim corrects offset and gain, and the curvature table then centres the part's bend between its extremes, but it cannot remove it: about the best line, the bend at sf is 0.65 C against 0.40 C at tt (``make typ``). The residual is in the error budget as the trimmed transfer.
 
 Offset and gain trims
 ---------------------

@@ -37,7 +37,7 @@ In power-down the core's mirror gate PBIAS is pulled to VDD, its attenuator inpu
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 505b300 with an empty HOME, and the power-down rows and the drawn cells' areas from the clean-clone run of commit 2b9fbd3, which added power-down (there trim_error reached -0.72 to +0.87 °C at sf_cold and untrimmed_spread 1.16 °C over a new draw of its 30 samples), read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`, `make monitor`) were made before power-down was added, on the circuits of 505b300, and their figures at the five corners equal that run's within their rounding; they have not been made again with the power-down switches, the PD buffers and the start-up's kick. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
+The figures below come from `.ci/run` on a clean clone of commit 505b300 with an empty HOME, and the power-down rows and the drawn cells' areas from the clean-clone run of commit 2b9fbd3, which added power-down (there trim_error reached -0.72 to +0.87 °C at sf_cold and untrimmed_spread 1.16 °C over a new draw of its 30 samples), read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the power-down circuits of commit 09307f8, which are those of the run above; `make monitor` was made before power-down was added, on the circuits of 505b300, and not again. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
@@ -92,9 +92,11 @@ The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p
 
 ### Records
 
-`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 71.6 degrees (ff_hot), with one 0 dB crossing and at least 14.5 dB of gain margin everywhere. The least core loop damping is 0.60 (ss_cold_rlow). The trimmed error reaches -0.80 and +0.83 °C (sf, at 1.98 and 1.62 V). The offset range keeps at least 46.6 % of margin (sf_hot), and offset and gain steps stay within 0.195 to 0.211 °C and 0.993 to 0.999 %. The supply current 30 µs after the start of the ramp is within -0.42 to +0.69 % of the running macro's at every corner and crossing. The offset string's VOFS at code 0 drifts by 2.2 to 3.1 mV from -20 to 100 °C, and a trim through 25 and 85 °C leaves up to 0.43 °C of it at code 0 (ff_hot_rhigh) and under 0.01 °C at code 511. `records/sweeps/` keeps the trimmed sweep of VOUT at each corner, after both trims.
+`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core and on the power-down circuits: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 71.5 degrees (ff_hot), with one 0 dB crossing and at least 14.45 dB of gain margin everywhere. The least core loop damping is 0.605 (ss_cold_rlow). The trimmed error reaches -0.76 and +0.87 °C (sf, at 1.98 and 1.62 V). The offset range keeps at least 46.5 % of margin (sf_hot), and offset and gain steps stay within 0.195 to 0.210 °C and 0.993 to 0.999 %. The supply current 30 µs after the start of the ramp is within -0.53 to +0.76 % of the running macro's at every corner and crossing. The offset string's VOFS at code 0 drifts by 2.5 to 3.2 mV from -20 to 100 °C, and a trim through 25 and 85 °C leaves up to 0.50 °C of it at code 0 (tt_cold and tt_hot_low) and under 0.01 °C at code 511. That figure is not smooth over the conditions: at tt_cold the DC temperature sweep of that testbench steps down by 0.59 mV between -6 and -5 °C and stays on the lower branch, in either sweep direction (runs outside `make corners` of its deck from the record's run folder, one at 1 °C steps), so the 0.50 °C holds that step rather than a drift; its cause was not found. No trimmed corner uses code 0 (the least code is 59), and the trimmed sweeps of `records/sweeps/` show no such step. `records/sweeps/` keeps the trimmed sweep of VOUT at each corner, after both trims.
 
-Trimmed at one insertion from the same readings, every corner and crossing stays within -0.80 and +0.83 °C (sf_hot and sf_cold). The single-insertion codes equal the two-point codes at 13 of the 18 conditions at their own supply; at ff_hot the search takes 129/11 against 130/12 (-0.67 to +0.60 °C against -0.61 to +0.54 °C). `make monitor` (`records/monitor.md`) fits the monitor table on eight crossings with residuals within ±0.135 %, and a process left out of the cubic fit is predicted within 0.175 %.
+Trimmed at one insertion from the same readings, every corner and crossing stays within -0.76 and +0.87 °C (sf_hot, and sf_cold, sf_hot_low and sf_hot at 1.62 V). The single-insertion codes equal the two-point codes at 13 of the 18 conditions at their own supply; at ff_hot the search takes 129/11 against 130/12 (-0.64 to +0.63 °C against -0.57 to +0.57 °C). `make monitor` (`records/monitor.md`) fits the monitor table on eight crossings with residuals within ±0.135 %, and a process left out of the cubic fit is predicted within 0.175 %. That table and its record were made before power-down was added, on the circuits of 505b300, and have not been made again; the single-insertion figures above use it on the power-down circuits.
+
+Power-down at every corner and crossing (powerdown and wakeup testbenches): the supply current in power-down is 5.9 to 10.4 nA wherever the die is at 27 °C or colder (9.1 nA at tt), 28 to 212 nA at 100 °C at ss, sf and tt, and 417 to 1,292 nA at 100 °C at fs and ff (1,292 nA at ff_hot and ff_hot_rhigh), within the 2 µA of powerdown_current everywhere. VREF draws 0.52 to 1.45 nA and VOUT stays within 0.34 mV of VSS. At the entry the supply current peaks at 181 to 404 µA; the largest peak is at sf_hot_low, where stage1's least value from PD's rise on is VSS, while the current averaged from 6 µs after the rise is 35 nA. 20 µs after PD falls the output is within 0.069 °C of the running macro's (ff_hot and ff_cold_high, -20 °C) and the supply current within 0.11 % (sf_hot, 100 °C); woken with NB preset at VDD, within 0.063 °C (sf_hot, 100 °C). The sample held on the ADC's 2 pF moves by at most 0.13 °C in the 2 µs of conversion before PD rises (ff_hot_low), and by 0.24 to 239 °C in the 2 µs after, which is why PD waits for the end of the conversion.
 
 The core's cascodes keep at least 50 mV above saturation from -20 to 100 °C at both supply ends at the skews (core_op on the schematic, least margin of mc0a to mc9 and m2c at each supply):
 
@@ -107,9 +109,9 @@ The output cascodes mc1 to mc9 set the figure at fs and 1.62 V, and the follower
 
 `make startup-fault` (`records/startup_fault.md`, run on the power-down circuits) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.06 to +0.72 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +14.6 %). At tt and 100 °C that stopped part's output rests 0.412 °C from the running reading, inside the startup row's 0.5 °C, so the output alone does not tell it from a running part there; the startup_current row does.
 
-`make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.14 °C, 3 sigma 3.41 °C (stretch 4 °C met). On the schematic the core carries 62 % of the variance (0.88 °C), the OTA 27 % (0.58 °C), the offset trim 1 % (0.13 °C) and the gain trim under 1 % (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.58 °C and 30 at sf_cold within +1.005 °C. One sample at sf_cold (+1.005 °C) misses the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. Trimmed at one insertion, the 30 samples at tt keep their two-point codes and stay within -0.60 and +0.58 °C. At sf_cold the monitor's slope differs from the measured one by -0.36 to +0.23 % (sigma 0.16 %), 9 of the 30 samples take the neighbouring gain code, every sample stays within ±1.5 °C (worst +1.10 °C) and 28 within ±1.0 °C. The 1,000 model parts a corner of `make model` put 0.5 % outside ±1.5 °C and 18.7 % outside ±1.0 °C at sf_cold after a single insertion, and none outside ±1.5 °C at the other corners. The core's smallest saturation margin has a mean of 27.7 mV and a sigma of 0.38 mV at fs_cold (least 26.9 mV), and 29.3 and 0.38 mV at ss_cold_rlow (least 28.5 mV), so it stays positive at 3 sigma.
+`make mismatch` (`records/mismatch.md`, run on the power-down circuits): 300 untrimmed samples at tt give sigma 1.12 °C, 3 sigma 3.37 °C (stretch 4 °C met). On the schematic the core carries 54 % of the variance (0.86 °C), the OTA 33 % (0.68 °C), the offset trim 2 % (0.15 °C) and the gain trim 1 % (0.08 °C) (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.55 and +0.57 °C and 30 at sf_cold within -0.93 and +1.029 °C. Two samples at sf_cold (+1.024 and +1.029 °C) miss the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. Trimmed at one insertion, the 30 samples at tt keep their gain code (8 of them move the offset code by one) and stay within -0.63 and +0.66 °C. At sf_cold the monitor's slope differs from the measured one by -0.37 to +0.34 % (sigma 0.18 %), 10 of the 30 samples take the neighbouring gain code, every sample stays within ±1.5 °C (worst +1.038 °C) and 29 within ±1.0 °C. The 1,000 model parts a corner of `make model` put 0.5 % outside ±1.5 °C and 19.9 % outside ±1.0 °C at sf_cold after a single insertion, and none outside ±1.5 °C at the other corners. The core's smallest saturation margin has a mean of 27.8 mV and a sigma of 0.41 mV at fs_cold (least 26.5 mV), and 29.4 and 0.41 mV at ss_cold_rlow (least 28.1 mV), so it stays positive at 3 sigma. The power-down switches add devices to the netlist, so the same seeds draw a new set of samples, and these figures are not a change of the design's spread.
 
-The gain steps of the same 30 samples exceed the gain_step row's 1.0 % in every part, although each corner's own step is 0.995 %: the largest step lies between 1.014 and 1.051 % at tt and between 1.013 and 1.050 % at sf_cold (sigma 0.009 %), and the smallest between 0.949 and 0.981 %. Each tap section is a short 0.35 µm device, so its mismatch shows in every step, and the largest of 31 steps lies well above their mean. After trim a step leaves at most half of itself as slope error, 0.53 % for the largest recorded step against 0.50 % for a 1.0 % step, which costs 0.015 °C more at -20 and 100 °C. Cutting the step's sigma enough would take about 25 times the taps' area (the design review, RV-27), so the design keeps the taps and states the steps in the datasheet.
+The gain steps of the same 30 samples exceed the gain_step row's 1.0 % in every part, although each corner's own step is 0.995 %: the largest step lies between 1.019 and 1.040 % at tt and between 1.017 and 1.039 % at sf_cold (sigma 0.006 %), and the smallest between 0.946 and 0.979 %. Each tap section is a short 0.35 µm device, so its mismatch shows in every step, and the largest of 31 steps lies well above their mean. After trim a step leaves at most half of itself as slope error, 0.52 % for the largest recorded step against 0.50 % for a 1.0 % step, which costs about 0.01 °C more at -20 and 100 °C. Cutting the step's sigma enough would take about 25 times the taps' area (the design review, RV-27), so the design keeps the taps and states the steps in the datasheet.
 
 The core's operating-point table (`bench/core_op.sp`, every device's margin above saturation) reads device probes, so it runs on the schematic only, and no row uses it, so `signoff run` does not run it. `make corners` runs it at every corner and crossing with `--schematic`, at the corner's own temperature and then at -20, 27, 85 and 100 °C at the corner's supply for the cascodes, and `make mismatch` runs it with 30 samples at fs_cold and ss_cold_rlow. The offset drift testbench (`bench/offset_drift.sp`) has no row either and runs in `make corners` only.
 
@@ -177,24 +179,24 @@ The error after trim is judged at each corner with the extracted core and start-
 
 | Contributor | Allowance |
 |---|---|
-| trimmed transfer at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`: curvature, both code steps, loading of VSENSE, OTA gain and offset; 0.83 °C without mismatch) | 1.005 °C |
+| trimmed transfer at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`: curvature, both code steps, loading of VSENSE, OTA gain and offset; 0.87 °C without mismatch) | 1.029 °C |
 | VREF change between trim and use, at most ±0.2 mV | 0.12 °C |
 | tester's die temperature, known within ±0.12 °C at each insertion, extrapolated to -20 °C (2.5 times) | 0.30 °C |
-| total | 1.425 °C against 1.5 °C |
+| total | 1.449 °C against 1.5 °C |
 
-The trim script uses the temperatures written in the measurement file, so an insertion need not sit at exactly 25 or 85 °C, but the die temperature that the tester logs must be right. Errors e1 and e2 of the logged die temperature (logged less true) at the two insertions move the reading after trim by e1 + (e2 - e1)(T - 25 °C)/60 °C, which reaches 2.5 times the error at each insertion at -20 °C and 1.5 times at 100 °C. The budget assumes ±0.12 °C at each insertion, chuck setting and gradient to the die included. A tester that knows the die temperature within ±0.5 °C would cost 1.25 °C on its own. The total leaves 0.075 °C against the limit. It does not meet the stretch row's 1.0 °C: the trimmed transfer alone exceeds it in 1 of the 30 samples at sf_cold (+1.005 °C).
+The trim script uses the temperatures written in the measurement file, so an insertion need not sit at exactly 25 or 85 °C, but the die temperature that the tester logs must be right. Errors e1 and e2 of the logged die temperature (logged less true) at the two insertions move the reading after trim by e1 + (e2 - e1)(T - 25 °C)/60 °C, which reaches 2.5 times the error at each insertion at -20 °C and 1.5 times at 100 °C. The budget assumes ±0.12 °C at each insertion, chuck setting and gradient to the die included. A tester that knows the die temperature within ±0.5 °C would cost 1.25 °C on its own. The total leaves 0.051 °C against the limit. It does not meet the stretch row's 1.0 °C: the trimmed transfer alone exceeds it in 2 of the 30 samples at sf_cold (+1.024 and +1.029 °C).
 
 A single insertion has its own budget. The monitor's error is in the transfer line, since the mismatch samples are trimmed by the monitor's codes. The measured VREF moves the monitor by 1.14 gain codes per % at sf_cold (0.65 at tt), so a VREF known within ±0.1 % costs about 0.11 code, 0.09 °C at the ends of the range. The tester's error at the one insertion moves the offset alone, so it is carried once.
 
 | Contributor | Allowance |
 |---|---|
-| transfer after a single-insertion trim at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`, with the monitor's error; 0.83 °C without mismatch) | 1.10 °C |
+| transfer after a single-insertion trim at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`, with the monitor's error; 0.87 °C without mismatch) | 1.04 °C |
 | measured VREF within ±0.1 % | 0.09 °C |
 | VREF change between trim and use, at most ±0.2 mV | 0.12 °C |
 | tester's die temperature, known within ±0.12 °C at the insertion | 0.12 °C |
-| total | 1.43 °C against 1.5 °C |
+| total | 1.37 °C against 1.5 °C |
 
-The stretch row's 1.0 °C is not met after a single insertion: 2 of the 30 samples at sf_cold exceed it (+1.005 and +1.097 °C), and the model's population puts 18.7 % of sf_cold parts outside it.
+The stretch row's 1.0 °C is not met after a single insertion: 1 of the 30 samples at sf_cold exceeds it (+1.038 °C), and the model's population puts 19.9 % of sf_cold parts outside it.
 
 The offset trim, the gain trim, the OTA and the sampler are not drawn yet; their netlists carry estimated wire loads, and their extraction is not in these figures.
 
