@@ -37,29 +37,29 @@ In power-down the core's mirror gate PBIAS is pulled to VDD, its attenuator inpu
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 505b300 with an empty HOME, and the power-down rows and the drawn cells' areas from the clean-clone run of commit 2b9fbd3, which added power-down (there trim_error reached -0.72 to +0.87 °C at sf_cold and untrimmed_spread 1.16 °C over a new draw of its 30 samples), read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the power-down circuits of commit 09307f8, which are those of the run above; `make monitor` was made before power-down was added, on the circuits of 505b300, and not again. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
+The figures below come from `.ci/run` on a clean clone of commit 8f33fec with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the power-down circuits of commit 09307f8, which are those of the run above; `make monitor` was made before power-down was added, on the circuits of 505b300, and not again. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| trim_error (°C) | -1.5 to 1.5 | -0.46 to 0.34 | -0.52 to 0.42 | -0.61 to 0.54 | -0.38 to 0.42 | -0.76 to 0.83 |
+| trim_error (°C) | -1.5 to 1.5 | -0.43 to 0.36 | -0.49 to 0.44 | -0.57 to 0.57 | -0.37 to 0.43 | -0.72 to 0.87 |
 | trim_error_stretch (°C) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
 | output_low, output_low_cold (V, at 1.62 V) | at least 0.3 | 0.440 | 0.440 | 0.438 | 0.438 | 0.439 |
-| output_high, output_high_cold (V, at 1.62 V) | at most 1.3 | 1.163 | 1.160 | 1.164 | 1.160 | 1.165 |
-| untrimmed_spread (sigma, °C) | at most 2.67 | 1.06 (30 samples) | | | | |
-| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, 1.06 | | | | |
+| output_high, output_high_cold (V, at 1.62 V) | at most 1.3 | 1.163 | 1.160 | 1.164 | 1.161 | 1.165 |
+| untrimmed_spread (sigma, °C) | at most 2.67 | 1.17 (30 samples) | | | | |
+| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, 1.17 | | | | |
 | offset_step (°C) | at most 0.25 | 0.203 | 0.209 | 0.197 | 0.206 | 0.199 |
 | offset_monotonic (smallest step, °C) | at least 0 | 0.203 | 0.208 | 0.197 | 0.205 | 0.198 |
 | offset_range (%) | at least 10 | 470 | 409 | 220 | 212 | 49.0 |
 | gain_step (%) | at most 1.0 | 0.996 | 0.996 | 0.996 | 0.996 | 0.994 |
 | gain_range (%) | at least 15 | 15.23 | 15.23 | 15.23 | 15.24 | 15.21 |
-| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.14 to 0.22 | 0.15 to 0.24 | 0.14 to 0.21 | 0.14 to 0.21 | 0.15 to 0.23 |
-| startup (°C, -20 and 100 °C) | at most 0.5 | 4e-4 | 5e-4 | 8e-5 | 9e-5 | 0.007 |
-| startup_current (%, -20 and 100 °C, own row) | -10 to 10 | 0.004 to 0.20 | -0.035 to 0.077 | -0.005 to -0.001 | -0.18 to -0.04 | -0.006 to 0.69 |
+| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.14 to 0.22 | 0.14 to 0.23 | 0.13 to 0.21 | 0.14 to 0.21 | 0.13 to 0.23 |
+| startup (°C, -20 and 100 °C) | at most 0.5 | 2e-4 | 5e-4 | 4e-5 | 3e-4 | 0.007 |
+| startup_current (%, -20 and 100 °C, own row) | -10 to 10 | 0.04 to 0.72 | 0.07 to 0.11 | -0.003 to -0.001 | -0.065 to 0.33 | -0.003 to 0.30 |
 | phase_margin (degrees, gain codes 0 and 31, VOFS source 0.15 to 3.3 MΩ) | at least 55 | 112 to 116 | 86.7 to 87.3 | 71.5 to 77.5 | 95.9 to 96.8 | 108 to 110 |
 | supply_current (µA) | at most 60 | 45.7 | | | | |
-| model_error (°C) | at most 0.3 | 0.066 | 0.084 | 0.047 | 0.064 | 0.104 |
-| function_tt (°C) | -1.5 to 1.5 | 0.14 | | | | |
-| function (°C) | -1.5 to 1.5 | 0.14 | -0.08 | 0.54 | -0.38 | -0.39 |
+| model_error (°C) | at most 0.3 | 0.066 | 0.084 | 0.046 | 0.064 | 0.103 |
+| function_tt (°C) | -1.5 to 1.5 | 0.16 | | | | |
+| function (°C) | -1.5 to 1.5 | 0.16 | -0.06 | 0.57 | -0.37 | -0.36 |
 | vref_sensitivity (°C/mV, own row) | at most 0.75 | 0.54 | 0.56 | 0.52 | 0.58 | 0.50 |
 | core_loop_damping (own row) | at least 0.5 | 0.92 | 0.68 | 0.91 | 0.64 | 0.72 |
 | core_headroom (mV below 1.62 V, rt_core's row) | at least 50 | 355 | 110 | 520 | 65 | 230 |
@@ -70,7 +70,7 @@ The figures below come from `.ci/run` on a clean clone of commit 505b300 with an
 | powerdown_vout (mV, own row) | at most 50 | 0.019 | 0.013 | 0.30 | 8e-4 | 0.32 |
 | wakeup (°C, -20 and 100 °C, own row) | at most 0.5 | 0.009 to 0.037 | 0.014 to 0.016 | 0.021 to 0.069 | 0.005 to 0.051 | 0.012 to 0.016 |
 | wakeup_current (%, -20 and 100 °C, own row) | -10 to 10 | 2e-4 to 7e-4 | -0.006 to 9e-4 | -0.002 to 6e-4 | -0.001 to 0.002 | -9e-4 to -6e-4 |
-| single_error (°C, own row) | -1.5 to 1.5 | -0.46 to 0.34 | -0.52 to 0.42 | -0.67 to 0.60 | -0.38 to 0.42 | -0.76 to 0.83 |
+| single_error (°C, own row) | -1.5 to 1.5 | -0.43 to 0.36 | -0.49 to 0.44 | -0.64 to 0.63 | -0.37 to 0.43 | -0.72 to 0.87 |
 | single_error_stretch (°C, own row) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
 
 The trimmed codes at the corners were offset 225, 316, 130, 390 and 60 and gain 13, 14, 12, 16 and 10 (tt, ss_cold, ff_hot, fs_cold, sf_cold), inside both windows. Trimmed at one insertion, the codes were the same except at ff_hot, 129/11. At 1.8 V the best-fit nonlinearity of the trimmed output is 0.40 °C at tt, 0.65 °C at sf and 0.37 °C at fs (`make typ`, on the schematic).
@@ -136,7 +136,7 @@ Seconds of each testbench at each corner in the run of 505b300. For the command 
 | gain | CPU | 6 | 6 | 6 | 7 | 7 | 32 | 35 |
 | current | wall | 23 |  |  |  |  | 23 | 24 |
 
-Each command testbench's first DC run in a run folder also solves its own corner's operating point, and its later runs in the same process start from that instead of from the typical nodeset, so a temperature sweep does not fall back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The record targets cost far more than CI: `make corners` took 163 CPU-minutes at three runs at once, `make mismatch` 175 CPU-minutes at three, `make startup-fault` 18 CPU-minutes (1,056 CPU-seconds of start-up runs), `make model` 7.5 CPU-minutes of model testbenches at the five corners and `make monitor` 3.2 CPU-minutes at the eight crossings.
+Each command testbench's first DC run in a run folder also solves its own corner's operating point, and its later runs in the same process start from that instead of from the typical nodeset, so a temperature sweep does not fall back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The record targets cost far more than CI. On the power-down circuits `make corners` took 169.3 CPU-minutes of testbench runs at seven runs at once (170.3 at three in the run before it), `make mismatch` 154.3 CPU-minutes at three, `make startup-fault` 1,183 CPU-seconds of start-up runs, one at a time, and `make model` 6.4 CPU-minutes of model testbenches at the five corners, one at a time; `make monitor`, before power-down, took 3.2 CPU-minutes at the eight crossings.
 
 ## Use
 
