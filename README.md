@@ -117,24 +117,26 @@ The core's operating-point table (`bench/core_op.sp`, every device's margin abov
 
 ### CPU time
 
-`.ci/run` ran on clean clones of commit 505b300 and of commit 63808ee, in that order, one after the other on this 8-core machine with nothing else running, each with an empty HOME. 505b300 took 3,985 CPU-seconds (3,767 user and 218 system) and 630 s of wall time; 63808ee took 3,959 CPU-seconds (3,739 user and 220 system) and 625 s. The new CPU time is 1.007 of the old. An earlier pair on the same machine, 63808ee first and then commit ce87d10, whose trim testbench ran the single-insertion search without its hedge, gave 4,221 and 3,821 CPU-seconds (0.905). The trim testbench trims each corner both ways from the same readings and sweeps the single-insertion codes in the same run as the two-point codes. Where both pairs are the same it sweeps once, so it costs more only at ff_hot, where the codes differ (241 against 145 CPU-seconds, both supplies).
+`.ci/run` ran on clean clones, one after the other on this 8-core machine with nothing else running, each with an empty HOME, in two pairs. First commit 8f33fec, then 09307f8, the landed commit, which already holds power-down: 4,172 CPU-seconds (3,948 user and 223 system) and 664 s of wall time, against 4,306 (4,078 and 228) and 687 s, so the new CPU time is 0.969 of the landed one. Then commit 50a5fbe, the last before power-down, then 8f33fec again: 3,587 CPU-seconds (3,367 and 219) and 573 s, against 4,358 (4,118 and 240) and 701 s, a ratio of 1.215. An earlier pair on the same machine, 50a5fbe and then 2b9fbd3 (the power-down circuits of today), had given 4,608 and 4,127 CPU-seconds (0.90), so one commit's CPU time varies by more than 20 % between hours on this machine. Counted by testbench, power-down costs about a fifth: in the second pair the testbench seconds add up to 4,063 against 3,338 (1.217), of which the wakeup and powerdown testbenches take 360 and 132 s, the model testbench's wake-up fit 105 s more, and the function and offset testbenches 124 s more with the larger netlist. A run of the whole macro spends most of its time in its transient, not in reading the netlist (19 of 27 s for one wake-up run at tt and 100 °C, run outside CI with the project's ngspice settings), so fewer runs would not save much.
 
-Seconds of each testbench at each corner in the run of 505b300. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of 63808ee. The testbench seconds add up to 3,714 against 3,708; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 285 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner.
+Seconds of each testbench at each corner in the first run of 8f33fec. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last two columns are the same sums in the runs of 09307f8 (first pair) and 50a5fbe (second pair). The testbench seconds add up to 3,916 against 4,037 and 3,338; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 285 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner; at ss_cold its sweep over the 512 codes fell back to gmin stepping at 56 codes in the second run of 8f33fec, and at tt at none.
 
-| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | 63808ee, all corners |
-|---|---|---|---|---|---|---|---|---|
-| offset | CPU | 137 | 285 | 140 | 169 | 186 | 917 | 980 |
-| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 138 | 110 | 241 | 80 | 84 | 653 | 542 |
-| function | CPU | 94 | 106 | 95 | 104 | 106 | 504 | 461 |
-| startup (-20 and 100 °C) | wall | 87 | 100 | 96 | 96 | 93 | 471 | 502 |
-| model | CPU | 65 | 88 | 58 | 73 | 81 | 363 | 377 |
-| untrimmed (30 samples at tt) | wall | 260 |  |  |  |  | 260 | 264 |
-| vref | CPU | 34 | 42 | 30 | 46 | 45 | 198 | 186 |
-| supply (-20 and 100 °C) | wall | 32 | 36 | 33 | 32 | 26 | 158 | 194 |
-| pm | wall | 19 | 16 | 19 | 16 | 15 | 85 | 91 |
-| core_loop | wall | 10 | 10 | 11 | 11 | 10 | 51 | 52 |
-| gain | CPU | 6 | 6 | 6 | 7 | 7 | 32 | 35 |
-| current | wall | 23 |  |  |  |  | 23 | 24 |
+| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | 09307f8, all corners | 50a5fbe, all corners |
+|---|---|---|---|---|---|---|---|---|---|
+| offset | CPU | 116 | 285 | 132 | 158 | 170 | 862 | 937 | 887 |
+| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 117 | 84 | 218 | 66 | 71 | 556 | 595 | 618 |
+| function | CPU | 81 | 95 | 84 | 99 | 104 | 465 | 432 | 395 |
+| startup (-20 and 100 °C) | wall | 77 | 82 | 88 | 82 | 83 | 412 | 441 | 396 |
+| wakeup (-20 and 100 °C) | wall | 71 | 87 | 88 | 78 | 66 | 389 | 380 | not run |
+| model | CPU | 75 | 84 | 79 | 70 | 78 | 386 | 401 | 305 |
+| untrimmed (30 samples at tt) | wall | 219 |  |  |  |  | 219 | 231 | 244 |
+| vref | CPU | 26 | 39 | 26 | 41 | 39 | 172 | 160 | 160 |
+| supply (-20 and 100 °C) | wall | 26 | 31 | 29 | 31 | 22 | 139 | 144 | 167 |
+| powerdown | wall | 18 | 31 | 16 | 35 | 35 | 135 | 138 | not run |
+| pm | wall | 19 | 15 | 18 | 15 | 15 | 82 | 85 | 74 |
+| core_loop | wall | 10 | 12 | 10 | 10 | 11 | 53 | 44 | 46 |
+| gain | CPU | 5 | 5 | 5 | 5 | 5 | 26 | 26 | 28 |
+| current | wall | 21 |  |  |  |  | 21 | 23 | 18 |
 
 Each command testbench's first DC run in a run folder also solves its own corner's operating point, and its later runs in the same process start from that instead of from the typical nodeset, so a temperature sweep does not fall back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The record targets cost far more than CI. On the power-down circuits `make corners` took 169.3 CPU-minutes of testbench runs at seven runs at once (170.3 at three in the run before it), `make mismatch` 154.3 CPU-minutes at three, `make startup-fault` 1,183 CPU-seconds of start-up runs, one at a time, and `make model` 6.4 CPU-minutes of model testbenches at the five corners, one at a time; `make monitor`, before power-down, took 3.2 CPU-minutes at the eight crossings.
 
