@@ -40,3 +40,16 @@ def gain_range_pct(slopes):
 
 def settled_error_c(vout, final, slope_v_per_c):
     return abs(vout - final) / slope_v_per_c
+
+
+def current_error_pct(current, running):
+    """A supply current against the running macro's, in % of the running one."""
+    if running == 0:
+        raise ValueError("the running current is zero")
+    return 100 * (current - running) / running
+
+
+def largest(values):
+    """The value farthest from zero, with its sign."""
+    values = _checked(values, 1, "values")
+    return float(values[np.argmax(np.abs(values))])

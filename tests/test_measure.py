@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -68,3 +71,59 @@ def test_wrdata_table(tmp_path):
         sim.table(path, 1)
     with pytest.raises(sim.SimulationError):
         sim.table(tmp_path / "missing.dat", 1)
+
+
+def test_current_error_known_answer_and_zero():
+    assert measure.current_error_pct(-22e-6, -20e-6) == pytest.approx(10.0)
+    assert measure.current_error_pct(-18e-6, -20e-6) == pytest.approx(-10.0)
+    with pytest.raises(ValueError):
+        measure.current_error_pct(1e-6, 0.0)
+
+
+def test_largest_keeps_the_sign_in_both_orders():
+    assert measure.largest([0.2, -0.5, 0.4]) == pytest.approx(-0.5)
+    assert measure.largest([0.4, -0.5, 0.2][::-1]) == pytest.approx(-0.5)
+    assert measure.largest([0.6, -0.5]) == pytest.approx(0.6)
+    with pytest.raises(ValueError):
+        measure.largest([])
+
+
+def _starts_bench():
+    path = Path(__file__).resolve().parent.parent / "bench" / "startup_trimmed.py"
+    spec = importlib.util.spec_from_file_location("startup_trimmed", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _start_values(low_start_v):
+    """Readings of every start; the low code's cold start-up is the one that a test moves."""
+    values = {}
+    for place in ("cold", "hot"):
+        values.update({f"vout_running_trimmed_{place}": [0.440], f"idd_running_trimmed_{place}": [-40e-6],
+                       f"vout_start_trimmed_{place}": [0.443], f"idd_start_trimmed_{place}": [-40e-6],
+                       f"vout_wake_trimmed_{place}": [0.4394], f"idd_wake_trimmed_{place}": [-44e-6],
+                       f"vout_running_low_{place}": [0.380], f"idd_running_low_{place}": [-40e-6],
+                       f"vout_start_low_{place}": [0.3806], f"idd_start_low_{place}": [-38e-6],
+                       f"vout_wake_low_{place}": [0.3806], f"idd_wake_low_{place}": [-40e-6]})
+    values["vout_start_low_cold"] = [low_start_v]
+    return values
+
+
+@pytest.mark.parametrize("low_start_v, worse", [(0.3812, 0.2), (0.3788, 0.2), (0.392, 2.0)])
+def test_start_figures_take_the_worse_code(low_start_v, worse):
+    figures = _starts_bench().figures(_start_values(low_start_v))
+    assert figures["start_trimmed_cold_error_c"] == pytest.approx(0.5)
+    assert figures["start_low_cold_error_c"] == pytest.approx(abs(low_start_v - 0.380) / 6e-3)
+    assert figures["error_c"] == pytest.approx(max(0.5, worse))
+    assert figures["wakeup_error_c"] == pytest.approx(0.1)
+    assert figures["idd_error_pct"] == pytest.approx(10.0)
+    assert figures["start_low_cold_idd_error_pct"] == pytest.approx(-5.0)
+    assert "wake_low_cold_error_c" not in figures
+
+
+def test_start_figures_fail_on_a_missing_measure():
+    values = _start_values(0.381)
+    del values["vout_wake_trimmed_hot"]
+    with pytest.raises(sim.SimulationError):
+        _starts_bench().figures(values)
