@@ -25,7 +25,7 @@ foreach code 0 31
   echo "vofs_v = $&vofs_v"
   destroy all
 
-  * ends and middle of the offset tree's impedance over codes and corners
+  * about the ends and middle of the offset tree's impedance over codes and corners (0.13 to 2.1 MOhm)
   foreach source 150e3 700e3 3.3e6
     alter rofs = $source
     alter vprobe acmag = 1

@@ -129,8 +129,11 @@ def select_inverter_width(fanout):
     return 1.0 if fanout >= 64 else 0.42
 
 
-def tree(prefix, pins, leaves, root, wn, wp, pmos_bulk_on_leaf):
-    """binary tg tree; level k is switched by pins[k], leaves[c] is selected by code c"""
+def tree(prefix, pins, leaves, root, wn, wp, pmos_well):
+    """binary tg tree; level k is switched by pins[k], leaves[c] is selected by code c
+
+    pmos_well is the net of every pmos well, or None to tie each well to its gate's leaf side
+    """
     lines = []
     nodes = list(leaves)
     for level, pin in enumerate(pins):
@@ -141,7 +144,7 @@ def tree(prefix, pins, leaves, root, wn, wp, pmos_bulk_on_leaf):
             parent = root if last else f"{prefix}{level + 1}_{m}"
             for bit, child in ((0, nodes[2 * m]), (1, nodes[2 * m + 1])):
                 ngate, pgate = (pin, complement) if bit else (complement, pin)
-                bulk = child if pmos_bulk_on_leaf else "VDD"
+                bulk = pmos_well or child
                 tag = f"{level + 1}_{2 * m + bit}"
                 lines.append(mos(f"xn{tag}", child, ngate, parent, "VSS", NFET, wn, TG_LENGTH))
                 lines.append(mos(f"xp{tag}", child, pgate, parent, bulk, PFET, wp, TG_LENGTH))
@@ -250,9 +253,12 @@ def offset_netlist(length, lower, upper):
              *selects(pins, OFFSET_BITS),
              "",
              "* tap tree",
-             "* minimum tgs: no dc flows and settling into the ota gate needs little drive,",
-             "* so size is set by leakage and node capacitance. pmos bulks go to VDD.",
-             *tree("n", pins, [f"s{c}" for c in range(2 ** OFFSET_BITS)], "VOFS", TG_WIDTH, TG_WIDTH, False),
+             "* minimum tgs, since no dc flows. near the low taps at sf_cold the nmos are off and the pmos",
+             "* conduct in weak inversion, so the pmos wells sit on VREF, above every tap, and not on VDD.",
+             "* that takes 0.4 V of body bias off them at 1.62 V and keeps every well junction reverse",
+             "* biased. the tree is then about 1.6 Mohm at code 60 at sf_cold, against the 1 pF on the",
+             "* amplifier's input.",
+             *tree("n", pins, [f"s{c}" for c in range(2 ** OFFSET_BITS)], "VOFS", TG_WIDTH, TG_WIDTH, "VREF"),
              "",
              "* wire loads, estimated",
              *tree_loads("n", OFFSET_BITS, "VOFS"),
@@ -290,7 +296,7 @@ def gain_netlist(taps, lower, upper):
               "* at sf_cold the gates sit near 1.05 V where the nmos is off. the pmos then",
               "* gives about 15 kohm a gate there, small beside the chain's 1 Mohm below the tap.",
               *tree("g", pins, [f"tap{c}" for c in range(codes)], "VFB",
-                    GAIN_TG_NWIDTH, GAIN_TG_PWIDTH, True),
+                    GAIN_TG_NWIDTH, GAIN_TG_PWIDTH, None),
               "",
               "* feedback capacitors, top plate on VFB",
               f"xcf VFB VOUT {MIM} w={side_f:g} l={side_f:g}",

@@ -83,9 +83,9 @@ xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.69 l=64
 xcc zero OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=50
 
 * input filter
-* VOFS comes from the offset tree at 0.15 to 3.3 MOhm. Without this 1 pF the noninverting gate
+* VOFS comes from the offset tree at 0.13 to 2.1 MOhm. Without this 1 pF the noninverting gate
 * follows the tail above a few hundred kHz and the pair's gain falls away near the crossover.
-* 2 pF charged too slowly through the tree at start-up at sf_cold.
+* VOFS charges it through the tree after a supply ramp, so it is no larger.
 xcb INP VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * power-down

@@ -363,6 +363,17 @@ def powerdown_figures(path):
             ("idd_na", "iref_na", "vout_mv", "idd_peak_ua", "stage1_min", "held_change_c", "after_pd_change_c")}
 
 
+START_FIGURES = ("ofs_code", "gain_code", "low_ofs_code", "start_trimmed_cold_error_c", "start_trimmed_hot_error_c",
+                 "start_low_cold_error_c", "wake_trimmed_cold_error_c", "wake_trimmed_hot_error_c", "idd_error_pct")
+
+
+def start_figures(folder):
+    """Start-ups and wake-ups at the trimmed codes, from the startup_trimmed testbench's output."""
+    log = folder / "command.log"
+    values = log_values(log)
+    return {name: one(values, name, log) for name in START_FIGURES}
+
+
 def model_current(folder):
     """Supply current of the trimmed macro at 27 C, from the model testbench's DC sweep."""
     log = folder / "command.log"
@@ -903,6 +914,7 @@ def write(args):
     loops = {corner: crossovers(spec / "pm" / corner / "run.log") for corner in corners}
     currents = {corner: model_current(spec / "model" / corner) for corner in corners}
     powerdowns = {corner: powerdown_figures(spec / "powerdown" / corner / "run.log") for corner in corners}
+    starts = {corner: start_figures(spec / "startup_trimmed" / corner) for corner in corners}
 
     # records and the new testbenches
     sweeps = sorted((ROOT / "records" / "sweeps").glob("*.csv"))
@@ -940,7 +952,7 @@ def write(args):
                             pending=pending, corners=corners, cell_verdicts=cell_verdicts, trims=trims, offsets=offsets,
                             gains=gains, gain_spread=gain_spread, gain_limit=gain_limit, single_spread=single_spread,
                             vref_codes=vref_codes, single_crossings=single_crossings, loops=loops, currents=currents,
-                            powerdowns=powerdowns,
+                            powerdowns=powerdowns, starts=starts,
                             benches=benches, blocks=blocks, areas=areas, bends=bends,
                             typical=typical, circuits=f"`circuit/` of {commit if checkout else 'this checkout'}",
                             command=recorded_command(args))
@@ -1098,6 +1110,13 @@ def compose(d):
                   + [fmt(per_corner(values, "startup", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
                   + [fmt(per_corner(values, "startup_current", corner, ("temp", temp))[0], 2) for temp in ("-20", "100")]
                   for corner in corners]
+    starts = d.starts
+    start_rows = [[corner, f"{starts[corner]['ofs_code']:.0f}/{starts[corner]['gain_code']:.0f}",
+                   fmt(starts[corner]["start_trimmed_cold_error_c"], 2), fmt(starts[corner]["start_trimmed_hot_error_c"], 2),
+                   f"{fmt(starts[corner]['start_low_cold_error_c'], 2)} ({starts[corner]['low_ofs_code']:.0f})",
+                   fmt(starts[corner]["wake_trimmed_cold_error_c"], 2), fmt(starts[corner]["wake_trimmed_hot_error_c"], 2)]
+                  for corner in corners]
+    start_current = max((starts[corner]["idd_error_pct"] for corner in corners), key=abs)
     current = per_corner(values, "supply_current", "tt")[0]
     lines += [
         "### Supply and start-up",
@@ -1107,12 +1126,23 @@ def compose(d):
         "trimmed codes, from the DC sweep of the model testbench. The supply shift is the change of the "
         "reading from 1.62 to 1.98 V. Start-up is the distance from the final reading 20 µs after a 10 µs supply ramp, "
         "and the start-up current is the supply current at the same moment against the running macro's, which a loop "
-        "that never started misses even where its output happens to rest near the running reading. "
+        "that never started misses even where its output happens to rest near the running reading. This table starts "
+        "the macro at the reset codes (offset 256, gain 16), the state of a part before trim. "
         f"The start-up cell's leak into SU while the loop runs is at most {by_name_cell(d.cell_rows, 'startup_leak')}.",
         "",
         *table(["Corner", "Supply current (µA)", "Supply shift at -20 °C (°C)", "at 100 °C (°C)",
                 "Start-up error at -20 °C (°C)", "at 100 °C (°C)", "Start-up current at -20 °C (%)", "at 100 °C (%)"],
                shift_rows),
+        "",
+        "A trimmed part starts at its own codes. The next table starts the macro at the codes to which the trim "
+        "testbench of the same run trimmed each corner, from a supply ramp and from a settled power-down (read 20 µs "
+        "after PD falls), and starts it again at -20 °C at an offset code 17 lower, the code that 3 sigma of the "
+        "untrimmed spread can give. A lower code puts VOFS where the offset tree conducts least. The supply current "
+        f"20 µs after each of these starts is within {abs(start_current):.2g} % of the running macro's.",
+        "",
+        *table(["Corner", "Trimmed codes (offset/gain)", "Start-up error at -20 °C (°C)", "at 100 °C (°C)",
+                "Start-up error 17 codes lower at -20 °C (°C, code)", "Wake-up error at -20 °C (°C)", "at 100 °C (°C)"],
+               start_rows),
         "",
     ]
 
@@ -1352,9 +1382,10 @@ def powerdown_lines(d):
         f"The figures come from {d.run_name}. Power-down is entered in a transient from the running macro at offset "
         "code 511 and gain code 31, its highest output, and the currents and VOUT are read 6 to 11 µs later, at "
         "the corner's temperature. The peak is the largest supply current at the entry. A wake-up is read 20 µs "
-        "after PD falls against the running macro, at -20 and 100 °C. Each figure is the worse of two wake-ups, "
-        "the first after 4 µs in power-down and the second with NB preset at VDD for the last 3 µs of its stay, "
-        "the state a floating master drain could take. Releasing PD starts the loop as a supply ramp does.",
+        "after PD falls against the running macro, at -20 and 100 °C and the reset codes (offset 256, gain 16). "
+        "Each figure is the worse of two wake-ups, the first after 4 µs in power-down and the second with NB preset "
+        "at VDD for the last 3 µs of its stay, the state a floating master drain could take. Releasing PD starts the "
+        "loop as a supply ramp does. Wake-ups at the trimmed codes are under Supply and start-up.",
         "",
         *table(["Corner", "Supply current (nA)", "VREF current (nA)", "VOUT (mV)", "Peak at entry (µA)",
                 "Wake-up error at -20 °C (°C)", "at 100 °C (°C)", "Wake-up current at -20 °C (%)", "at 100 °C (%)"],

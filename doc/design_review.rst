@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27, and a review of the plan's revised part beyond the specification RV-28 to RV-33. RV-29 to RV-31 concern the single-insertion trim and RV-19 to RV-21 and RV-32 power-down, which are built; RV-28 and RV-33 concern the drawn macro, so they are covered by the work that builds it, and the table says so.
+The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27, and a review of the plan's revised part beyond the specification RV-28 to RV-33. RV-29 to RV-31 concern the single-insertion trim and RV-19 to RV-21 and RV-32 power-down, which are built; RV-28 and RV-33 concern the drawn macro, so they are covered by the work that builds it, and the table says so. RV-34 records a fault found in the built design after those reviews.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,8 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
    * - DR-15
      - The offset tree's weak-inversion gates at sf_cold take 0.7 to 2 us to settle.
      - minor
-     - None needed. The tree settles within 0.1 mV 2 to 3 us after the ramp at sf_cold.
-     - The start-up bench at sf_cold.
+     - The tree's PMOS wells sit on VREF, above every tap, which takes 0.4 V of body bias off them at the low taps. At sf_cold the tree is 1.6 MOhm at the trimmed code 60 and 2.1 MOhm at code 0, into the amplifier's 1 pF input capacitor.
+     - The start-up testbench at the reset codes, and startup_trimmed and wakeup_trimmed at each corner's trimmed codes and at 17 offset codes lower (sf_cold, -20 C: 0.013 and 0.030 C, see RV-34).
    * - DR-16
      - Moving the gain code shifts the VOFS that the trim needs by about 29 mV per unit of G.
      - minor
@@ -262,3 +262,8 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - minor
      - Power-down is in the netlists, and rt_core (12,447 um2) and rt_startup (1,188.5 um2) are drawn again with their switches, DRC and LVS clean. The other blocks carry their switches in their netlists. The monitor table has not been written again; that is left for the drawn macro.
      - The order of that work, and ``make monitor`` on the drawn macro, not run yet.
+   * - RV-34
+     - Trimmed to 60/10 at sf_cold, -20 C, the output read 1.81 C off 20 us after the ramp; start-ups ran only at reset codes.
+     - serious
+     - Offset tree PMOS wells on VREF (DR-15).
+     - startup_trimmed and wakeup_trimmed, every corner.

@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from romtherm import records, transfer  # noqa: E402
 
-BENCHES = ["trim", "pm", "gain", "offset", "offset_drift", "supply", "startup", "wakeup", "powerdown", "core_loop", "core_op"]
+BENCHES = ["trim", "pm", "gain", "offset", "offset_drift", "supply", "startup", "startup_trimmed", "wakeup", "powerdown",
+           "core_loop", "core_op"]
 # device probes name nothing in an extracted netlist
 SCHEMATIC = {"core_op"}
 WORK = Path("build/records/corners")
@@ -214,8 +215,10 @@ def write_record(jobs, corners, all_limits, out, command, failures, partial):
         "figure is the least margin of the core's cascodes from -20 to 100 °C at the corner's supply. "
         "offset_drift gives the offset string's ratio at codes 0 and 511 from -20 to 100 °C, and what a trim "
         "through 25 and 85 °C leaves of its drift, in output temperature. "
-        "wakeup wakes the macro from power-down twice, the second time with nb preset at VDD, at -20 and "
-        "100 °C, and powerdown enters power-down from the running macro at its highest codes.",
+        "startup and wakeup run at the reset codes; wakeup wakes the macro from power-down twice, the second time "
+        "with nb preset at VDD, at -20 and 100 °C. startup_trimmed trims the part, then starts it from a supply ramp "
+        "and wakes it from a settled power-down at its codes at -20 and 100 °C, and starts it at -20 °C 17 offset codes "
+        "lower. powerdown enters power-down from the running macro at its highest codes.",
         "",
         "## Corners",
         "",

@@ -272,6 +272,9 @@ PSRR = {"vout_v": 0.7255, "psrr_1khz_db": 49.5, "psrr_1mhz_db": 29.1,
         "ripple_1khz_c": 0.1 * 10 ** (-49.5 / 20) / 6e-3, "ripple_1mhz_c": 0.1 * 10 ** (-29.1 / 20) / 6e-3}
 
 
+STARTS = {"ofs_code": 228, "gain_code": 14, "low_ofs_code": 211, "start_trimmed_cold_error_c": 0.0013,
+          "start_trimmed_hot_error_c": 0.0042, "start_low_cold_error_c": 0.031, "wake_trimmed_cold_error_c": 0.0007,
+          "wake_trimmed_hot_error_c": 0.0039, "idd_error_pct": -0.0021}
 POWERDOWN = {"idd_na": 3.1, "iref_na": 1.1, "vout_mv": 0.04, "idd_peak_ua": 163.0, "stage1_min": 0.79,
              "held_change_c": 0.0003, "after_pd_change_c": 82.6}
 
@@ -298,7 +301,7 @@ def composed(argv):
         single_spread=datasheet.read_single_mismatch(CASES / "mismatch.md"), vref_codes={"tt": -0.71}, single_crossings=[],
         offsets={"tt": (np.full(511, 0.204), 1.0)}, gains={"tt": np.full(31, 0.993)},
         gain_spread=datasheet.read_gain_mismatch(CASES / "mismatch.md"), gain_limit=1.0, loops={"tt": (0.9e6, 1.1e6)},
-        currents={"tt": 45.7}, powerdowns={"tt": POWERDOWN}, benches={"psrr": bench | {"figures": PSRR}, "noise": bench | {"figures": {
+        currents={"tt": 45.7}, powerdowns={"tt": POWERDOWN}, starts={"tt": STARTS}, benches={"psrr": bench | {"figures": PSRR}, "noise": bench | {"figures": {
             "noise_uv_rms": 480, "noise_c_rms": 0.08, "density_hz": 1e3, "density_nv_per_rthz": 942}}},
         blocks={name: block for name in datasheet.DRAWN + datasheet.UNDRAWN},
         areas={"rt_core": 9743.9, "rt_startup": 1030.3}, bends=[(1.1, 0.4)], typical={"name": "tt", "temp": 27},
@@ -494,3 +497,17 @@ def test_power_down_figures_must_all_be_printed(tmp_path):
     log.write_text("idd_na = 3.1\niref_na = 1.1\nvout_mv = 0.04\n")
     with pytest.raises(datasheet.DatasheetError, match="no idd_peak_ua"):
         datasheet.powerdown_figures(log)
+
+
+def test_start_up_names_the_codes_of_each_start(tmp_path):
+    text = composed(["--run", str(tmp_path), "--out", str(tmp_path / "datasheet.md"), "--reuse"])
+    section = text.split("### Supply and start-up", 1)[1].split("\n### ", 1)[0]
+    assert "at the reset codes (offset 256, gain 16)" in section
+    assert "| tt | 228/14 | 0.0013 | 0.0042 | 0.031 (211) | 7.0e-04 | 0.0039 |" in section
+    assert "within 0.0021 % of the running macro's" in section
+
+
+def test_start_figures_must_all_be_printed(tmp_path):
+    (tmp_path / "command.log").write_text("ofs_code = 60\ngain_code = 10\nlow_ofs_code = 43\n")
+    with pytest.raises(datasheet.DatasheetError, match="no start_trimmed_cold_error_c"):
+        datasheet.start_figures(tmp_path)
