@@ -10,6 +10,8 @@ iprobe 0 inn dc 0 ac 0
 * trimmed output line at this temperature, for choosing the VOFS level
 btarget target 0 v = 0.710 + 6e-3 * (temper - 25)
 
+.csparam supply={vdd}
+
 .control
 foreach code 0 31
   alterparam gain_code = $code
@@ -25,47 +27,56 @@ foreach code 0 31
   echo "vofs_v = $&vofs_v"
   destroy all
 
-  * about the ends and middle of the offset tree's impedance over codes and corners (0.13 to 2.1 MOhm)
-  foreach source 150e3 700e3 3.3e6
-    alter rofs = $source
-    alter vprobe acmag = 1
-    alter iprobe acmag = 0
-    ac dec 40 100 1e8
-    set voltage_plot = $curplot
-    alter vprobe acmag = 0
-    alter iprobe acmag = 1
-    ac dec 40 100 1e8
-    let tv = -{$voltage_plot}.v(vfb) / {$voltage_plot}.v(inn)
-    let ti = -i(vprobe) / (i(vprobe) + 1)
-    let loop = (tv * ti - 1) / (tv + ti + 2)
-    let loop_db = vdb(loop)
-    let loop_deg = 180 / pi * cph(loop)
-
-    * every 0 dB crossing, and the worse margin of the first and the last
-    let points = length(loop_db)
-    let above = loop_db gt 0
-    let upper = above[1, points - 1]
-    let lower = above[0, points - 2]
-    let zero_db_crossings = mean(abs(upper - lower)) * (points - 1)
-    meas ac crossover_hz when loop_db = 0 fall = 1
-    meas ac first_deg find loop_deg when loop_db = 0 fall = 1
-    meas ac last_deg find loop_deg when loop_db = 0 fall = last
-    let phase_margin_deg = 180 + first_deg
-    if last_deg < first_deg
-      let phase_margin_deg = 180 + last_deg
-    end
-
-    * gain margin where the phase first reaches -180 degrees, else at 100 MHz
-    if vecmin(loop_deg) < -180
-      meas ac loop_180_db find loop_db when loop_deg = -180 fall = 1
-      let gain_margin_db = -loop_180_db
+  * the ADC's switch tracking (2 pF behind it) and open (holding), where VOUT loses the 2 pF
+  foreach open 0 1
+    if $open = 1
+      alter vclock dc = 0
     else
-      let gain_margin_db = -loop_db[points - 1]
+      alter vclock dc = $&supply
     end
-    let dc_loop_db = loop_db[0]
-    echo "vofs_source_ohm = $source"
-    print dc_loop_db crossover_hz phase_margin_deg gain_margin_db zero_db_crossings
-    destroy all
+    echo "switch_open = $open"
+    * about the ends and middle of the offset tree's impedance over codes and corners (0.13 to 2.1 MOhm)
+    foreach source 150e3 700e3 3.3e6
+      alter rofs = $source
+      alter vprobe acmag = 1
+      alter iprobe acmag = 0
+      ac dec 40 100 1e8
+      set voltage_plot = $curplot
+      alter vprobe acmag = 0
+      alter iprobe acmag = 1
+      ac dec 40 100 1e8
+      let tv = -{$voltage_plot}.v(vfb) / {$voltage_plot}.v(inn)
+      let ti = -i(vprobe) / (i(vprobe) + 1)
+      let loop = (tv * ti - 1) / (tv + ti + 2)
+      let loop_db = vdb(loop)
+      let loop_deg = 180 / pi * cph(loop)
+
+      * every 0 dB crossing, and the worse margin of the first and the last
+      let points = length(loop_db)
+      let above = loop_db gt 0
+      let upper = above[1, points - 1]
+      let lower = above[0, points - 2]
+      let zero_db_crossings = mean(abs(upper - lower)) * (points - 1)
+      meas ac crossover_hz when loop_db = 0 fall = 1
+      meas ac first_deg find loop_deg when loop_db = 0 fall = 1
+      meas ac last_deg find loop_deg when loop_db = 0 fall = last
+      let phase_margin_deg = 180 + first_deg
+      if last_deg < first_deg
+        let phase_margin_deg = 180 + last_deg
+      end
+
+      * gain margin where the phase first reaches -180 degrees, else at 100 MHz
+      if vecmin(loop_deg) < -180
+        meas ac loop_180_db find loop_db when loop_deg = -180 fall = 1
+        let gain_margin_db = -loop_180_db
+      else
+        let gain_margin_db = -loop_db[points - 1]
+      end
+      let dc_loop_db = loop_db[0]
+      echo "vofs_source_ohm = $source"
+      print dc_loop_db crossover_hz phase_margin_deg gain_margin_db zero_db_crossings
+      destroy all
+    end
   end
 end
 .endc
