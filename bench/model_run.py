@@ -65,9 +65,10 @@ rreference vref_src vref 100
 rpowerup vdd pdb 1k
 xtrim vdd 0 vref ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 ofs8 vofs pdb rt_offset_trim
 cgate vofs 0 50f
+* The default gmin stays, as in every run of the macro. Its shunt across each junction of the
+* tree's 2,062 devices loads the string by a few nA and lowers VOFS by up to 0.18 mV at tt, so
+* the fit must see the same load as the macro that it is compared with.
 {OPTIONS}
-* the first point of the temperature sweep fails gmin stepping at the default gmin
-.option gmin=1e-15
 .control
 {WRITE}
 FIRST

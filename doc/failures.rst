@@ -191,5 +191,8 @@ Drift of VFB against the tap ratio
 Chain resistance where VOUT crosses VSENSE
    The chain's resistance was first taken as (far end - VSENSE) / current on the trimmed line. Near 85 C the trimmed output crosses VSENSE, the chain carries almost no current, and the estimate read 4.92 MOhm between neighbours of 4.10 and 4.15 MOhm at tt, which bent the quadratic fit. It is now taken from the 0.1 V step of the far end, like the output resistance.
 
+Offset string fitted without the macro's gmin
+   The model testbench fitted the offset string's ends at a gmin of 1e-15 S, while every run of the macro keeps the default 1e-12 S. ngspice puts gmin across each junction of the tree's 2,062 devices, and those shunts load the string by a few nA and bow it. With the tree's PMOS wells on VREF they no longer balance the NMOS junctions' shunts to VSS, and the macro's VOFS at code 225 sat 0.18 mV below the model's at tt, which doubled the model's error there to 0.136 C (``make model``). The offset block now runs at the default gmin, as the macro does, and its sweep converges at every corner; the model's error is at most 0.052 C.
+
 Offset string ratio without temperature
    The model took the offset string's ratio from codes 0 and 511 at one temperature. Once the untapped sections became long narrow devices, the ratio at code 225 drifted by about 1.1 mV of VOFS over -20 to 100 C, and the model read 0.67 C low at 100 C against the macro at tt, past the model's row. Both ends of the tap window are now fitted as quadratics in temperature from a sweep of the offset block.
