@@ -77,10 +77,16 @@ xns6 OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xns7 OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-* rz (about 30k) sits above 1/gm of the driver down to the hot, low-res corners; longer pushes
-* the cold crossover past 19 MHz
-xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.69 l=64
+* rz (about 25k) balances the two ends. hot, 1/gm of the driver nears rz and the zero moves out
+* past the crossover. cold, 1/gm falls and the zero sits below the crossover, where the loop's
+* gain grows with rz - 1/gm, so a longer rz pushes the crossover toward the higher poles.
+xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.69 l=52.2
 xcc zero OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+
+* output load, 1 pF
+* the ADC's switch opens at every conversion and leaves VOUT with the chain and wiring alone.
+* this holds the output pole low enough that the cold crossover stays below 21 MHz either way.
+xcl OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * input filter
 * VOFS comes from the offset tree at 0.13 to 2.1 MOhm. Without this 1 pF the noninverting gate

@@ -391,11 +391,40 @@ def gain_steps(folder):
     return steps
 
 
-def crossovers(path):
-    values = log_values(path)
-    if "crossover_hz" not in values:
-        raise DatasheetError(f"{path}: no crossover_hz")
-    return min(values["crossover_hz"]), max(values["crossover_hz"])
+SWITCH_STATES = {0: "tracking", 1: "open"}
+LOOP_FIGURES = ("crossover_hz", "phase_margin_deg", "gain_margin_db", "zero_db_crossings")
+
+
+def loop_figures(folder, corner):
+    """Least margins and crossover range with the sampler's switch tracking and open, over both supply ends.
+
+    Every figure of the phase-margin testbench's log follows the switch_open line of its state.
+    """
+    logs = sorted(folder.glob(f"{corner}_vdd_*/run.log"))
+    if len(logs) != 2:
+        raise DatasheetError(f"{folder}: {len(logs)} runs of {corner} where the phase_margin row runs two supplies")
+    found = {state: {name: [] for name in LOOP_FIGURES} for state in SWITCH_STATES.values()}
+    for log in logs:
+        state = None
+        for line in _text(log).splitlines():
+            match = sim.VALUE.match(line)
+            if not match:
+                continue
+            name, value = match[1], float(match[2])
+            if name == "switch_open":
+                if value not in SWITCH_STATES:
+                    raise DatasheetError(f"{log}: switch_open = {match[2]}")
+                state = SWITCH_STATES[value]
+            elif name in LOOP_FIGURES:
+                if state is None:
+                    raise DatasheetError(f"{log}: {name} before any switch_open line")
+                found[state][name].append(value)
+    for state, figures in found.items():
+        if not all(figures.values()):
+            raise DatasheetError(f"{folder}: the {state} runs of {corner} lack some of {', '.join(LOOP_FIGURES)}")
+    return {state: {"phase_margin_deg": min(figures["phase_margin_deg"]), "gain_margin_db": min(figures["gain_margin_db"]),
+                    "crossover_hz": (min(figures["crossover_hz"]), max(figures["crossover_hz"])),
+                    "zero_db_crossings": max(figures["zero_db_crossings"])} for state, figures in found.items()}
 
 
 # area estimate
@@ -911,7 +940,7 @@ def write(args):
     trims = {corner: read_trim(spec / "trim" / corner) for corner in corners}
     offsets = {corner: offset_steps(spec / "offset" / corner) for corner in corners}
     gains = {corner: gain_steps(spec / "gain" / corner) for corner in corners}
-    loops = {corner: crossovers(spec / "pm" / corner / "run.log") for corner in corners}
+    loops = {corner: loop_figures(spec / "pm", corner) for corner in corners}
     currents = {corner: model_current(spec / "model" / corner) for corner in corners}
     powerdowns = {corner: powerdown_figures(spec / "powerdown" / corner / "run.log") for corner in corners}
     starts = {corner: start_figures(spec / "startup_trimmed" / corner) for corner in corners}
@@ -1147,17 +1176,27 @@ def compose(d):
     ]
 
     # sampling load and the output amplifier
-    pm_rows = [[corner, fmt(min(per_corner(values, "phase_margin", corner))),
-                f"{loops[corner][0] / 1e6:.2f} to {loops[corner][1] / 1e6:.2f}"] for corner in corners]
+    pm_rows = []
+    for corner in corners:
+        track, held = loops[corner]["tracking"], loops[corner]["open"]
+        if min(track["phase_margin_deg"], held["phase_margin_deg"]) != min(per_corner(values, "phase_margin", corner)):
+            raise DatasheetError(f"the phase-margin testbench's log and values.csv differ in the least margin at {corner}")
+        pm_rows.append([corner, fmt(track["phase_margin_deg"]), fmt(held["phase_margin_deg"]), fmt(track["gain_margin_db"]),
+                        fmt(held["gain_margin_db"])]
+                       + [f"{loop['crossover_hz'][0] / 1e6:.2f} to {loop['crossover_hz'][1] / 1e6:.2f}" for loop in (track, held)])
+    crossings = max(loop["zero_db_crossings"] for corner in corners for loop in loops[corner].values())
     lines += [
         "### Sampling load",
         "",
         "VOUT drives the ADC's sampler directly, a transmission gate with its PMOS well on the input onto 2 pF. The "
-        "function rows above read that sampler's capacitor after about 10 µs of tracking. The phase margin is the "
-        "worst of gain codes 0 and 31 with VOFS sources of 0.15, 0.7 and 3.3 MΩ (the offset tree's impedance), into "
-        "the sampler while it tracks.",
+        "function rows above read that sampler's capacitor after about 10 µs of tracking. The ADC opens the switch "
+        "at every conversion, and the output amplifier holds its margin with the switch tracking and open. Each "
+        "figure below is the worst at 1.62 and 1.98 V, at gain codes 0 and 31 and with VOFS sources of 0.15, 0.7 "
+        "and 3.3 MΩ, which span the offset tree's impedance over its codes and the corners (0.13 to 2.1 MΩ). The "
+        f"loop gain crosses 0 dB {'once' if crossings == 1 else f'up to {crossings:.0f} times'} in every case.",
         "",
-        *table(["Corner", "Least phase margin (degrees)", "Loop crossover (MHz)"], pm_rows),
+        *table(["Corner", "Least phase margin, tracking (degrees)", "open (degrees)", "Least gain margin, tracking (dB)",
+                "open (dB)", "Crossover, tracking (MHz)", "open (MHz)"], pm_rows),
         "",
     ]
 
@@ -1193,8 +1232,9 @@ def compose(d):
         f"the reading within {READING_STEP_C:g} °C, ripple must stay below {fmt(ripple_mv['1 kHz'], 2)} mV at 1 kHz and "
         f"{fmt(ripple_mv['1 MHz'], 2)} mV at 1 MHz.",
         "",
-        f"The output noise from 1 Hz to 10 MHz, past the loop's crossover of {loops['tt'][0] / 1e6:.1f} to "
-        f"{loops['tt'][1] / 1e6:.1f} MHz at tt, is "
+        f"The output noise from 1 Hz to 10 MHz, past the loop's crossover of "
+        f"{loops['tt']['tracking']['crossover_hz'][0] / 1e6:.1f} to {loops['tt']['tracking']['crossover_hz'][1] / 1e6:.1f} "
+        "MHz at tt, is "
         f"{fmt(figures_noise['noise_uv_rms'])} µV rms, or {fmt(figures_noise['noise_c_rms'], 2)} °C rms at 6.00 mV/°C, "
         f"with {fmt(figures_noise['density_nv_per_rthz'])} nV/√Hz at 1 kHz. This is an estimate from ngspice's small-signal "
         "noise analysis at the operating point. The sampler's switching and the noise that it folds onto 2 pF are not "

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27, and a review of the plan's revised part beyond the specification RV-28 to RV-33. RV-29 to RV-31 concern the single-insertion trim and RV-19 to RV-21 and RV-32 power-down, which are built; RV-28 and RV-33 concern the drawn macro, so they are covered by the work that builds it, and the table says so. RV-34 records a fault found in the built design after those reviews.
+The plan of romtherm_trim was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan at the worst corner and reported only faults that they could show. The table keeps each finding with its failing case, its severity, the fix that the design carries and the test or run of this project that covers it. A later review of the plan added DR-17. A review of the first cut (every block as transistors, on the schematic) and of the revised plan added RV-1 to RV-11. A review of the landed design, with runs of its own outside CI, and of the plan's part on power-down, the drawn macro and a single-insertion trim added RV-12 to RV-23. RV-18 to RV-21 concern those modes, so they are covered by the work that builds them, and the table says so. A review of the design with its rebuilt trims added RV-24 to RV-27, and a review of the plan's revised part beyond the specification RV-28 to RV-33. RV-29 to RV-31 concern the single-insertion trim and RV-19 to RV-21 and RV-32 power-down, which are built; RV-28 and RV-33 concern the drawn macro, so they are covered by the work that builds it, and the table says so. RV-34 and RV-35 record faults found in the built design after those reviews.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,8 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - serious
      - Offset tree PMOS wells on VREF (DR-15).
      - startup_trimmed and wakeup_trimmed, every corner.
+   * - RV-35
+     - At ss, 1.98 V, -20 C with the sampler's switch open the buffer had 50.5 degrees; the testbench held it tracking only.
+     - minor
+     - Nulling resistor 25 kOhm, 1 pF on VOUT.
+     - phase_margin, both supplies and switch states.

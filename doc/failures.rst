@@ -111,6 +111,9 @@ Noninverting input driven from the offset tree
 Nulling resistor at the hot, low-resistance corners
    With the input filter in place the margin was still 61.5 degrees at ff_hot and 61.5 to 62.0 degrees at ff, 100 C and both supplies, against 77 to 80 degrees with high resistors, because the low-resistance corner brings the 25 kOhm resistor close to 1/gm of the driver at the hot bias. The resistor is now about 30 kOhm (res_high_po w = 0.69 um, l = 64 um, one of the kit's fixed widths). About 35 kOhm gave 67 degrees hot but moved the ss_cold crossover to 19.6 MHz, with 70 degrees and 13.8 dB of gain margin.
 
+Phase margin with the sampler's switch open
+   The phase-margin testbench loaded VOUT with the sampler tracking only, and ran each corner at its own supply. The ADC opens its switch at every conversion, and VOUT then keeps only the chain, its feedback capacitor and the wiring, about 0.3 pF. When cold, 1/gm of the driver falls well below the 30 kOhm nulling resistor, so the zero sits below the crossover and the loop's gain above it grows with the resistor less 1/gm. At ss, 1.98 V and -20 C the crossover moved from 18 to 61 MHz with the switch open, where the higher poles left 50.5 degrees and 3.6 dB of gain margin. A 1 pF capacitor on VOUT alone gave 62 degrees, 2 pF gave 75 degrees but 6 degrees less at ff_hot, and a 25 kOhm resistor alone gave 97 degrees with 6.5 dB of gain margin (gain code 0 and 0.7 MOhm of VOFS source at the five corners and both supplies). The resistor is now about 25 kOhm and a 1 pF MIM loads VOUT inside the amplifier: with the switch open at least 88 degrees and 12.0 dB when cold, and at ff_hot, where the resistor nears 1/gm of the driver, 64.7 degrees against 71.5 before. A 5 pF Miller capacitor added only 0.6 degrees there. The testbench now takes the worse of the switch tracking and open at both supply ends.
+
 Architecture
 ------------
 

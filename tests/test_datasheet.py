@@ -272,6 +272,8 @@ PSRR = {"vout_v": 0.7255, "psrr_1khz_db": 49.5, "psrr_1mhz_db": 29.1,
         "ripple_1khz_c": 0.1 * 10 ** (-49.5 / 20) / 6e-3, "ripple_1mhz_c": 0.1 * 10 ** (-29.1 / 20) / 6e-3}
 
 
+LOOPS = {"tracking": {"phase_margin_deg": 115.0, "gain_margin_db": 28.0, "crossover_hz": (0.9e6, 1.1e6), "zero_db_crossings": 1},
+         "open": {"phase_margin_deg": 121.0, "gain_margin_db": 21.2, "crossover_hz": (1.0e6, 1.2e6), "zero_db_crossings": 1}}
 STARTS = {"ofs_code": 228, "gain_code": 14, "low_ofs_code": 211, "start_trimmed_cold_error_c": 0.0013,
           "start_trimmed_hot_error_c": 0.0042, "start_low_cold_error_c": 0.031, "wake_trimmed_cold_error_c": 0.0007,
           "wake_trimmed_hot_error_c": 0.0039, "idd_error_pct": -0.0021}
@@ -300,7 +302,7 @@ def composed(argv):
                                     datasheet.Single(229, 13, 1.2066, 6.1757, 6.1750, np.array([-0.4, 0.1, 0.6]), []))},
         single_spread=datasheet.read_single_mismatch(CASES / "mismatch.md"), vref_codes={"tt": -0.71}, single_crossings=[],
         offsets={"tt": (np.full(511, 0.204), 1.0)}, gains={"tt": np.full(31, 0.993)},
-        gain_spread=datasheet.read_gain_mismatch(CASES / "mismatch.md"), gain_limit=1.0, loops={"tt": (0.9e6, 1.1e6)},
+        gain_spread=datasheet.read_gain_mismatch(CASES / "mismatch.md"), gain_limit=1.0, loops={"tt": LOOPS},
         currents={"tt": 45.7}, powerdowns={"tt": POWERDOWN}, starts={"tt": STARTS}, benches={"psrr": bench | {"figures": PSRR}, "noise": bench | {"figures": {
             "noise_uv_rms": 480, "noise_c_rms": 0.08, "density_hz": 1e3, "density_nv_per_rthz": 942}}},
         blocks={name: block for name in datasheet.DRAWN + datasheet.UNDRAWN},
@@ -511,3 +513,47 @@ def test_start_figures_must_all_be_printed(tmp_path):
     (tmp_path / "command.log").write_text("ofs_code = 60\ngain_code = 10\nlow_ofs_code = 43\n")
     with pytest.raises(datasheet.DatasheetError, match="no start_trimmed_cold_error_c"):
         datasheet.start_figures(tmp_path)
+
+
+def _loop_log(folder, vdd, figures):
+    """A phase-margin log: for each switch state, one (crossover, margin, gain margin) line group a source."""
+    lines = []
+    for code in (0, 31):
+        lines.append(f"gain_code = {code}")
+        for state, groups in figures.items():
+            lines.append(f"switch_open = {state}")
+            for crossover, margin, gain in groups:
+                lines += [f"crossover_hz        =  {crossover:e}", "vofs_source_ohm = 150e3", f"crossover_hz = {crossover}",
+                          f"phase_margin_deg = {margin}", f"gain_margin_db = {gain}", "zero_db_crossings = 1"]
+    path = folder / f"tt_vdd_{vdd}"
+    path.mkdir(parents=True)
+    (path / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_loop_figures_split_by_switch_state_over_both_supplies(tmp_path):
+    _loop_log(tmp_path, "1.62", {0: [(1.2e6, 97.0, 30.0)], 1: [(1.3e6, 105.0, 21.0), (1.25e6, 104.0, 22.0)]})
+    _loop_log(tmp_path, "1.98", {0: [(1.1e6, 98.0, 28.0)], 1: [(1.4e6, 106.0, 20.5)]})
+    loops = datasheet.loop_figures(tmp_path, "tt")
+    assert loops["tracking"]["phase_margin_deg"] == 97.0 and loops["tracking"]["gain_margin_db"] == 28.0
+    assert loops["tracking"]["crossover_hz"] == (1.1e6, 1.2e6)
+    assert loops["open"]["phase_margin_deg"] == 104.0 and loops["open"]["gain_margin_db"] == 20.5
+    assert loops["open"]["crossover_hz"] == (1.25e6, 1.4e6)
+
+
+def test_loop_figures_without_a_state_or_a_supply_fail(tmp_path):
+    _loop_log(tmp_path, "1.62", {0: [(1.2e6, 97.0, 30.0)]})
+    with pytest.raises(datasheet.DatasheetError, match="1 runs of tt"):
+        datasheet.loop_figures(tmp_path, "tt")
+    _loop_log(tmp_path, "1.98", {0: [(1.1e6, 98.0, 28.0)]})
+    with pytest.raises(datasheet.DatasheetError, match="open runs of tt"):
+        datasheet.loop_figures(tmp_path, "tt")
+    (tmp_path / "tt_vdd_1.98" / "run.log").write_text("phase_margin_deg = 50\n")
+    with pytest.raises(datasheet.DatasheetError, match="before any switch_open"):
+        datasheet.loop_figures(tmp_path, "tt")
+
+
+def test_sampling_load_gives_both_switch_states(tmp_path):
+    text = composed(["--run", str(tmp_path), "--out", str(tmp_path / "datasheet.md"), "--reuse"])
+    section = text.split("### Sampling load", 1)[1].split("\n### ", 1)[0]
+    assert "| tt | 115 | 121 | 28.0 | 21.2 | 0.90 to 1.10 | 1.00 to 1.20 |" in section
+    assert "crosses 0 dB once in every case" in section

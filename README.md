@@ -29,7 +29,7 @@ The core's mirror also biases the OTA, so the macro has one self-biased loop and
 | rt_startup | always-on long pull-up against a long NMOS senses the attenuator input and injects into it until the loop runs; 0.24 µA after start; drawn, and every bench simulates its extracted netlist |
 | rt_offset_trim | res_high_po string from VREF to VSS: ten long 0.35 µm devices below the window, 512 identical tapped units of 331 Ω (2.85 × 1.65 µm) giving taps of 0.331 mV, one long 0.35 µm device above; 9-level tree of 1,022 TGs whose PMOS wells sit on VREF, with its select inverters; 523 resistors |
 | rt_gain_trim | 4.0 MΩ res_high_po chain from VSENSE to VOUT, every device 0.35 µm wide: ten long devices below the taps, 31 tap sections, 28 long devices above; 32 taps with G from 2.316 to 3.148 in steps of 0.995 %, 5-level TG tree with PMOS wells tied to the tap side, 200 fF from VOUT and 140 fF to VSENSE at VFB; 69 resistors |
-| rt_ota | NMOS-input folded cascode, PMOS second stage, 4 pF Miller MIM with a 30 kΩ nulling res_high_po, 1 pF MIM holding the noninverting input against the offset tree's impedance; about 26 I_U |
+| rt_ota | NMOS-input folded cascode, PMOS second stage, 4 pF Miller MIM with a 25 kΩ nulling res_high_po, 1 pF MIM on the output that keeps the margin while the sampler's switch is open, 1 pF MIM holding the noninverting input against the offset tree's impedance; about 26 I_U |
 | rt_sampler | testbench ADC stand-in: TG switch with its PMOS well on the input, 2 pF MIM, reset NMOS, clock inverter |
 | rt_pdbuf | two inverters that give every block PD and its complement |
 
