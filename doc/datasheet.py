@@ -1155,8 +1155,10 @@ def compose(d):
         "trimmed codes, from the DC sweep of the model testbench. The supply shift is the change of the "
         "reading from 1.62 to 1.98 V. Start-up is the distance from the final reading 20 µs after a 10 µs supply ramp, "
         "and the start-up current is the supply current at the same moment against the running macro's, which a loop "
-        "that never started misses even where its output happens to rest near the running reading. This table starts "
-        "the macro at the reset codes (offset 256, gain 16), the state of a part before trim. "
+        "that never started misses even where its output happens to rest near the running reading. The start-up "
+        "figures are taken with VREF rising with VDD and at 1.20 V before the supply ramp ends. VREF must reach 1.20 V "
+        "by the end of the ramp for them to hold. This table starts the macro at the reset codes (offset 256, gain 16), "
+        "the state of a part before trim. "
         f"The start-up cell's leak into SU while the loop runs is at most {by_name_cell(d.cell_rows, 'startup_leak')}.",
         "",
         *table(["Corner", "Supply current (µA)", "Supply shift at -20 °C (°C)", "at 100 °C (°C)",

@@ -505,6 +505,7 @@ def test_start_up_names_the_codes_of_each_start(tmp_path):
     text = composed(["--run", str(tmp_path), "--out", str(tmp_path / "datasheet.md"), "--reuse"])
     section = text.split("### Supply and start-up", 1)[1].split("\n### ", 1)[0]
     assert "at the reset codes (offset 256, gain 16)" in section
+    assert "VREF must reach 1.20 V by the end of the ramp for them to hold." in section
     assert "| tt | 228/14 | 0.0013 | 0.0042 | 0.031 (211) | 7.0e-04 | 0.0039 |" in section
     assert "within 0.0021 % of the running macro's" in section
 

@@ -169,7 +169,7 @@ The project needs `signoff`, the sign-off command of this flow (`signoff help`),
 | VOUT | output | 0.3 to 1.3 V | buffered temperature voltage, drives the ADC's switch and 2 pF; pulled to VSS in power-down |
 | PD | input | CMOS | power-down, high turns every branch off (leakage of 6 to 9 nA at the corners and 1.3 µA at ff_hot) |
 
-The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.56 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.56 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.2 mV, drift and source resistance included, and that change is carried as 0.12 °C in the error budget below (0.60 °C/mV at fs_cold, the steepest corner). A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C.
+The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.56 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.56 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.2 mV, drift and source resistance included, and that change is carried as 0.12 °C in the error budget below (0.60 °C/mV at fs_cold, the steepest corner). A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C. The start-up figures are taken with VREF rising with VDD and at 1.20 V before the supply ramp ends. VREF must reach 1.20 V by the end of the ramp for them to hold.
 
 PD may rise only after the ADC's conversion has ended. The ADC's switch holds its sample against VOUT with its PMOS well on VOUT, so a VOUT pulled low during the hold forward-biases that junction and empties the sample. After PD falls the macro starts as it does at power-up, and its output is within 0.5 °C of the running reading 20 µs later.
 
