@@ -8,32 +8,32 @@ Each corner's model bench fits model/romtherm_trim.va from its block runs, trims
 
 | Corner | Codes ofs/gain | Error (°C) | VSENSE miss (mV) | VOFS miss (mV) | Rout -20/100 °C (kΩ) | Gain fit residual (%) | CPU (min) | model_error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 225/13 | 0.00489 to 0.05148 | 0.041 | 0.047 | 4.86 / 17.90 | 0.002 | 1.6 | met on the schematic |
-| ss_cold | 316/14 | 0.00991 to 0.05189 | 0.033 | 0.051 | 4.76 / 16.84 | 0.002 | 2.0 | met on the schematic |
-| ff_hot | 131/12 | -0.00666 to 0.04499 | 0.053 | 0.031 | 4.98 / 19.20 | 0.003 | 2.0 | met on the schematic |
-| fs_cold | 390/16 | 0.00324 to 0.0382 | 0.025 | 0.035 | 4.46 / 15.18 | 0.002 | 1.8 | met on the schematic |
-| sf_cold | 60/10 | -0.0202 to 0.04839 | 0.076 | 0.020 | 5.35 / 21.84 | 0.002 | 1.9 | met on the schematic |
+| tt | 225/13 | 0.00489 to 0.05148 | 0.041 | 0.047 | 4.86 / 17.90 | 0.002 | 1.2 | met on the schematic |
+| ss_cold | 316/14 | 0.00991 to 0.05189 | 0.033 | 0.051 | 4.76 / 16.84 | 0.002 | 1.3 | met on the schematic |
+| ff_hot | 131/12 | -0.00666 to 0.04499 | 0.053 | 0.031 | 4.98 / 19.20 | 0.003 | 1.2 | met on the schematic |
+| fs_cold | 390/16 | 0.00324 to 0.0382 | 0.025 | 0.035 | 4.46 / 15.18 | 0.002 | 1.3 | met on the schematic |
+| sf_cold | 60/10 | -0.0202 to 0.04839 | 0.076 | 0.020 | 5.35 / 21.84 | 0.002 | 1.3 | met on the schematic |
 
 ## Trimmed parts
 
-1000 model parts a corner, drawn with seed 1 from each corner's fitted parameters. Each block's share of the untrimmed sigma in the mismatch record (tt, schematic) sets the spread of one parameter: rt_core 0.863 °C, rt_ota 0.678 °C, rt_offset_trim 0.145 °C, rt_gain_trim 0.083 °C (VSENSE at 27 °C, the OTA's offset, the offset string's ratio and the gain). The same shares are used at every corner, because the record holds them at tt only. The mismatch's effect on curvature and on the core's output resistance is not modelled. Each part is trimmed by the trim script from its own three model readings and read from -20 to 100 °C in 5 °C steps.
+1000 model parts a corner, drawn with seed 1 from each corner's fitted parameters. Each block's share of the untrimmed sigma in the mismatch record (tt, schematic) sets the spread of one parameter: rt_core 0.863 °C, rt_ota 0.678 °C, rt_offset_trim 0.146 °C, rt_gain_trim 0.083 °C (VSENSE at 27 °C, the OTA's offset, the offset string's ratio and the gain). The same shares are used at every corner, because the record holds them at tt only. The mismatch's effect on curvature and on the core's output resistance is not modelled. Each part is trimmed by the trim script from its own three model readings and read from -20 to 100 °C in 5 °C steps.
 
 Two insertions (25 and 85 °C):
 
 | Corner | Trimmed error (°C) | Sigma of each part's worst (°C) | Outside ±1.5 °C (%) | Outside ±1.0 °C (%) | Trim failures |
 |---|---|---|---|---|---|
-| tt | -0.6221 to 0.6042 | 0.045 | 0.00 | 0.00 | 0 |
-| ss_cold | -0.6015 to 0.6077 | 0.043 | 0.00 | 0.00 | 0 |
-| ff_hot | -0.6701 to 0.677 | 0.040 | 0.00 | 0.00 | 0 |
-| fs_cold | -0.5604 to 0.5371 | 0.034 | 0.00 | 0.00 | 0 |
-| sf_cold | -0.8377 to 0.8439 | 0.046 | 0.00 | 0.00 | 0 |
+| tt | -0.6198 to 0.5992 | 0.045 | 0.00 | 0.00 | 0 |
+| ss_cold | -0.6007 to 0.6155 | 0.043 | 0.00 | 0.00 | 0 |
+| ff_hot | -0.6689 to 0.6769 | 0.040 | 0.00 | 0.00 | 0 |
+| fs_cold | -0.5605 to 0.5368 | 0.034 | 0.00 | 0.00 | 0 |
+| sf_cold | -0.8406 to 0.8445 | 0.047 | 0.00 | 0.00 | 0 |
 
 One insertion (25 °C): the two readings at 25 °C of the same parts, with the codes from the monitor table. The slope column gives the mean and sigma of the monitor's predicted slope less the slope that the two-point computation measures from the same part's three readings. The model parts differ from their corner in VSENSE, the OTA's offset, the string ratio and the gain only. The monitor reads the first three as a move of VSENSE, while the part's slope stays the corner's, so the whole of the monitor's move is error here; the gain's spread moves the slope, which the monitor cannot see. In the transistor-level samples of `records/mismatch.md` the slope partly follows VSENSE, so compare their monitor error with this one before taking the shares below as the part's.
 
 | Corner | Trimmed error (°C) | Sigma of each part's worst (°C) | Outside ±1.5 °C (%) | Outside ±1.0 °C (%) | Slope, predicted less measured, mean / sigma (%) | Trim failures |
 |---|---|---|---|---|---|---|
-| tt | -0.674 to 0.7565 | 0.060 | 0.00 | 0.00 | -0.08 / 0.18 | 0 |
-| ss_cold | -0.8104 to 0.8935 | 0.086 | 0.00 | 0.00 | -0.20 / 0.14 | 0 |
-| ff_hot | -0.9718 to 1.121 | 0.084 | 0.00 | 0.10 | +0.12 / 0.25 | 0 |
-| fs_cold | -0.617 to 0.5896 | 0.041 | 0.00 | 0.00 | -0.13 / 0.15 | 0 |
-| sf_cold | -1.19 to 1.806 | 0.182 | 1.20 | 21.40 | -0.15 / 0.40 | 0 |
+| tt | -0.6753 to 0.7462 | 0.059 | 0.00 | 0.00 | -0.08 / 0.18 | 0 |
+| ss_cold | -0.8169 to 0.8918 | 0.087 | 0.00 | 0.00 | -0.20 / 0.14 | 0 |
+| ff_hot | -0.9727 to 1.122 | 0.084 | 0.00 | 0.10 | +0.12 / 0.25 | 0 |
+| fs_cold | -0.6159 to 0.5894 | 0.041 | 0.00 | 0.00 | -0.13 / 0.15 | 0 |
+| sf_cold | -1.189 to 1.807 | 0.183 | 1.20 | 21.20 | -0.15 / 0.40 | 0 |
