@@ -2,7 +2,7 @@ romtherm_trim output noise at the trimmed tt codes
 .include macro.spice
 .include sampler_tracking.spice
 .include nodeset.spice
-.param ofs_code=225 gain_code=13
+.param ofs_code=226 gain_code=13
 vsupply vdd_src 0 dc {vdd} ac 1
 vreference vref_src 0 {vref}
 

@@ -106,22 +106,22 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - The core's level-shifted diode master is a loop (follower, mirror, attenuator) with no stability figure. After a 100 nA step at PBIAS the first cut rang at about 2 MHz at fs_cold with a damping ratio of about 0.21.
      - serious
      - The follower sink carries about 2 uA (three 1.2/20 devices) and the MIM on nb is 42 x 42 um.
-     - The configuration's own row core_loop_damping (at least 0.5), judged at the ports PBIAS and VSENSE, so that it runs on the extracted core at the five corners; ``make corners`` runs it at the crossings (least 0.605 at ss_cold_rlow, on the power-down circuits).
+     - The configuration's own row core_loop_damping (at least 0.5), judged at the ports PBIAS and VSENSE, so that it runs on the extracted core at the five corners; ``make corners`` runs it at the crossings (least 0.605 at ss_cold_rlow in the last ``make corners``).
    * - RV-3
      - The OTA's bias follows the core's loop current, which falls about three times from -20 to 100 C, so the buffer's margin was 61.9 degrees at ff_hot and 58.7 to 60.4 degrees at hot crossings. With VOFS fed through the offset tree's impedance the margin at ff_hot fell to 49.5 degrees, because the noninverting gate followed the tail.
      - serious
-     - A 1 pF MIM capacitor holds the OTA's noninverting input and the nulling resistor is about 30 kOhm. The phase-margin testbench prints the gain margin and the number of 0 dB crossings at both extreme gain codes and at 0.15, 0.7 and 3.3 MOhm of VOFS source impedance.
-     - The phase-margin testbench at the five corners and, through ``make corners``, at the thirteen crossings, all with the extracted core: at least 71.5 degrees (ff_hot, last ``make corners`` on the power-down circuits), one 0 dB crossing everywhere, gain margin at least 14.45 dB. The planted fault that shorts the nulling resistor fails the phase_margin row.
+     - A 1 pF MIM capacitor holds the OTA's noninverting input and the nulling resistor is about 25 kOhm, with 1 pF on VOUT (RV-35). The phase-margin testbench prints the gain margin and the number of 0 dB crossings at both extreme gain codes, at 0.15, 0.7 and 3.3 MOhm of VOFS source impedance, at both supply ends and with the sampler's switch tracking and open.
+     - The phase-margin testbench at the five corners and, through ``make corners``, at the thirteen crossings, all with the extracted core: at least 64.7 degrees with the switch tracking and 70.9 degrees with it open (ff_hot), gain margin at least 12.0 dB (ss_cold_high, switch open), one 0 dB crossing everywhere (last ``make corners``). The planted fault that shorts the nulling resistor fails the phase_margin row.
    * - RV-4
      - The trim corrected every part with the typical curvature, which left 1.03 C at sf_cold and up to 1.17 C on held-out mismatch samples there.
      - serious for the stretch row
      - The curvature table holds the bend of sf, tt and fs under VSENSE at the pivot, and the trim script interpolates by each part's VSENSE, computed from its reading at the reset codes. The table also holds the slope's change per volt of output (the chain's current through the core's output resistance), and the script corrects the measured slope by the distance from the reset output to the target.
-     - The trim testbench at the five corners with the extracted core and ``make corners`` at the crossings (last run on the power-down circuits: -0.76 to +0.87 C, sf at 1.98 and 1.62 V); the trimmed samples of ``make mismatch``, 30 at tt (worst +0.57 C) and 30 at sf_cold (worst +1.029 C, 2 of the 30 outside the stretch row's 1.0 C); the trim script's tests of the table family and the loading term.
+     - The trim testbench at the five corners with the extracted core and ``make corners`` at the crossings (last run: -0.77 to +0.90 C, sf at 1.62 and 1.98 V); the trimmed samples of ``make mismatch``, 30 at tt (worst +0.60 C) and 30 at sf_cold (worst +1.053 C, 1 of the 30 outside the stretch row's 1.0 C); the trim script's tests of the table family and the loading term.
    * - RV-5
      - 3 sigma of the untrimmed reading was 3.4 C over 100 held-out samples and 4.5 C over the project's 30, set mostly by the core's threshold mismatch.
      - minor
      - m1 is 20 series pairs of w = 2, l = 1 and m2 is w = 32, l = 8 (four times the area of each); a gate-offset run ranked m1, the master PMOS and m2 as the largest contributors.
-     - untrimmed_spread on the extracted core (sigma 1.02 C over the 30 samples of CI), and ``make mismatch`` on the power-down circuits: sigma 1.12 C, 3 sigma 3.37 C over 300 samples; the core's share 0.86 C and the OTA's 0.68 C on the schematic.
+     - untrimmed_spread on the extracted core (sigma 1.02 C over the 30 samples of CI), and ``make mismatch``: sigma 1.12 C, 3 sigma 3.36 C over 300 samples; the core's share 0.86 C and the OTA's 0.68 C on the schematic.
    * - RV-6
      - At ss, 1.62 V, -20 C with low resistors the output mirror's saturation margin was 35 mV before mismatch.
      - minor
@@ -166,7 +166,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - The start-up figure compared VOUT at 30 us with its own later average, so a loop that stays at zero current read near 0 C.
      - serious
      - The start-up testbench compares VOUT at 30 us with an operating point of the running macro at the final supply, solved from the typical running state.
-     - The startup row, and ``make startup-fault`` (``records/startup_fault.md``). Without the injector the loop still starts at every corner, because the follower sink pulls PBIAS down during the ramp, so the row passes that copy (at most 0.006 C). With the cascode-bias sink also gated from SU, the loop is still off at 30 us in 9 of 10 runs. At tt and 100 C a stopped part's VOUT happens to sit near the running value (0.06 C away with the low-Vt follower, 0.412 C with the present one and the power-down switches), so this row hardly sees it there, and the startup_current row does (RV-25).
+     - The startup row, and ``make startup-fault`` (``records/startup_fault.md``). Without the injector the loop still starts at every corner, because the follower sink pulls PBIAS down during the ramp, so the row passes that copy (at most 0.006 C). With the cascode-bias sink also gated from SU, the loop is still off at 30 us in 9 of 10 runs. At tt and 100 C a stopped part's VOUT happens to sit near the running value (0.06 C away with the low-Vt follower, 0.227 C in the last ``make startup-fault``), so this row hardly sees it there, and the startup_current row does (RV-25).
    * - RV-15
      - A two-point trim extrapolates the tester's temperature error at each insertion, up to 2.5 times at -20 C, and the error budget had no line for it.
      - serious
@@ -186,7 +186,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - One gain code of monitor error breaks a single-insertion trim at sf (+1.55 C at 100 C).
      - serious
      - The single-insertion trim is judged at the codes that the trim script picks from the monitor table, and the monitor reads VSENSE through the measured VREF, which the measurement file carries. The table is the output's slope against VSENSE at 25 C, so a monitor that reads a part exactly gives the two-point codes: at sf_cold both trims pick offset 60 and gain 10. Over the 30 mismatch samples at sf_cold the monitor's slope differs from the measured one by -0.36 to +0.23 %, about a third of a gain code at most.
-     - single_error and single_error_stretch at the five corners (``make corners`` on the power-down circuits: -0.72 to +0.87 C, sf_cold), the same rows at the thirteen crossings (-0.76 to +0.87 C, sf_hot and sf_hot_low), and the single-insertion section of ``make mismatch`` (30 samples at tt within -0.63 to +0.66 C, 30 at sf_cold within -0.87 to +1.04 C).
+     - single_error and single_error_stretch at the five corners (last ``make corners``: -0.77 to +0.81 C, sf_cold), the same rows at the thirteen crossings (-0.77 to +0.81 C, sf_hot and sf_hot_low at 1.62 V), and the single-insertion section of ``make mismatch`` (30 samples at tt within -0.57 to +0.61 C, 30 at sf_cold within -0.92 to +1.058 C).
    * - RV-19
      - In power-down as planned the OTA's stage1 floats and its output device sources hundreds of uA, and the start-up's pull-up stack stays on.
      - serious
@@ -221,7 +221,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - With the injector out and the cascode-bias sink gated from SU, the loop is still off 30 us after the ramp starts at tt and 100 C (0.37 uA against 24.7 uA running), yet VOUT rests within 0.06 C of the running macro's, so the startup row passes a dead part there.
      - serious
      - The configuration's own row startup_current holds the supply current 30 us after the ramp starts within +/-10 % of the running macro's, at -20 and 100 C at every corner. It reads the same runs as the startup row, so it costs no simulation.
-     - startup_current at the five corners, and ``make startup-fault`` (``records/startup_fault.md``): the unpatched macro stays within -0.06 to +0.72 %, and the patched copy fails the row in all ten runs (-99.9 to +14.6 %).
+     - startup_current at the five corners, and ``make startup-fault`` (``records/startup_fault.md``): the unpatched macro stays within -0.25 to +0.23 %, and the patched copy fails the row in all ten runs (-99.9 to +12.9 %).
    * - RV-26
      - romtherm/macro.py read back any operating point that it found in the run folder, so a bench run by hand in build/runs/sim after a circuit change, or at another temperature or resistor corner, could start from a stale point and land on the core's second DC solution (VSENSE near 0.573 V).
      - minor
@@ -231,7 +231,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - The gain step is 0.995 % at the corners, but under mismatch the largest of each part's 31 steps exceeds 1.0 %, because each tap section is a short 0.35 um device with about 1.6 % sigma. Cutting that sigma enough would take about 25 times the taps' area, beyond the gain trim's budget.
      - minor
      - None in the circuit. The largest step leaves at most half a step of slope error after trim, and the datasheet states the recorded steps and what the largest costs against a 1.0 % step (0.015 C at the ends of the range for the largest recorded step, 1.051 %).
-     - ``make mismatch`` (``records/mismatch.md``, gain steps of the 30 trimmed samples at tt and sf_cold: largest 1.040 % at tt and 1.039 % at sf_cold, on the power-down circuits) and the datasheet's gain trim section.
+     - ``make mismatch`` (``records/mismatch.md``, gain steps of the 30 trimmed samples at tt and sf_cold: largest 1.040 % at tt and 1.039 % at sf_cold in the last run) and the datasheet's gain trim section.
    * - RV-28
      - The offset tree's 2,062 MOSFETs set the memory of every run: 1.65 GB for rt_offset_trim alone and 1.95 GB for the whole macro, since each kit MOSFET expands its own binned models.
      - observation
@@ -241,11 +241,11 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - With one insertion the offset set from the 25 C reading alone moves sf's error band up by about 0.4 C, so keeping the two-point gain code 10 gives about +1.25 C at 100 C; only one code passes at sf, and the plan's rule (the two-point code or its shallower neighbour) admits a failing one.
      - serious
      - The trim script does not keep a code from a rule: it takes the slope that the monitor predicts and searches the gain and offset codes together exactly as the two-point trim does, so the offset is placed for the chosen code. At sf_cold it picks 60/10, the two-point codes, with the same error, -0.76 to +0.83 C; at ff_hot it picks 129/11 against 130/12 (-0.67 to +0.60 C against -0.61 to +0.54 C), and at ff_hot_rhigh and 1.62 V 127/12 against 126/11 (-0.58 to +0.75 C).
-     - single_error at the five corners (CI) and ``make corners`` at the thirteen crossings and both supply ends of tt and ff_hot (``records/corners.md``, on the power-down circuits: -0.76 to +0.87 C in all).
+     - single_error at the five corners (CI) and ``make corners`` at the thirteen crossings and both supply ends of tt and ff_hot (``records/corners.md``: -0.77 to +0.81 C in all).
    * - RV-30
      - A single-insertion row judged where its table was fitted cannot fail, and the monitor cannot see the slope spread of mismatch; at sf the samples split between two gain codes while their VSENSE moves the monitor by about 0.15 code.
      - serious
-     - ``make monitor`` fits the table on the crossings whose process, supply, resistor and capacitor corner no sign-off corner has (eight of the thirteen; the five that differ from a corner only in temperature trim exactly as that corner does and are left out), so the five corners test it. Its record gives the error at each inner process left out of the fit: at most 0.18 % for the cubic that the table uses. The trim testbench trims every mismatch sample both ways from the same readings, and the records state the monitor's error and the share within 1.5 C. The search judges each pair at the predicted slope 0.2 % lower and higher, the sigma of the monitor's error, so a part near the middle of two gain codes gets the pair that is safe for both. At sf_cold 10 of the 30 samples take a gain code other than the two-point one, every sample stays within 1.5 C (worst +1.04 C) and 29 within 1.0 C (``make mismatch`` on the power-down circuits). The model's 1,000 parts at sf_cold, whose slope does not follow VSENSE, put 0.5 % outside 1.5 C.
+     - ``make monitor`` fits the table on the crossings whose process, supply, resistor and capacitor corner no sign-off corner has (eight of the thirteen; the five that differ from a corner only in temperature trim exactly as that corner does and are left out), so the five corners test it. Its record gives the error at each inner process left out of the fit: at most 0.18 % for the cubic that the table uses. The trim testbench trims every mismatch sample both ways from the same readings, and the records state the monitor's error and the share within 1.5 C. The search judges each pair at the predicted slope 0.2 % lower and higher, the sigma of the monitor's error, so a part near the middle of two gain codes gets the pair that is safe for both. At sf_cold 8 of the 30 samples take a gain code other than the two-point one, every sample stays within 1.5 C (worst +1.058 C) and 28 within 1.0 C (last ``make mismatch``). The model's 1,000 parts at sf_cold, whose slope does not follow VSENSE, put 1.2 % outside 1.5 C.
      - single_error at the five corners, ``records/monitor.md``, the single-insertion section of ``records/mismatch.md``, the single-insertion table of ``records/model.md``, and the datasheet's single-insertion section.
    * - RV-31
      - A relative VREF error moves the computed VSENSE by that error times VSENSE (1 + G)/G, 0.7 gain code per 1 % at tt, more than the plan said.

@@ -92,11 +92,11 @@ The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p
 
 ### Records
 
-`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core and on the power-down circuits: `records/corners.md` holds every figure and no miss. The least phase margin at any crossing is 71.5 degrees (ff_hot), with one 0 dB crossing and at least 14.45 dB of gain margin everywhere. The least core loop damping is 0.605 (ss_cold_rlow). The trimmed error reaches -0.76 and +0.87 °C (sf, at 1.98 and 1.62 V). The offset range keeps at least 46.5 % of margin (sf_hot), and offset and gain steps stay within 0.195 to 0.210 °C and 0.993 to 0.999 %. The supply current 30 µs after the start of the ramp is within -0.53 to +0.76 % of the running macro's at every corner and crossing. The offset string's VOFS at code 0 drifts by 2.5 to 3.2 mV from -20 to 100 °C, and a trim through 25 and 85 °C leaves up to 0.50 °C of it at code 0 (tt_cold and tt_hot_low) and under 0.01 °C at code 511. That figure is not smooth over the conditions: at tt_cold the DC temperature sweep of that testbench steps down by 0.59 mV between -6 and -5 °C and stays on the lower branch, in either sweep direction (runs outside `make corners` of its deck from the record's run folder, one at 1 °C steps), so the 0.50 °C holds that step rather than a drift; its cause was not found. No trimmed corner uses code 0 (the least code is 59), and the trimmed sweeps of `records/sweeps/` show no such step. `records/sweeps/` keeps the trimmed sweep of VOUT at each corner, after both trims.
+`make corners` ran each block's shortest testbench at the five corners and thirteen crossings (both supply ends, slow and fast at the opposite temperature, resistor and capacitor corners against the transistors), all with the extracted core: `records/corners.md` holds every figure and no miss. The phase-margin testbench runs at both supply ends with the sampler's switch tracking and open. The least phase margin is 64.7 degrees with the switch tracking (ff_hot, 1.98 V) and 70.9 degrees with it open (ff_hot); when cold the open switch moves the crossover up to 20.6 MHz and the margin down to 88.1 degrees (ss_cold_high). The gain margin is at least 19.2 dB with the switch tracking and 12.0 dB with it open (both at ss_cold_high), and the loop crosses 0 dB once everywhere. The least core loop damping is 0.605 (ss_cold_rlow). The trimmed error reaches -0.77 and +0.90 °C (sf, at 1.62 and 1.98 V). The offset range keeps at least 48.9 % of margin (sf_hot_low), and offset and gain steps stay within 0.195 to 0.211 °C and 0.993 to 0.999 %. The supply current 30 µs after the start of the ramp is within -0.78 to +1.01 % of the running macro's at every corner and crossing. Started at its trimmed codes (startup_trimmed), the macro is within 0.017 °C of its running output 20 µs after the ramp everywhere, and within 0.029 °C at 17 offset codes lower (sf_cold and sf_hot_low, -20 °C); woken from a settled power-down it is within 0.0036 °C. The offset string's VOFS at code 0 drifts by 2.95 to 3.22 mV from -20 to 100 °C, and a trim through 25 and 85 °C leaves 0.13 °C of it at code 0 and under 0.01 °C at code 511 at every condition. `records/sweeps/` keeps the trimmed sweep of VOUT at each corner, after both trims.
 
-Trimmed at one insertion from the same readings, every corner and crossing stays within -0.76 and +0.87 °C (sf_hot, and sf_cold, sf_hot_low and sf_hot at 1.62 V). The single-insertion codes equal the two-point codes at 13 of the 18 conditions at their own supply; at ff_hot the search takes 129/11 against 130/12 (-0.64 to +0.63 °C against -0.57 to +0.57 °C). `make monitor` (`records/monitor.md`) fits the monitor table on eight crossings with residuals within ±0.135 %, and a process left out of the cubic fit is predicted within 0.175 %. That table and its record were made before power-down was added, on the circuits of 505b300, and have not been made again; the single-insertion figures above use it on the power-down circuits.
+Trimmed at one insertion from the same readings, every corner and crossing stays within -0.77 and +0.81 °C (sf_cold, and sf_hot and sf_hot_low at 1.62 V). The single-insertion codes equal the two-point codes at 11 of the 18 conditions at their own supply; at ff_hot the search takes 130/12 against 131/12 (-0.66 to +0.47 °C against -0.47 to +0.66 °C). `make monitor` (`records/monitor.md`) fits the monitor table on eight crossings with residuals within ±0.135 %, and a process left out of the cubic fit is predicted within 0.175 %. That table and its record were made before power-down was added, on the circuits of 505b300, and have not been made again; the single-insertion figures above use it on the present circuits.
 
-Power-down at every corner and crossing (powerdown and wakeup testbenches): the supply current in power-down is 5.9 to 10.4 nA wherever the die is at 27 °C or colder (9.1 nA at tt), 28 to 212 nA at 100 °C at ss, sf and tt, and 417 to 1,292 nA at 100 °C at fs and ff (1,292 nA at ff_hot and ff_hot_rhigh), within the 2 µA of powerdown_current everywhere. VREF draws 0.52 to 1.45 nA and VOUT stays within 0.34 mV of VSS. At the entry the supply current peaks at 181 to 404 µA; the largest peak is at sf_hot_low, where stage1's least value from PD's rise on is VSS, while the current averaged from 6 µs after the rise is 35 nA. 20 µs after PD falls the output is within 0.069 °C of the running macro's (ff_hot and ff_cold_high, -20 °C) and the supply current within 0.11 % (sf_hot, 100 °C); woken with NB preset at VDD, within 0.063 °C (sf_hot, 100 °C). The sample held on the ADC's 2 pF moves by at most 0.13 °C in the 2 µs of conversion before PD rises (ff_hot_low), and by 0.24 to 239 °C in the 2 µs after, which is why PD waits for the end of the conversion.
+Power-down at every corner and crossing (powerdown and wakeup testbenches): the supply current in power-down is 5.1 to 8.9 nA wherever the die is at 27 °C or colder (7.9 nA at tt), 25 to 208 nA at 100 °C at ss, sf and tt, and 414 to 1,288 nA at 100 °C at fs and ff (1,288 nA at ff_hot and ff_hot_rhigh), within the 2 µA of powerdown_current everywhere. VREF draws 2.1 to 4.4 nA. In power-down the offset tree's nodes float up to VREF, and the current through the tree's NMOS junctions to VSS, about 2 nA of it ngspice's 1e-12 S gmin across each junction, comes from VREF, since the tree's PMOS wells sit on VREF as well. VOUT stays within 0.031 mV of VSS. At the entry the supply current peaks at 164 to 345 µA; at sf_hot_low stage1's least value from PD's rise on is VSS, while the current averaged from 6 µs after the rise is 32 nA. At the reset codes, 20 µs after PD falls the output is within 0.069 °C of the running macro's (tt_hot, 100 °C) and the supply current within 0.11 % (sf_hot, 100 °C), woken after 4 µs in power-down or with NB preset at VDD. The sample held on the ADC's 2 pF moves by at most 0.12 °C in the 2 µs of conversion before PD rises (ff_hot_low), and by 0.24 to 239 °C in the 2 µs after, which is why PD waits for the end of the conversion.
 
 The core's cascodes keep at least 50 mV above saturation from -20 to 100 °C at both supply ends at the skews (core_op on the schematic, least margin of mc0a to mc9 and m2c at each supply):
 
@@ -107,9 +107,9 @@ The core's cascodes keep at least 50 mV above saturation from -20 to 100 °C at 
 
 The output cascodes mc1 to mc9 set the figure at fs and 1.62 V, and the follower does not move it. The follower sets nb, which must be low enough for mc0a and mc0b when hot and high enough for m2c when cold.
 
-`make startup-fault` (`records/startup_fault.md`, run on the power-down circuits) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.06 to +0.72 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +14.6 %). At tt and 100 °C that stopped part's output rests 0.412 °C from the running reading, inside the startup row's 0.5 °C, so the output alone does not tell it from a running part there; the startup_current row does.
+`make startup-fault` (`records/startup_fault.md`) runs the start-up testbench on the macro as it is and on two patched copies. The macro meets both start-up rows in all ten runs (supply current within -0.25 to +0.23 % of the running macro's). Without the injector the loop still starts at every corner. With the cascode-bias sink also gated from SU the loop is still off at 30 µs in 9 of 10 runs, and the startup_current row fails in all ten (-99.9 to +12.9 %). At tt and 100 °C that stopped part's output rests 0.227 °C from the running reading, inside the startup row's 0.5 °C, so the output alone does not tell it from a running part there; the startup_current row does.
 
-`make mismatch` (`records/mismatch.md`, run on the power-down circuits): 300 untrimmed samples at tt give sigma 1.12 °C, 3 sigma 3.37 °C (stretch 4 °C met). On the schematic the core carries 54 % of the variance (0.86 °C), the OTA 33 % (0.68 °C), the offset trim 2 % (0.15 °C) and the gain trim 1 % (0.08 °C) (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.55 and +0.57 °C and 30 at sf_cold within -0.93 and +1.029 °C. Two samples at sf_cold (+1.024 and +1.029 °C) miss the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. Trimmed at one insertion, the 30 samples at tt keep their gain code (8 of them move the offset code by one) and stay within -0.63 and +0.66 °C. At sf_cold the monitor's slope differs from the measured one by -0.37 to +0.34 % (sigma 0.18 %), 10 of the 30 samples take the neighbouring gain code, every sample stays within ±1.5 °C (worst +1.038 °C) and 29 within ±1.0 °C. The 1,000 model parts a corner of `make model` put 0.5 % outside ±1.5 °C and 19.9 % outside ±1.0 °C at sf_cold after a single insertion, and none outside ±1.5 °C at the other corners. The core's smallest saturation margin has a mean of 27.8 mV and a sigma of 0.41 mV at fs_cold (least 26.5 mV), and 29.4 and 0.41 mV at ss_cold_rlow (least 28.1 mV), so it stays positive at 3 sigma. The power-down switches add devices to the netlist, so the same seeds draw a new set of samples, and these figures are not a change of the design's spread.
+`make mismatch` (`records/mismatch.md`): 300 untrimmed samples at tt give sigma 1.12 °C, 3 sigma 3.36 °C (stretch 4 °C met). On the schematic the core carries 54 % of the variance (0.86 °C), the OTA 33 % (0.68 °C), the offset trim 2 % (0.15 °C) and the gain trim 1 % (0.08 °C) (the shares add to 90 % over 30 samples). Trimmed by the trim script from their own readings, 30 samples at tt stay within -0.52 and +0.60 °C and 30 at sf_cold within -0.92 and +1.053 °C. One sample at sf_cold (+1.053 °C) misses the stretch row of ±1.0 °C, and every sample meets the row of ±1.5 °C. Trimmed at one insertion, the 30 samples at tt keep their gain code (9 of them move the offset code) and stay within -0.57 and +0.61 °C. At sf_cold the monitor's slope differs from the measured one by -0.37 to +0.34 % (sigma 0.18 %), 8 of the 30 samples take the neighbouring gain code, every sample stays within ±1.5 °C (worst +1.058 °C) and 28 within ±1.0 °C. The 1,000 model parts a corner of `make model` put 1.2 % outside ±1.5 °C and 21.2 % outside ±1.0 °C at sf_cold after a single insertion, and none outside ±1.5 °C at the other corners. The core's smallest saturation margin has a mean of 27.8 mV and a sigma of 0.41 mV at fs_cold (least 26.5 mV), and 29.4 and 0.41 mV at ss_cold_rlow (least 28.1 mV), so it stays positive at 3 sigma.
 
 The gain steps of the same 30 samples exceed the gain_step row's 1.0 % in every part, although each corner's own step is 0.995 %: the largest step lies between 1.019 and 1.040 % at tt and between 1.017 and 1.039 % at sf_cold (sigma 0.006 %), and the smallest between 0.946 and 0.979 %. Each tap section is a short 0.35 µm device, so its mismatch shows in every step, and the largest of 31 steps lies well above their mean. After trim a step leaves at most half of itself as slope error, 0.52 % for the largest recorded step against 0.50 % for a 1.0 % step, which costs about 0.01 °C more at -20 and 100 °C. Cutting the step's sigma enough would take about 25 times the taps' area (the design review, RV-27), so the design keeps the taps and states the steps in the datasheet.
 
@@ -181,24 +181,24 @@ The error after trim is judged at each corner with the extracted core and start-
 
 | Contributor | Allowance |
 |---|---|
-| trimmed transfer at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`: curvature, both code steps, loading of VSENSE, OTA gain and offset; 0.87 °C without mismatch) | 1.029 °C |
+| trimmed transfer at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`: curvature, both code steps, loading of VSENSE, OTA gain and offset; 0.81 °C without mismatch) | 1.053 °C |
 | VREF change between trim and use, at most ±0.2 mV | 0.12 °C |
 | tester's die temperature, known within ±0.12 °C at each insertion, extrapolated to -20 °C (2.5 times) | 0.30 °C |
-| total | 1.449 °C against 1.5 °C |
+| total | 1.473 °C against 1.5 °C |
 
-The trim script uses the temperatures written in the measurement file, so an insertion need not sit at exactly 25 or 85 °C, but the die temperature that the tester logs must be right. Errors e1 and e2 of the logged die temperature (logged less true) at the two insertions move the reading after trim by e1 + (e2 - e1)(T - 25 °C)/60 °C, which reaches 2.5 times the error at each insertion at -20 °C and 1.5 times at 100 °C. The budget assumes ±0.12 °C at each insertion, chuck setting and gradient to the die included. A tester that knows the die temperature within ±0.5 °C would cost 1.25 °C on its own. The total leaves 0.051 °C against the limit. It does not meet the stretch row's 1.0 °C: the trimmed transfer alone exceeds it in 2 of the 30 samples at sf_cold (+1.024 and +1.029 °C).
+The trim script uses the temperatures written in the measurement file, so an insertion need not sit at exactly 25 or 85 °C, but the die temperature that the tester logs must be right. Errors e1 and e2 of the logged die temperature (logged less true) at the two insertions move the reading after trim by e1 + (e2 - e1)(T - 25 °C)/60 °C, which reaches 2.5 times the error at each insertion at -20 °C and 1.5 times at 100 °C. The budget assumes ±0.12 °C at each insertion, chuck setting and gradient to the die included. A tester that knows the die temperature within ±0.5 °C would cost 1.25 °C on its own. The total leaves 0.027 °C against the limit. It does not meet the stretch row's 1.0 °C: the trimmed transfer alone exceeds it in 1 of the 30 samples at sf_cold (+1.053 °C).
 
 A single insertion has its own budget. The monitor's error is in the transfer line, since the mismatch samples are trimmed by the monitor's codes. The measured VREF moves the monitor by 1.14 gain codes per % at sf_cold (0.65 at tt), so a VREF known within ±0.1 % costs about 0.11 code, 0.09 °C at the ends of the range. The tester's error at the one insertion moves the offset alone, so it is carried once.
 
 | Contributor | Allowance |
 |---|---|
-| transfer after a single-insertion trim at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`, with the monitor's error; 0.87 °C without mismatch) | 1.04 °C |
+| transfer after a single-insertion trim at the worst corner with mismatch (30 samples at sf_cold in `records/mismatch.md`, with the monitor's error; 0.81 °C without mismatch) | 1.06 °C |
 | measured VREF within ±0.1 % | 0.09 °C |
 | VREF change between trim and use, at most ±0.2 mV | 0.12 °C |
 | tester's die temperature, known within ±0.12 °C at the insertion | 0.12 °C |
-| total | 1.37 °C against 1.5 °C |
+| total | 1.39 °C against 1.5 °C |
 
-The stretch row's 1.0 °C is not met after a single insertion: 1 of the 30 samples at sf_cold exceeds it (+1.038 °C), and the model's population puts 19.9 % of sf_cold parts outside it.
+The stretch row's 1.0 °C is not met after a single insertion: 2 of the 30 samples at sf_cold exceed it (+1.034 and +1.058 °C), and the model's population puts 21.2 % of sf_cold parts outside it.
 
 The offset trim, the gain trim, the OTA and the sampler are not drawn yet; their netlists carry estimated wire loads, and their extraction is not in these figures.
 
@@ -219,7 +219,7 @@ A single insertion has no second temperature, so the slope comes from a process 
     VOFS = VREF (k0 + k1 OFS)                  k0, k1 quadratic in t
     VOUT = A (VOFS + Vos(t) - VSENSE - tap (VOUT - VSENSE))     Vos cubic in t
 
-The code pins and PD are read as logic levels against half of VDD, VREF draws VREF / Rstring and VDD draws a constant current. With PD high VOUT is pulled to VSS through 1 kΩ and both currents are zero. The only dynamics is the wake-up: VOUT follows its DC value through one pole of time constant wake_tau, which the model testbench fits as the time at which the whole macro's output, woken from power-down, reaches 63 % of its final value (2.72 µs at tt, 2.58 to 3.64 µs at the five corners in `model/corners.spice` of the last `make model`). The macro waits about 2 µs for the core to start and then overshoots, so the pole gives the settling time, not the waveform. `model/corners.spice` holds the fitted parameters of every corner as model cards, written by `make model`.
+The code pins and PD are read as logic levels against half of VDD, VREF draws VREF / Rstring and VDD draws a constant current. With PD high VOUT is pulled to VSS through 1 kΩ and both currents are zero. The only dynamics is the wake-up: VOUT follows its DC value through one pole of time constant wake_tau, which the model testbench fits as the time at which the whole macro's output, woken from power-down, reaches 63 % of its final value (2.41 µs at tt, 2.41 to 3.63 µs at the five corners in `model/corners.spice` of the last `make model`). The macro waits about 2 µs for the core to start and then overshoots, so the pole gives the settling time, not the waveform. `model/corners.spice` holds the fitted parameters of every corner as model cards, written by `make model`.
 
 The model testbench (`bench/model_run.py`, testbench `model` of the macro's configuration) fits the parameters at its corner from three block runs and then compares the model with the whole macro.
 
@@ -231,7 +231,7 @@ The model testbench (`bench/model_run.py`, testbench `model` of the macro's conf
 
 The trim script then gives the codes from the model's own three readings, the whole macro with its extracted core and the compiled model are swept from -20 to 100 °C in 10 °C steps at those codes, and the largest difference of their readings is `model.error_c`. VSENSE and VOFS of model and macro are printed beside it, and so are the gain fit's largest residual and its code, the figure that the planted gain fault (`tests/faults/gain_tap_slip.patch`, the gate of code 20 on the tap of code 21) moves from 0.002 to 0.96 % while model_error stays at 0.068 °C (`signoff sim` at tt on a patched copy, run before the core's follower became an nfet_01v8 and not repeated since). That fault is judged on gain_step, which it fails with a step of 2.0 % (the clean-clone run of 6927f5a).
 
-`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there, made on the power-down circuits, the model's largest error was 0.066, 0.084, 0.046, 0.064 and 0.103 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and after two insertions no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
+`make model` runs the testbench at the five corners and records the model's error and a population of 1,000 trimmed model parts a corner in `records/model.md`. In the run recorded there the model's largest error was 0.051, 0.052, 0.045, 0.038 and 0.048 °C (tt, ss_cold, ff_hot, fs_cold, sf_cold), and after two insertions no part of the population fell outside ±1.0 °C. The population draws VSENSE, the OTA's offset, the string ratio and the gain from each block's share of the untrimmed spread at tt, so it does not show mismatch of the curvature, which the 30 trimmed transistor-level samples of `records/mismatch.md` do.
 
 ## Layout of the project
 
