@@ -121,7 +121,7 @@ The plan of romtherm_trim was reviewed before design by reviewers who had no par
      - 3 sigma of the untrimmed reading was 3.4 C over 100 held-out samples and 4.5 C over the project's 30, set mostly by the core's threshold mismatch.
      - minor
      - m1 is 20 series pairs of w = 2, l = 1 and m2 is w = 32, l = 8 (four times the area of each); a gate-offset run ranked m1, the master PMOS and m2 as the largest contributors.
-     - untrimmed_spread on the extracted core (sigma 1.02 C over the 30 samples of CI), and ``make mismatch``: sigma 1.12 C, 3 sigma 3.36 C over 300 samples; the core's share 0.86 C and the OTA's 0.68 C on the schematic.
+     - untrimmed_spread on the extracted core (sigma 1.16 C over the 30 samples of CI on 9ef85a6), and ``make mismatch``: sigma 1.12 C, 3 sigma 3.36 C over 300 samples; the core's share 0.86 C and the OTA's 0.68 C on the schematic.
    * - RV-6
      - At ss, 1.62 V, -20 C with low resistors the output mirror's saturation margin was 35 mV before mismatch.
      - minor

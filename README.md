@@ -37,43 +37,46 @@ In power-down the core's mirror gate PBIAS is pulled to VDD, its attenuator inpu
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 8f33fec with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the power-down circuits of commit 09307f8, which are those of the run above; `make monitor` was made before power-down was added, on the circuits of 505b300, and not again. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
+The figures below come from `.ci/run` on a clean clone of commit 9ef85a6 with an empty HOME, read from signoff's `spec/table.md` and `spec/values.csv`, and from the drawn cells' runs beside it. The records below (`make corners`, `make mismatch`, `make startup-fault`, `make model`) were made on the circuits of commit 1578051, which are those of the run above; `make monitor` was made before power-down was added, on the circuits of 505b300, and not again. rt_core and rt_startup are drawn, and every testbench of `signoff/romtherm_trim.toml` simulates their extracted netlists (devices and wiring capacitance); the offset trim, gain trim, OTA and sampler are simulated from their SPICE netlists with estimated wire loads. signoff's own wording, "met on the schematic", says only that not every block is extracted. Its three configurations (romtherm_trim, rt_core, rt_startup) ended SIGNOFF PASS. A range gives the least and greatest value at that corner (over temperature, supply, the sampler's switch state, or gain code and VOFS source impedance). [The datasheet](doc/datasheet.md) gives every figure with its source, the trim codes, the supply current at every corner, supply rejection, noise and the area estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| trim_error (°C) | -1.5 to 1.5 | -0.43 to 0.36 | -0.49 to 0.44 | -0.57 to 0.57 | -0.37 to 0.43 | -0.72 to 0.87 |
+| trim_error (°C) | -1.5 to 1.5 | -0.30 to 0.49 | -0.54 to 0.39 | -0.47 to 0.66 | -0.40 to 0.40 | -0.77 to 0.81 |
 | trim_error_stretch (°C) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
-| output_low, output_low_cold (V, at 1.62 V) | at least 0.3 | 0.440 | 0.440 | 0.438 | 0.438 | 0.439 |
-| output_high, output_high_cold (V, at 1.62 V) | at most 1.3 | 1.163 | 1.160 | 1.164 | 1.161 | 1.165 |
-| untrimmed_spread (sigma, °C) | at most 2.67 | 1.17 (30 samples) | | | | |
-| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, 1.17 | | | | |
+| output_low, output_low_cold (V, at 1.62 V) | at least 0.3 | 0.440 | 0.439 | 0.438 | 0.438 | 0.438 |
+| output_high, output_high_cold (V, at 1.62 V) | at most 1.3 | 1.162 | 1.160 | 1.163 | 1.160 | 1.165 |
+| untrimmed_spread (sigma, °C) | at most 2.67 | 1.16 (30 samples) | | | | |
+| untrimmed_spread_stretch (sigma, °C) | at most 1.33 (stretch) | met, 1.16 | | | | |
 | offset_step (°C) | at most 0.25 | 0.203 | 0.209 | 0.197 | 0.206 | 0.199 |
-| offset_monotonic (smallest step, °C) | at least 0 | 0.203 | 0.208 | 0.197 | 0.205 | 0.198 |
-| offset_range (%) | at least 10 | 470 | 409 | 220 | 212 | 49.0 |
+| offset_monotonic (smallest step, °C) | at least 0 | 0.202 | 0.208 | 0.196 | 0.205 | 0.198 |
+| offset_range (%) | at least 10 | 472 | 409 | 222 | 212 | 48.9 |
 | gain_step (%) | at most 1.0 | 0.996 | 0.996 | 0.996 | 0.996 | 0.994 |
 | gain_range (%) | at least 15 | 15.23 | 15.23 | 15.23 | 15.24 | 15.21 |
-| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.14 to 0.22 | 0.14 to 0.23 | 0.13 to 0.21 | 0.14 to 0.21 | 0.13 to 0.23 |
-| startup (°C, -20 and 100 °C) | at most 0.5 | 2e-4 | 5e-4 | 4e-5 | 3e-4 | 0.007 |
-| startup_current (%, -20 and 100 °C, own row) | -10 to 10 | 0.04 to 0.72 | 0.07 to 0.11 | -0.003 to -0.001 | -0.065 to 0.33 | -0.003 to 0.30 |
-| phase_margin (degrees, gain codes 0 and 31, VOFS source 0.15 to 3.3 MΩ) | at least 55 | 112 to 116 | 86.7 to 87.3 | 71.5 to 77.5 | 95.9 to 96.8 | 108 to 110 |
+| supply_shift (°C, -20 and 100 °C) | at most 2 | 0.09 to 0.18 | 0.10 to 0.19 | 0.09 to 0.17 | 0.09 to 0.17 | 0.09 to 0.19 |
+| startup (°C, -20 and 100 °C) | at most 0.5 | 2e-4 | 3e-4 | 3e-5 | 2e-4 | 3e-4 |
+| startup_current (%, -20 and 100 °C, own row) | -10 to 10 | 0.05 to 0.23 | -0.003 to 0.19 | -0.002 to 0.002 | 0.07 to 0.08 | -0.25 to 0.06 |
+| startup_trimmed (°C, trimmed codes and 17 codes lower, own row) | at most 0.5 | 3e-4 | 7e-4 | 5e-5 | 0.003 | 0.029 |
+| wakeup_trimmed (°C, trimmed codes and 17 codes lower, own row) | at most 0.5 | 4e-4 | 0.004 | 0.002 | 7e-4 | 0.002 |
+| startup_trimmed_current (%, own row) | -10 to 10 | -1e-4 | 7e-5 | 3e-5 | 1e-4 | 5e-4 |
+| phase_margin (degrees, 1.62 and 1.98 V, switch tracking and open, gain codes 0 and 31, VOFS source 0.15 to 3.3 MΩ) | at least 55 | 97.3 to 110 | 88.1 to 114 | 64.7 to 77.6 | 106 to 127 | 122 to 142 |
 | supply_current (µA) | at most 60 | 45.7 | | | | |
-| model_error (°C) | at most 0.3 | 0.066 | 0.084 | 0.046 | 0.064 | 0.103 |
-| function_tt (°C) | -1.5 to 1.5 | 0.16 | | | | |
-| function (°C) | -1.5 to 1.5 | 0.16 | -0.06 | 0.57 | -0.37 | -0.36 |
+| model_error (°C) | at most 0.3 | 0.051 | 0.052 | 0.045 | 0.038 | 0.048 |
+| function_tt (°C) | -1.5 to 1.5 | 0.29 | | | | |
+| function (°C) | -1.5 to 1.5 | 0.29 | -0.11 | 0.66 | -0.40 | -0.28 |
 | vref_sensitivity (°C/mV, own row) | at most 0.75 | 0.54 | 0.56 | 0.52 | 0.58 | 0.50 |
 | core_loop_damping (own row) | at least 0.5 | 0.92 | 0.68 | 0.91 | 0.64 | 0.72 |
 | core_headroom (mV below 1.62 V, rt_core's row) | at least 50 | 355 | 110 | 520 | 65 | 230 |
 | startup_leak (nA, rt_startup's row) | at most 1 | 2e-6 | 1e-6 | 0.002 | 1e-6 | 1e-6 |
-| powerdown_current_tt (nA, own row) | at most 50 | 9.1 | | | | |
-| powerdown_current (nA, own row) | at most 2000 | 9.1 | 6.1 | 1292 | 6.6 | 5.9 |
-| powerdown_vref_current (nA, own row) | at most 10 | 0.88 | 1.26 | 0.69 | 1.28 | 1.27 |
-| powerdown_vout (mV, own row) | at most 50 | 0.019 | 0.013 | 0.30 | 8e-4 | 0.32 |
-| wakeup (°C, -20 and 100 °C, own row) | at most 0.5 | 0.009 to 0.037 | 0.014 to 0.016 | 0.021 to 0.069 | 0.005 to 0.051 | 0.012 to 0.016 |
-| wakeup_current (%, -20 and 100 °C, own row) | -10 to 10 | 2e-4 to 7e-4 | -0.006 to 9e-4 | -0.002 to 6e-4 | -0.001 to 0.002 | -9e-4 to -6e-4 |
-| single_error (°C, own row) | -1.5 to 1.5 | -0.43 to 0.36 | -0.49 to 0.44 | -0.64 to 0.63 | -0.37 to 0.43 | -0.72 to 0.87 |
+| powerdown_current_tt (nA, own row) | at most 50 | 7.9 | | | | |
+| powerdown_current (nA, own row) | at most 2000 | 7.9 | 5.2 | 1288 | 5.8 | 5.1 |
+| powerdown_vref_current (nA, own row) | at most 10 | 2.12 | 2.12 | 4.34 | 2.14 | 2.14 |
+| powerdown_vout (mV, own row) | at most 50 | 0.013 | 0.003 | 0.018 | 6e-4 | 0.013 |
+| wakeup (°C, -20 and 100 °C, reset codes, own row) | at most 0.5 | 0.001 to 0.021 | 0.005 to 0.020 | 0.009 to 0.059 | 0.002 to 0.034 | 0.007 to 0.035 |
+| wakeup_current (%, -20 and 100 °C, reset codes, own row) | -10 to 10 | -6e-4 to 2e-4 | -0.007 to 5e-4 | -0.002 to -0.001 | -7e-5 to 1e-4 | -0.001 to -1e-4 |
+| single_error (°C, own row) | -1.5 to 1.5 | -0.30 to 0.49 | -0.34 to 0.60 | -0.66 to 0.47 | -0.40 to 0.40 | -0.77 to 0.81 |
 | single_error_stretch (°C, own row) | -1.0 to 1.0 (stretch) | met | met | met | met | met |
 
-The trimmed codes at the corners were offset 225, 316, 130, 390 and 60 and gain 13, 14, 12, 16 and 10 (tt, ss_cold, ff_hot, fs_cold, sf_cold), inside both windows. Trimmed at one insertion, the codes were the same except at ff_hot, 129/11. At 1.8 V the best-fit nonlinearity of the trimmed output is 0.40 °C at tt, 0.65 °C at sf and 0.37 °C at fs (`make typ`, on the schematic).
+The trimmed codes at the corners were offset 226, 316, 131, 390 and 60 and gain 13, 14, 12, 16 and 10 (tt, ss_cold, ff_hot, fs_cold, sf_cold), inside both windows. Trimmed at one insertion, the codes were the same except at ss_cold, 317/14, and ff_hot, 130/12. At 1.8 V the best-fit nonlinearity of the trimmed output is 0.40 °C at tt, 0.65 °C at sf and 0.37 °C at fs (`make typ`, on the schematic).
 
 ### Drawn cells
 
@@ -117,28 +120,29 @@ The core's operating-point table (`bench/core_op.sp`, every device's margin abov
 
 ### CPU time
 
-`.ci/run` ran on clean clones, one after the other on this 8-core machine with nothing else running, each with an empty HOME, in two pairs. First commit 8f33fec, then 09307f8, the landed commit, which already holds power-down: 4,172 CPU-seconds (3,948 user and 223 system) and 664 s of wall time, against 4,306 (4,078 and 228) and 687 s, so the new CPU time is 0.969 of the landed one. Then commit 50a5fbe, the last before power-down, then 8f33fec again: 3,587 CPU-seconds (3,367 and 219) and 573 s, against 4,358 (4,118 and 240) and 701 s, a ratio of 1.215. An earlier pair on the same machine, 50a5fbe and then 2b9fbd3 (the power-down circuits of today), had given 4,608 and 4,127 CPU-seconds (0.90), so one commit's CPU time varies by more than 20 % between hours on this machine. Counted by testbench, power-down costs about a fifth: in the second pair the testbench seconds add up to 4,063 against 3,338 (1.217), of which the wakeup and powerdown testbenches take 360 and 132 s, the model testbench's wake-up fit 105 s more, and the function and offset testbenches 124 s more with the larger netlist. A run of the whole macro spends most of its time in its transient, not in reading the netlist (19 of 27 s for one wake-up run at tt and 100 °C, run outside CI with the project's ngspice settings), so fewer runs would not save much.
+`.ci/run` ran on clean clones, one after the other on this 8-core machine with nothing else running, each with an empty HOME: first commit bfd044f, the landed commit, then commit 9ef85a6. The landed commit took 4,852 CPU-seconds (4,598 user and 255 system) and 767 s of wall time, and 9ef85a6 took 6,156 CPU-seconds (5,887 and 269) and 1,131 s, a ratio of 1.27. The two new checks account for it: the startup_trimmed testbench adds 999 s of ngspice CPU time at the five corners, and the phase-margin testbench, which now runs both supply ends with the sampler's switch tracking and open, 268 s against 89 s. Counted by testbench the two runs add up to 5,719 and 4,568 s. The longest corner job is now startup_trimmed at fs_cold (269 CPU-seconds), which sets the wall time on 8 cores; on 2 cores the CPU time alone is about 51 minutes.
 
-Seconds of each testbench at each corner in the first run of 8f33fec. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most seven runs at once (`make check` takes its job count from cores and memory). The last two columns are the same sums in the runs of 09307f8 (first pair) and 50a5fbe (second pair). The testbench seconds add up to 3,916 against 4,037 and 3,338; the rest is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest run, the offset testbench at ss_cold, took 285 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner; at ss_cold its sweep over the 512 codes fell back to gmin stepping at 56 codes in the second run of 8f33fec, and at tt at none.
+Seconds of each testbench at each corner in the run of 9ef85a6. For the command testbenches the figure is the CPU time of its ngspice runs, which `romtherm/sim.py` writes beside each run; for the deck testbenches it is the wall time from the deck to the end of its log, one ngspice thread each, with at most six runs at once (`make check` takes its job count from cores and memory). The last column is the same sum in the run of bfd044f. The rest of the CPU time is spent outside the testbench folders: the planted faults' runs, extraction, LVS and DRC of the drawn cells, the tests and the installs. The largest runs, startup_trimmed at fs_cold and the offset testbench at ss_cold, took 269 and 262 CPU-seconds, within the 8 CPU-minutes a bench run may take at a corner; at ss_cold the offset testbench's sweep over the 512 codes fell back to gmin stepping 12 times.
 
-| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | 09307f8, all corners | 50a5fbe, all corners |
-|---|---|---|---|---|---|---|---|---|---|
-| offset | CPU | 116 | 285 | 132 | 158 | 170 | 862 | 937 | 887 |
-| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 117 | 84 | 218 | 66 | 71 | 556 | 595 | 618 |
-| function | CPU | 81 | 95 | 84 | 99 | 104 | 465 | 432 | 395 |
-| startup (-20 and 100 °C) | wall | 77 | 82 | 88 | 82 | 83 | 412 | 441 | 396 |
-| wakeup (-20 and 100 °C) | wall | 71 | 87 | 88 | 78 | 66 | 389 | 380 | not run |
-| model | CPU | 75 | 84 | 79 | 70 | 78 | 386 | 401 | 305 |
-| untrimmed (30 samples at tt) | wall | 219 |  |  |  |  | 219 | 231 | 244 |
-| vref | CPU | 26 | 39 | 26 | 41 | 39 | 172 | 160 | 160 |
-| supply (-20 and 100 °C) | wall | 26 | 31 | 29 | 31 | 22 | 139 | 144 | 167 |
-| powerdown | wall | 18 | 31 | 16 | 35 | 35 | 135 | 138 | not run |
-| pm | wall | 19 | 15 | 18 | 15 | 15 | 82 | 85 | 74 |
-| core_loop | wall | 10 | 12 | 10 | 10 | 11 | 53 | 44 | 46 |
-| gain | CPU | 5 | 5 | 5 | 5 | 5 | 26 | 26 | 28 |
-| current | wall | 21 |  |  |  |  | 21 | 23 | 18 |
+| Testbench | Measure | tt | ss_cold | ff_hot | fs_cold | sf_cold | All corners | bfd044f, all corners |
+|---|---|---|---|---|---|---|---|---|
+| startup_trimmed (-20 and 100 °C in one run) | CPU | 170 | 191 | 176 | 269 | 193 | 999 | not run |
+| offset | CPU | 146 | 262 | 154 | 185 | 227 | 973 | 1045 |
+| trim (the corner's supply, and 1.62 V at tt and ff_hot) | CPU | 163 | 163 | 279 | 82 | 96 | 783 | 729 |
+| startup (-20 and 100 °C) | wall | 88 | 104 | 109 | 93 | 112 | 505 | 460 |
+| function | CPU | 93 | 103 | 97 | 104 | 104 | 500 | 502 |
+| model | CPU | 79 | 92 | 82 | 81 | 88 | 422 | 443 |
+| wakeup (-20 and 100 °C) | wall | 82 | 83 | 87 | 85 | 72 | 409 | 404 |
+| pm (1.62 and 1.98 V) | wall | 59 | 51 | 52 | 55 | 52 | 268 | 89 |
+| untrimmed (30 samples at tt) | wall | 266 |  |  |  |  | 266 | 274 |
+| vref | CPU | 26 | 43 | 28 | 47 | 38 | 183 | 200 |
+| supply (-20 and 100 °C) | wall | 31 | 32 | 32 | 34 | 29 | 157 | 165 |
+| powerdown | wall | 17 | 42 | 18 | 36 | 35 | 149 | 152 |
+| core_loop | wall | 9 | 9 | 10 | 10 | 9 | 48 | 48 |
+| gain | CPU | 6 | 7 | 6 | 6 | 8 | 33 | 34 |
+| current | wall | 20 |  |  |  |  | 20 | 22 |
 
-Each command testbench's first DC run in a run folder also solves its own corner's operating point, and its later runs in the same process start from that instead of from the typical nodeset, so a temperature sweep does not fall back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The record targets cost far more than CI. On the power-down circuits `make corners` took 169.3 CPU-minutes of testbench runs at seven runs at once (170.3 at three in the run before it), `make mismatch` 154.3 CPU-minutes at three, `make startup-fault` 1,183 CPU-seconds of start-up runs, one at a time, and `make model` 6.4 CPU-minutes of model testbenches at the five corners, one at a time; `make monitor`, before power-down, took 3.2 CPU-minutes at the eight crossings.
+Each command testbench's first DC run in a run folder also solves its own corner's operating point, and its later runs in the same process start from that instead of from the typical nodeset, so a temperature sweep does not fall back to gmin stepping at every point (``doc/failures.rst``, "Gmin stepping carried through a sweep"). The record targets cost far more than CI. On the circuits of 1578051 `make corners` took 298.0 CPU-minutes of testbench runs at seven runs at once (2,736 s of wall time), `make mismatch` 186.4 CPU-minutes at six, `make startup-fault` 1,282 CPU-seconds of start-up runs at five, and `make model` 6.3 CPU-minutes of model testbenches at the five corners at five; `make monitor`, before power-down, took 3.2 CPU-minutes at the eight crossings.
 
 ## Use
 
@@ -167,9 +171,9 @@ The project needs `signoff`, the sign-off command of this flow (`signoff help`),
 | OFS[8:0] | input | CMOS | offset code, reset value 256, higher code gives higher VOUT |
 | GAIN[4:0] | input | CMOS | gain code, reset value 16, higher code gives a steeper VOUT |
 | VOUT | output | 0.3 to 1.3 V | buffered temperature voltage, drives the ADC's switch and 2 pF; pulled to VSS in power-down |
-| PD | input | CMOS | power-down, high turns every branch off (leakage of 6 to 9 nA at the corners and 1.3 µA at ff_hot) |
+| PD | input | CMOS | power-down, high turns every branch off (leakage of 5 to 8 nA at the corners and 1.3 µA at ff_hot) |
 
-The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.56 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.56 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.2 mV, drift and source resistance included, and that change is carried as 0.12 °C in the error budget below (0.60 °C/mV at fs_cold, the steepest corner). A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C. The start-up figures are taken with VREF rising with VDD and at 1.20 V before the supply ramp ends. VREF must reach 1.20 V by the end of the ramp for them to hold.
+The offset string is ratiometric to VREF, but VSENSE is not, so the reading depends on VREF. VOFS is about 0.9 VREF and reaches VOUT times 1 + G, which moves the reading by 0.54 °C per mV of VREF at typical (the VREF bench, printed at every corner as `vref.sensitivity_c_per_mv`). The same figure applies to the drop across VREF's source resistance at the string's 1 µA, -0.54 °C per kΩ. The part must therefore be trimmed on the reference that it uses in operation. Between trim and use, VREF may change by at most ±0.2 mV, drift and source resistance included, and that change is carried as 0.12 °C in the error budget below (0.58 °C/mV at fs_cold, the steepest corner). A tester's reference that differs from the radio's by 0.3 % (3.6 mV) would cost about 2 °C. The start-up figures are taken with VREF rising with VDD and at 1.20 V before the supply ramp ends. VREF must reach 1.20 V by the end of the ramp for them to hold.
 
 PD may rise only after the ADC's conversion has ended. The ADC's switch holds its sample against VOUT with its PMOS well on VOUT, so a VOUT pulled low during the hold forward-biases that junction and empties the sample. After PD falls the macro starts as it does at power-up, and its output is within 0.5 °C of the running reading 20 µs later.
 
