@@ -10,8 +10,8 @@ cvout vout 0 50f
 * Measured with bench/ofs_impedance.sp at codes 60, 256 and 460 at the five corners: 0.14 MOhm
 * (ff_hot) to 1.6 MOhm (sf_cold), set by the tree's transmission gates, about 0.19 to 1.6 MOhm at
 * the trimmed codes, and 0.13 to 2.1 MOhm at codes 511 and 0. A one-pole fit gives 18 fF to
-* 1.0 pF; the smallest is used, since more capacitance would only steady VOFS. The phase-margin
-* testbench steps rofs over the range and beyond it.
+* 1.0 pF; 20 fF, near the smallest, is used, since more capacitance would only steady VOFS. The
+* phase-margin testbench steps rofs over the range and beyond it.
 .param vofs_level=1.05
 vofs vofs_src 0 {vofs_level}
 rofs vofs_src vofs 700k

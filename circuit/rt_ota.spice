@@ -77,9 +77,10 @@ xns6 OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xns7 OUT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-* rz (about 25k) balances the two ends. hot, 1/gm of the driver nears rz and the zero moves out
-* past the crossover. cold, 1/gm falls and the zero sits below the crossover, where the loop's
-* gain grows with rz - 1/gm, so a longer rz pushes the crossover toward the higher poles.
+* rz (about 25k) balances the two ends. hot, 1/gm of the driver rises to 16k (ff_hot) and the
+* zero sits past the crossover. cold, 1/gm falls to about 5k and the zero sits below the
+* crossover, where the loop's gain grows with rz - 1/gm, so a longer rz pushes the crossover
+* toward the higher poles.
 xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.69 l=52.2
 xcc zero OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=50
 

@@ -88,7 +88,7 @@ Offset string mismatch at 0.35 um
    The narrow sections match worse than the 2.85 um units that they replace. The offset trim's share of the untrimmed spread at tt rose from 0.055 to 0.197 C (30 seeds on the schematic, each block in turn without mismatch), against 1.02 C for the whole part, so the range row still holds its margin.
 
 Start-up at the trimmed codes
-   At sf_cold and -20 C a part trimmed to offset 60 and gain 10 read 1.81 C from its running output 20 us after the supply ramp, and 2.18 C at 17 offset codes lower, against the start-up row's 0.5 C, while the start-up testbench at the reset codes read 0.007 C. Near VOFS = 1.01 V and a 1.62 V supply the tree's NMOS are off and its PMOS conduct in weak inversion, and with their wells on VDD they carried 0.6 V of body bias: the tree was 3.4 MOhm, and VOFS charged the amplifier's 1 pF input capacitor with a time constant of about 4 us. At the reset code VOFS sits 65 mV higher, where the tree conducts several times better, and no testbench started the macro at the codes of a trimmed part. The wells of the tree's PMOS now sit on VREF, above every tap: the tree is 1.6 MOhm at code 60 there, the same starts read 0.013 and 0.030 C, and a wake-up from a settled power-down 0.0007 C against 0.16 C before. The startup_trimmed testbench trims the macro and starts and wakes it at its codes at every corner. With the wells on VREF the current through the tree's NMOS junctions in power-down, about 2 nA of it ngspice's gmin across those junctions, is drawn from VREF rather than VDD: 4.3 nA at ff_hot against 0.7 nA before. The wells on VDD had also coupled supply ripple into VOFS through the PMOS junctions, which partly cancelled the core's own ripple at VSENSE at 1 MHz. Without it the supply rejection at VOUT at tt and 1 MHz is 13.2 dB against 20.6 dB with the wells on VDD (bench/psrr.sp with the present amplifier, both trees), so the ripple that moves the reading by 0.1 C at 1 MHz falls from 5.7 to 2.8 mV. The rejection at 1 kHz is unchanged at 49 dB.
+   At sf_cold and -20 C a part trimmed to offset 60 and gain 10 read 1.81 C from its running output 20 us after the supply ramp, and 2.18 C at 17 offset codes lower, against the start-up row's 0.5 C, while the start-up testbench at the reset codes read 0.007 C. Near VOFS = 1.01 V and a 1.62 V supply the tree's NMOS are off and its PMOS conduct in weak inversion, and with their wells on VDD they carried 0.6 V of body bias: the tree was 3.4 MOhm, and VOFS charged the amplifier's 1 pF input capacitor with a time constant of about 4 us. At the reset code VOFS sits 65 mV higher, where the tree conducts several times better, and no testbench started the macro at the codes of a trimmed part. The wells of the tree's PMOS now sit on VREF, above every tap: the tree is 1.6 MOhm at code 60 there, the same starts read 0.013 and 0.030 C, and a wake-up from a settled power-down 0.0007 C against 0.16 C before. The startup_trimmed testbench trims the macro and starts and wakes it at its codes at every corner. With the wells on VREF the current through the tree's NMOS junctions in power-down, about 2.5 nA of it ngspice's gmin across those junctions (1.9 nA at ff_hot at a gmin of 1e-15 S), is drawn from VREF rather than VDD: 4.3 nA at ff_hot against 0.7 nA before. The wells on VDD had also coupled supply ripple into VOFS through the PMOS junctions, which partly cancelled the core's own ripple at VSENSE at 1 MHz. Without it the supply rejection at VOUT at tt and 1 MHz is 13.2 dB against 20.6 dB with the wells on VDD (bench/psrr.sp with the present amplifier, both trees), so the ripple that moves the reading by 0.1 C at 1 MHz falls from 5.7 to 2.8 mV. The rejection at 1 kHz is unchanged at 49 dB.
 
 Output amplifier
 ----------------

@@ -99,7 +99,7 @@ The planted layout fault (`tests/faults/core_pwell_to_vss.patch`, the isolated p
 
 Trimmed at one insertion from the same readings, every corner and crossing stays within -0.77 and +0.81 °C (sf_cold, and sf_hot and sf_hot_low at 1.62 V). The single-insertion codes equal the two-point codes at 11 of the 18 conditions at their own supply; at ff_hot the search takes 130/12 against 131/12 (-0.66 to +0.47 °C against -0.47 to +0.66 °C). `make monitor` (`records/monitor.md`) fits the monitor table on eight crossings with residuals within ±0.135 %, and a process left out of the cubic fit is predicted within 0.175 %. That table and its record were made before power-down was added, on the circuits of 505b300, and have not been made again; the single-insertion figures above use it on the present circuits.
 
-Power-down at every corner and crossing (powerdown and wakeup testbenches): the supply current in power-down is 5.1 to 8.9 nA wherever the die is at 27 °C or colder (7.9 nA at tt), 25 to 208 nA at 100 °C at ss, sf and tt, and 414 to 1,288 nA at 100 °C at fs and ff (1,288 nA at ff_hot and ff_hot_rhigh), within the 2 µA of powerdown_current everywhere. VREF draws 2.1 to 4.4 nA. In power-down the offset tree's nodes float up to VREF, and the current through the tree's NMOS junctions to VSS, about 2 nA of it ngspice's 1e-12 S gmin across each junction, comes from VREF, since the tree's PMOS wells sit on VREF as well. VOUT stays within 0.031 mV of VSS. At the entry the supply current peaks at 164 to 345 µA; at sf_hot_low stage1's least value from PD's rise on is VSS, while the current averaged from 6 µs after the rise is 32 nA. At the reset codes, 20 µs after PD falls the output is within 0.069 °C of the running macro's (tt_hot, 100 °C) and the supply current within 0.11 % (sf_hot, 100 °C), woken after 4 µs in power-down or with NB preset at VDD. The sample held on the ADC's 2 pF moves by at most 0.12 °C in the 2 µs of conversion before PD rises (ff_hot_low), and by 0.24 to 239 °C in the 2 µs after, which is why PD waits for the end of the conversion.
+Power-down at every corner and crossing (powerdown and wakeup testbenches): the supply current in power-down is 5.1 to 8.9 nA wherever the die is at 27 °C or colder (7.9 nA at tt), 25 to 208 nA at 100 °C at ss, sf and tt, and 414 to 1,288 nA at 100 °C at fs and ff (1,288 nA at ff_hot and ff_hot_rhigh), within the 2 µA of powerdown_current everywhere. VREF draws 2.1 to 4.4 nA. In power-down the offset tree's nodes float up to VREF, and the current through the tree's NMOS junctions to VSS, about 2.5 nA of it ngspice's 1e-12 S gmin across each junction (the powerdown testbench at a gmin of 1e-15 S reads -0.34 nA at tt and 1.88 nA at ff_hot), comes from VREF, since the tree's PMOS wells sit on VREF as well. VOUT stays within 0.031 mV of VSS. At the entry the supply current peaks at 164 to 345 µA; at sf_hot_low stage1's least value from PD's rise on is VSS, while the current averaged from 6 µs after the rise is 32 nA. At the reset codes, 20 µs after PD falls the output is within 0.069 °C of the running macro's (tt_hot, 100 °C) and the supply current within 0.11 % (sf_hot, 100 °C), woken after 4 µs in power-down or with NB preset at VDD. The sample held on the ADC's 2 pF moves by at most 0.12 °C in the 2 µs of conversion before PD rises (ff_hot_low), and by 0.24 to 239 °C in the 2 µs after, which is why PD waits for the end of the conversion.
 
 The core's cascodes keep at least 50 mV above saturation from -20 to 100 °C at both supply ends at the skews (core_op on the schematic, least margin of mc0a to mc9 and m2c at each supply):
 
